@@ -1,0 +1,69 @@
+dahsampler held error under a 20 MHz supply square wave
+
+* Five transients share one mismatch draw: no ripple, then a rising and a falling ripple edge
+* centred on the sampling instant (1 ns after the rising clock edge) and on the 90 ns read
+* point. The ripple is locked to the clock, so one waveform can't put an edge on both.
+.param ripple=0
+.param ripple_delay=0.5n
+.include ../ip/dahsampler_core.spice
+.options reltol=1e-4 method=gear
+
+* RIPPLED SUPPLY
+vsupply vdd 0 pulse({vdd - ripple / 2} {vdd + ripple / 2} {ripple_delay} 1n 1n 24n 50n)
+
+* ENABLES, RESET AND CLOCK FROM KIT INVERTERS ON THE SAME SUPPLY
+venable enable_b 0 0
+xbias_en enable_b 0 0 vdd vdd bias_en sky130_fd_sc_hd__inv_1
+xclk_en enable_b 0 0 vdd vdd clk_en sky130_fd_sc_hd__inv_1
+vreset reset_b 0 pwl(0 0 599.5n 0 600.5n {vdd})
+xcm_rst reset_b 0 0 vdd vdd cm_rst sky130_fd_sc_hd__inv_1
+vclock clock_b 0 pulse({vdd} 0 99.5n 1n 1n 99n 200n)
+xclock clock_b 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
+
+* INPUT AND REFERENCES
+vinp sinp 0 1.125
+vinn sinn 0 0.675
+rinp sinp inp 500
+rinn sinn inn 500
+vvcm vcm_src 0 0.9
+rvcm vcm_src vcm 200
+vvcmi vcmi_src 0 0.9
+rvcmi vcmi_src vcmi 200
+
+* CORE AND SAR LOAD
+xdut vdd 0 inp inn outp outn vcm vcmi clk bias_en clk_en cm_rst dahsampler_core
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save clk outp outn
+
+tran 0.1n 1.2u 0 0.2n
+wrdata psrr0.txt v(clk) v(outp) v(outn)
+
+alterparam ripple=0.05
+alterparam ripple_delay=0.5n
+reset
+tran 0.1n 1.2u 0 0.2n
+wrdata psrr1.txt v(clk) v(outp) v(outn)
+
+alterparam ripple_delay=25.5n
+reset
+tran 0.1n 1.2u 0 0.2n
+wrdata psrr2.txt v(clk) v(outp) v(outn)
+
+alterparam ripple_delay=39.5n
+reset
+tran 0.1n 1.2u 0 0.2n
+wrdata psrr3.txt v(clk) v(outp) v(outn)
+
+alterparam ripple_delay=14.5n
+reset
+tran 0.1n 1.2u 0 0.2n
+wrdata psrr4.txt v(clk) v(outp) v(outn)
+.endc
+.end

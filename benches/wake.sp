@@ -1,0 +1,46 @@
+dahsampler power-down, wake-up and first valid sample
+
+.include ../ip/dahsampler_core.spice
+.include ../ip/dahsampler.spice
+.options reltol=1e-4 method=gear
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+* CLOCK
+* Runs through sleep. Rising edges at 100 ns + k x 200 ns after the kit inverter.
+vclock clock_b 0 pulse({vdd} 0 99.5n 1n 1n 99n 200n)
+xclock clock_b 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__inv_1
+
+* ENABLE
+* Rises 5 ns after the rising edge at 1.3 us, the synchroniser's worst case.
+venable enable_b 0 pwl(0 {vdd} 1304.5n {vdd} 1305.5n 0)
+xenable enable_b 0 0 vdd_bench vdd_bench en sky130_fd_sc_hd__inv_1
+
+* INPUT AND REFERENCES
+vinp sinp 0 1.1
+vinn sinn 0 0.7
+rinp sinp inp 500
+rinn sinn inn 500
+vvcm vcm_src 0 0.9
+rvcm vcm_src vcm 200
+vvcmi vcmi_src 0 0.9
+rvcmi vcmi_src vcmi 200
+
+* MACRO AND SAR LOAD
+xdut vdd 0 inp inn outp outn vcm vcmi clk en ready dahsampler
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save clk en ready sinp sinn outp outn vsupply#branch
+tran 0.2n 4.6u 0 0.5n
+let idd = -i(vsupply)
+wrdata wake.txt v(clk) v(en) v(ready) v(sinp) v(sinn) v(outp) v(outn) idd
+.endc
+.end

@@ -1,0 +1,102 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reading and hand arithmetic, with no simulation.
+Each finding was folded into the plan. A second set of cases came from a later reading of the
+plan and the specification (S1 and S2). The table gives the failing case, its severity, the fix,
+and the test or run that covers it. "Not yet covered" means the covering part is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The loop and noise benches fed ctrl and the top plates their DC through 1 Tohm. Off-switch
+       leakage at ff moves such a node by tens of volts, the sinks turn off and the outputs rail,
+       so the .ac measures a railed amplifier.
+     - major
+     - Top plates reach vcmi through 1 GH inductors, each Cc gets its held voltage from a source
+       and a 1 GH inductor, the gain is read at the OTA's pins, and no figure is printed when the
+       output common mode or a top plate is more than 30 mV off.
+     - loop bench (``loop_post.py`` refuses an offset operating point, tested with
+       ``tests/cases/loop_op_offset.txt``); noise bench checks its own operating point
+   * - R2
+     - The start-up branch detects the zero-current state, which power-down forces, so at ff its
+       injector fights the pull-down and draws several times the 2 uA sleep row.
+     - major
+     - The sense inverter and the injector are cut off by bias_en. The startup bench starts from
+       the gated, pulled state.
+     - wake bench ``sleep_ua`` at ff; startup bench ``start_ns`` at every corner
+   * - R3
+     - Five to eight clocked flip-flops of the sequencer burn 0.8 to 1.3 uA at ff in sleep, which
+       with the analog leakage passes the 2 uA row.
+     - major
+     - Every flip-flop runs on one kit clock gate (dlclkp_1) enabled by en. Sleep current is read
+       at the macro's vdd pin alone over whole clock periods.
+     - wake bench ``sleep_ua`` at ff
+   * - R4
+     - Headroom was checked only at ss. With constant gm every overdrive is 1.6 to 2.7 times
+       larger at ff, so a cascode leaves saturation at the low output and the held error passes
+       5 mV.
+     - major
+     - Headroom is budgeted at ss, ff and ff with 1.7 V. The loop bench prints the gain with the
+       outputs 0.25 V apart a side.
+     - loop bench ``gain_swing_db``; ``function`` row at ff; the crossing run at ff and 1.7 V
+       outside CI is not yet run
+   * - R5
+     - 600 ns of bias settling was budgeted at tt, equal to the row, so ss would miss it.
+     - major
+     - Budget 400 ns at tt and at most 600 ns at ss.
+     - startup bench ``start_ns`` at ss
+   * - R6
+     - A flip switch at a tenth of its width costs only 11 to 14 degrees of phase margin, so as a
+       planted fault it fails no row.
+     - major
+     - Plant slips with large effects aimed at short benches.
+     - not yet covered (faults are pending)
+   * - R7
+     - The model takes its gain from the transistors at the same corner, so a gain fault moves the
+       model too and model agreement stays within 1 mV.
+     - major
+     - The model bench prints its derived parameters and a project row holds the model's gain to
+       60 dB, with a second cascode fault aimed at that row.
+     - not yet covered (the model is pending)
+   * - R8
+     - The 20 MHz ripple is locked to the clock, so one waveform can't put an edge both on the
+       sampling instant and on the read point.
+     - minor
+     - Five transients a sample that share their mismatch: no ripple, and a rising and a falling
+       edge on each instant.
+     - psrr bench ``err_mv``
+   * - R9
+     - A 1.4 pF load left nothing for junctions, wires and the MIM high corner, so slew and
+       settling at ss were optimistic.
+     - minor
+     - Load budgeted at 1.65 pF at ss and 1.35 pF at ff, slew at 35 V/us at ss.
+     - sim bench ``settle_pct`` at ss
+   * - R10
+     - With PMOS sources at 200 uA and 0.2 V the load noise factor is about 4, which puts the total
+       noise over the 150 uV goal.
+     - minor
+     - Budget noise from the load noise factor and give sources and sinks less gm than the pair.
+     - noise bench ``total_uv`` (stretch row)
+   * - S1
+     - The ripple runs read the error at one instant. An edge centred on or starting at the read
+       point is read before its error peaks, so a 0.7 mV peak can read as 0.41 mV or near zero.
+     - major
+     - ``err_mv`` is the largest difference from the run without ripple anywhere from 90 ns into
+       the hold to its end, on the union of both runs' time points, with a 0.2 ns step limit.
+     - ``tests/test_psrr_post.py`` (a peak after the read point is caught); psrr bench
+   * - S2
+     - The sequencer has no reset but en. A supply ramp with en high leaves its flip-flops in any
+       state, so ready can rise before the bias has started. A second wake could also skip the
+       sequence if en low did not clear the flip-flops.
+     - major
+     - en low clears every flip-flop asynchronously, so each wake runs the whole sequence. A
+       power-on reset for a ramp with en high is not built.
+     - second wake: not yet covered; power-on reset: open, listed in ``signoff/pending``

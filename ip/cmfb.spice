@@ -1,0 +1,61 @@
+.subckt cmfb vdd vss outp outn ctrl vcm vbref ph1 ph1b ph2 ph2b cm_rst bias_en
+
+* The MIM top plate (c0) goes on ctrl or on the ctrl side of Cr, and the bottom plate (c1, metal 3,
+* the one with substrate capacitance) on the output side. ctrl is a floating node, so it gets the
+* plate with the least parasitic, and the bottom-plate parasitic lands on driven nodes.
+
+* SENSE CAPACITORS
+xccp ctrl outp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
+xccn ctrl outn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
+
+* REFRESH CAPACITORS
+xcrp refresh_p_ctrl refresh_p_out sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF
+xcrn refresh_n_ctrl refresh_n_out sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF
+
+* VBREF DECOUPLING
+* The ph2 switches open onto vbref, which is a replica gate of several kohm. The local capacitor
+* makes their charge split as it does between Cr and ctrl in ph1, so the cancellation holds.
+xdecap vbref vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, same cell as Cc
+
+* CHARGE CR IN PH2
+xchpn refresh_p_out ph2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, lvt conducts at 0.9 V at ss
+xchpp refresh_p_out ph2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, cancels the nfet charge
+xchpc refresh_p_ctrl ph2 vbref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least charge on Cr
+xchnn refresh_n_out ph2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xchpn
+xchnp refresh_n_out ph2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xchpp
+xchnc refresh_n_ctrl ph2 vbref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xchpc
+
+* SHARE CR WITH CC IN PH1
+* The ctrl-side switches are single nfets, because ctrl and vbref stay below 0.8 V, where a pfet
+* adds junction and little channel. The charge that the ph2 switch leaves on Cr is cancelled by the
+* charge that the ph1 switch takes away with it, which is why the ph1 switch is wider.
+xshpn refresh_p_out ph1 outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xchpn
+xshpp refresh_p_out ph1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xchpp
+xshpc refresh_p_ctrl ph1 ctrl vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ offset from injection within 1.2 mV at tt, ss and ff
+xshnn refresh_n_out ph1 outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xchpn
+xshnp refresh_n_out ph1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xchpp
+xshnc refresh_n_ctrl ph1 ctrl vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as xshpc
+
+* RESET
+xrstpn outp cm_rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 1 kohm at ss with xrstpp
+xrstpp outp cm_rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ holds the outputs against a railed OTA
+xrstnn outn cm_rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as xrstpn
+xrstnp outn cm_rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ as xrstpp
+xrstc ctrl cm_rst vbref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its charge lands on ctrl at release
+xrstin cm_rstb cm_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrstip cm_rstb cm_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_cm_rstb cm_rstb vss 3f $ wire
+
+* POWER-DOWN
+xpdc ctrl bias_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 10 pA off at ff and 105 C
+xpdin bias_enb bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdip bias_enb bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_bias_enb bias_enb vss 1f $ wire
+
+* WIRE
+cw_refresh_p_out refresh_p_out vss 2f $ wire
+cw_refresh_n_out refresh_n_out vss 2f $ wire
+cw_refresh_p_ctrl refresh_p_ctrl vss 1f $ wire
+cw_refresh_n_ctrl refresh_n_ctrl vss 1f $ wire
+
+.ends cmfb

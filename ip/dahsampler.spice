@@ -1,0 +1,7 @@
+.subckt dahsampler vdd vss inp inn outp outn vcm vcmi clk en ready
+xsequencer vdd vss clk en bias_en clk_en cm_rst ready sequencer
+xcore vdd vss inp inn outp outn vcm vcmi clk bias_en clk_en cm_rst dahsampler_core
+cw_bias_en bias_en vss 10f
+cw_clk_en clk_en vss 5f
+cw_cm_rst cm_rst vss 10f
+.ends dahsampler

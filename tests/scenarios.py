@@ -1,0 +1,191 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+from records import (NS, US, VCM, VDD, clock_holds, grid, logic, per_hold, sampled_input, settling, spikes,
+                     write_table)
+
+# SIM BENCH
+# Holds 0 and 1 come before ready, which is launched by the rising edge of hold 2. Holds 3 and 4 are the
+# stretched 1 us holds after a +0.5 V and a -0.5 V differential input.
+SIM_LEVELS = [0.0, 0.0, 0.0, 0.5, -0.5, -0.45, -0.3, -0.15, 0.05, 0.2, 0.35, 0.45, 0.25, -0.2, 0.1, 0.3]
+SIM_READY_HOLD = 2
+SIM_LONG = (3, 4)
+SIM_TAU = {3: 12 * NS, 4: 10 * NS}
+SIM_IDLE = 0.4e-3
+SIM_SPIKE = 1e-12  # charge drawn in every hold
+
+
+def sim_holds():
+    return clock_holds(300 * NS, len(SIM_LEVELS), stretched=SIM_LONG)
+
+
+def write_sim(folder, taus=None, errors=None, cms=None, swap_outputs=False, idd_sign=1.0, invert_clock=False):
+    holds = sim_holds()
+    t = grid(holds[-1][1] + 60 * NS)
+    count = len(holds)
+    taus = {index: 3 * NS for index in range(count)} | SIM_TAU | (taus or {})
+    errors = {0: 0.05, 1: 0.02} | (errors or {})
+    cms = {index: (0.1 if index < SIM_READY_HOLD else 1e-3) for index in range(count)} | (cms or {})
+
+    targets = [SIM_LEVELS[index] + errors.get(index, 0.0) for index in range(count)]
+    vd = settling(t, holds, targets, [taus[index] for index in range(count)])
+    vcm = per_hold(t, holds, [VCM + cms[index] for index in range(count)], VCM)
+    vin = sampled_input(t, holds, SIM_LEVELS)
+    outp, outn = vcm + vd / 2, vcm - vd / 2
+    if swap_outputs:
+        outp, outn = outn, outp
+
+    clk = logic(t, holds)
+    if invert_clock:
+        clk = VDD - clk
+    ready_at = holds[SIM_READY_HOLD][0] + 0.3 * NS
+    first = holds[SIM_READY_HOLD][0]
+    idd = np.where(t < first - 50 * NS, 2e-3, SIM_IDLE) + spikes(t, [start + 50 * NS for start, _ in holds], SIM_SPIKE)
+
+    write_table(Path(folder) / "sim.txt", {
+        "time": t, "v(clk)": clk, "v(ready)": logic(t, [(ready_at, None)]),
+        "v(sinp)": VCM + vin / 2, "v(sinn)": VCM - vin / 2, "v(outp)": outp, "v(outn)": outn,
+        "idd": idd_sign * idd,
+    })
+
+
+def sim_expected_idd_ma():
+    holds = sim_holds()
+    first, last = holds[SIM_READY_HOLD][0], holds[-1][0]
+    count = sum(1 for start, _ in holds if first <= start + 50 * NS and start + 51 * NS <= last)
+    return 1e3 * (SIM_IDLE + count * SIM_SPIKE / (last - first))
+
+
+# WAKE BENCH
+# Clock holds start at 100 ns and every 200 ns after. en rises at 1050 ns and ready just after the edge of
+# hold 7 (1500 ns), so hold 7 is the first valid one and its reference is hold 15 (3100 ns). Hold 6,
+# the last before ready, carries a large error that must not be read.
+WAKE_HOLDS = clock_holds(100 * NS, 17)
+WAKE_ENABLE = 1050 * NS
+WAKE_READY_HOLD = 7
+WAKE_READY_EDGE = WAKE_HOLDS[WAKE_READY_HOLD][0]
+WAKE_FIRST = WAKE_HOLDS[WAKE_READY_HOLD][0]
+WAKE_HELD = 0.3
+WAKE_SLEEP = 1.5e-6
+WAKE_SPIKE = 20e-15  # charge drawn at every sleeping clock period, 0.1 uA on average
+
+
+def write_wake(folder, first_gain=8e-4, before_gain=1e-2, stop=3450 * NS, idd_sign=1.0):
+    holds = WAKE_HOLDS
+    t = grid(stop)
+    gains = {WAKE_READY_HOLD - 1: before_gain, WAKE_READY_HOLD: first_gain, WAKE_READY_HOLD + 1: 5e-4}
+    targets = [WAKE_HELD * (1 + gains.get(index, 0.0)) if index >= WAKE_READY_HOLD - 1 else 0.0
+               for index in range(len(holds))]
+    vd = settling(t, holds, targets, [3 * NS] * len(holds))
+    idd = np.select([t < 250 * NS, t < WAKE_ENABLE + 10 * NS], [10e-6, WAKE_SLEEP], 500e-6)
+    idd += spikes(t, [start + 50 * NS for start, _ in holds if start < WAKE_ENABLE], WAKE_SPIKE)
+
+    write_table(Path(folder) / "wake.txt", {
+        "time": t, "v(clk)": logic(t, holds), "v(en)": logic(t, [(WAKE_ENABLE, None)]),
+        "v(ready)": logic(t, [(WAKE_READY_EDGE + 0.3 * NS, None)]),
+        "v(sinp)": np.full_like(t, VCM + WAKE_HELD / 2), "v(sinn)": np.full_like(t, VCM - WAKE_HELD / 2),
+        "v(outp)": VCM + vd / 2, "v(outn)": VCM - vd / 2, "idd": idd_sign * idd,
+    })
+
+
+# PSRR BENCH
+# The quiet run is sampled every 0.5 ns, the rippled runs on a grid offset by 0.25 ns. A one-sample spike
+# in a rippled run is then seen at full height only on the union of both time axes.
+PSRR_AFTER = 250 * NS
+PSRR_HOLDS = 6
+PSRR_STOP = 1250 * NS
+PSRR_LEVELS = [0.2, -0.4, 0.45, -0.1, 0.3, -0.25]
+
+
+def psrr_holds():
+    return clock_holds(100 * NS, PSRR_HOLDS)
+
+
+def psrr_columns(t, glitches):
+    holds = psrr_holds()
+    vd = settling(t, holds, PSRR_LEVELS, [2 * NS] * PSRR_HOLDS)
+    for when, height in glitches:
+        vd[np.argmin(np.abs(t - when))] += height
+    return {"time": t, "v(clk)": logic(t, holds), "v(outp)": VCM + vd / 2, "v(outn)": VCM - vd / 2}
+
+
+def write_psrr(folder, glitches):
+    """glitches: for each rippled run, (hold index, offset into the hold, height in volts) triples."""
+    holds = psrr_holds()
+    write_table(Path(folder) / "psrr0.txt", psrr_columns(grid(PSRR_STOP), []))
+    for number, run in enumerate(glitches, start=1):
+        placed = [(holds[index][0] + offset, height) for index, offset, height in run]
+        write_table(Path(folder) / f"psrr{number}.txt", psrr_columns(grid(PSRR_STOP, offset=0.25 * NS), placed))
+
+
+# STARTUP BENCH
+STARTUP_FINAL = 20e-6
+STARTUP_STEP = 1 * NS
+ENABLE_AT = 1 * US
+RAMP_AT = 0.5 * US
+
+
+def write_startup(path, start, shape, stop=3 * US, final=STARTUP_FINAL):
+    """shape: (delay after start, fraction of the final current) corners of a piecewise-linear start-up."""
+    t = grid(stop, step=STARTUP_STEP)
+    times = [t[0], start] + [start + delay for delay, _ in shape] + [t[-1]]
+    levels = [0.0, 0.0] + [fraction for _, fraction in shape] + [shape[-1][1]]
+    write_table(path, {"time": t, "iref": final * np.interp(t, times, levels)})
+
+
+# Overshoot to 1.05 at 200 ns, back to 1 at 300 ns: the band is left for the last time at 280 ns.
+ENABLE_SHAPE = [(200 * NS, 1.05), (300 * NS, 1.0)]
+ENABLE_NS = 280.0
+# Rises to 0.97 at 300 ns and to 1 at 400 ns: the band is entered at 366.67 ns.
+RAMP_SHAPE = [(300 * NS, 0.97), (400 * NS, 1.0)]
+RAMP_NS = 300 + 100 * 2 / 3
+
+
+def write_startup_pair(folder, enable_shape=ENABLE_SHAPE, ramp_shape=RAMP_SHAPE):
+    write_startup(Path(folder) / "startup_enable.txt", ENABLE_AT, enable_shape)
+    write_startup(Path(folder) / "startup_ramp.txt", RAMP_AT, ramp_shape)
+
+
+# LOOP BENCH
+LOOP_FREQUENCY = np.logspace(0, 10, 501)
+OTA_GAIN = 2000.0
+OTA_POLE = 1e4
+DM_LOOP = (3000.0, 1e3, 2.5e6)   # dc gain and two poles
+CM_LOOP = (500.0, 1e4, 2e6)
+GOOD_OP = {"outp": 1.15, "outn": 0.65, "topp": 0.905, "topn": 0.897, "vcmi": 0.9}
+
+
+def two_pole(frequency, gain, first, second):
+    return gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+def two_pole_margin(gain, first, second):
+    # |T| = 1 is a quadratic in f squared.
+    a = 1 / (first * second) ** 2
+    b = 1 / first ** 2 + 1 / second ** 2
+    u = (-b + math.sqrt(b * b - 4 * a * (1 - gain ** 2))) / (2 * a)
+    unity = math.sqrt(u)
+    return 180 - math.degrees(math.atan(unity / first) + math.atan(unity / second))
+
+
+def ota_gain(frequency, gain=OTA_GAIN):
+    return -gain / (1 + 1j * frequency / OTA_POLE)
+
+
+def write_op(path, values):
+    Path(path).write_text("".join(f"{name} = {value:.9e}\n" for name, value in values.items()))
+
+
+def write_loop(folder, dm=None, cm=None, gain=None, swing=None, op=GOOD_OP, frequency=LOOP_FREQUENCY):
+    folder = Path(folder)
+    write_op(folder / "loop_op.txt", op)
+    dm = two_pole(frequency, *DM_LOOP) if dm is None else dm
+    cm = two_pole(frequency, *CM_LOOP) if cm is None else cm
+    gain = ota_gain(frequency) if gain is None else gain
+    write_table(folder / "loop_dm.txt", {"frequency": frequency, "t": dm})
+    write_table(folder / "loop_cm.txt", {"frequency": frequency, "t": cm})
+    write_table(folder / "loop_gain.txt", {"frequency": frequency, "a": gain})
+    if swing is not None:
+        write_table(folder / "loop_gain_swing.txt", {"frequency": frequency, "a": swing})

@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+import waves
+from waves import MeasureError
+
+VOCM = 0.9
+OP_TOLERANCE = 30e-3
+OP_NAMES = ("outp", "outn", "topp", "topn", "vcmi")
+
+
+class OperatingPointError(MeasureError):
+    pass
+
+
+def read_op(path):
+    values = {}
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    for line in lines:
+        match = re.fullmatch(r"(\S+)\s*=\s*(\S+)", line)
+        if not match or not waves.is_number(match[2]) or not math.isfinite(float(match[2])):
+            raise MeasureError(f"{path}: not a 'name = number' line: {line}")
+        values[match[1]] = float(match[2])
+    missing = [name for name in OP_NAMES if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    return values
+
+
+def check_op(op):
+    vocm = (op["outp"] + op["outn"]) / 2
+    if abs(vocm - VOCM) > OP_TOLERANCE:
+        raise OperatingPointError(f"operating point refused: output common mode {vocm:.4f} V, "
+                                  f"more than {OP_TOLERANCE * 1e3:g} mV from {VOCM} V")
+    for side in ("topp", "topn"):
+        if abs(op[side] - op["vcmi"]) > OP_TOLERANCE:
+            raise OperatingPointError(f"operating point refused: {side} at {op[side]:.4f} V, "
+                                      f"more than {OP_TOLERANCE * 1e3:g} mV from vcmi at {op['vcmi']:.4f} V")
+
+
+def gain_db(table):
+    gain = abs(table["a"][0])
+    if gain == 0:
+        raise MeasureError("zero gain at the lowest frequency")
+    return 20 * math.log10(gain)
+
+
+def phase_margin_deg(table):
+    frequency, loop = table["frequency"], table["t"]
+    magnitude = np.abs(loop)
+    if loop[0].real <= 0:
+        raise MeasureError("loop gain is not positive at the lowest frequency (probe sign)")
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain starts below 1")
+    falling = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
+    if falling.size == 0:
+        raise MeasureError("loop gain never falls through 1")
+
+    # Unity crossing on log frequency, log magnitude
+    index = falling[0]
+    x = np.log10(frequency[index:index + 2])
+    y = np.log10(magnitude[index:index + 2])
+    crossing = x[0] - y[0] * (x[1] - x[0]) / (y[1] - y[0])
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    return 180 + np.interp(crossing, x, phase[index:index + 2])
+
+
+def read_ac(name, column):
+    table = waves.read(waves.run_file(name), (column,))
+    if "frequency" not in table:
+        raise MeasureError(f"{name}: first column is not frequency")
+    if not np.iscomplexobj(table[column]):
+        raise MeasureError(f"{name}: {column} is not complex (real and imaginary columns)")
+    return table
+
+
+def measure():
+    check_op(read_op(waves.run_file("loop_op.txt")))
+    figures = {"gain_db": gain_db(read_ac("loop_gain.txt", "a"))}
+    for name, figure in (("loop_dm.txt", "pm_dm_deg"), ("loop_cm.txt", "pm_cm_deg")):
+        table = read_ac(name, "t")
+        try:
+            figures[figure] = phase_margin_deg(table)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+    if os.path.exists(waves.run_file("loop_gain_swing.txt")):
+        figures["gain_swing_db"] = gain_db(read_ac("loop_gain_swing.txt", "a"))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="OTA gain and loop phase margins of the loop bench.")
+    parser.parse_args(argv)
+    return waves.report(measure)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
