@@ -20,28 +20,28 @@ xdecap vbref vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, same cell as
 * CHARGE CR IN PH2
 xchpn refresh_p_out ph2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, lvt conducts at 0.9 V at ss
 xchpp refresh_p_out ph2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, cancels the nfet charge
-xchpc refresh_p_ctrl ph2 vbref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least charge on Cr
+xchpc refresh_p_ctrl ph2 vbref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; lvt, because vbref reaches 0.8 V at ss
 xchnn refresh_n_out ph2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xchpn
 xchnp refresh_n_out ph2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xchpp
-xchnc refresh_n_ctrl ph2 vbref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xchpc
+xchnc refresh_n_ctrl ph2 vbref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xchpc
 
 * SHARE CR WITH CC IN PH1
-* The ctrl-side switches are single nfets, because ctrl and vbref stay below 0.8 V, where a pfet
+* The ctrl-side switches are single nfets, because ctrl and vbref sit near 0.75 V, where a pfet
 * adds junction and little channel. The charge that the ph2 switch leaves on Cr is cancelled by the
-* charge that the ph1 switch takes away with it, which is why the ph1 switch is wider.
+* share of channel charge that the ph1 switch leaves on Cr, so the ph1 switch is a little wider.
 xshpn refresh_p_out ph1 outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xchpn
 xshpp refresh_p_out ph1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xchpp
-xshpc refresh_p_ctrl ph1 ctrl vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ offset from injection within 1.2 mV at tt, ss and ff
+xshpc refresh_p_ctrl ph1 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.35 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ centres the injection offset, -1.3 to 1.8 mV over corners
 xshnn refresh_n_out ph1 outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xchpn
 xshnp refresh_n_out ph1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xchpp
-xshnc refresh_n_ctrl ph1 ctrl vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as xshpc
+xshnc refresh_n_ctrl ph1 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.35 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as xshpc
 
 * RESET
-xrstpn outp cm_rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 1 kohm at ss with xrstpp
-xrstpp outp cm_rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ holds the outputs against a railed OTA
-xrstnn outn cm_rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as xrstpn
-xrstnp outn cm_rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ as xrstpp
-xrstc ctrl cm_rst vbref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its charge lands on ctrl at release
+xrstpn outp cm_rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 0.6 kohm at ss with xrstpp
+xrstpp outp cm_rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ the OTA current in reset drops across it
+xrstnn outn cm_rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ as xrstpn
+xrstnp outn cm_rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ as xrstpp
+xrstc ctrl cm_rst vbref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; lvt settles ctrl from 0 V well within the reset
 xrstin cm_rstb cm_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstip cm_rstb cm_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cw_cm_rstb cm_rstb vss 3f $ wire

@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Synthesise rtl/sequencer.sv to sky130_fd_sc_hd cells and write its SPICE subcircuit.
-
-Run from the project root. Output goes to build/sequencer/.
-"""
-
 import json
 import os
 import re
@@ -24,7 +19,7 @@ SUPPLY_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_1"
 CELL_PREFIX = "sky130_fd_sc_hd__"
 
-# Cells that are no logic, or that the project keeps out of its netlists.
+# Cells kept out of the netlist
 DONT_USE = [
     "sky130_fd_sc_hd__probe*",
     "sky130_fd_sc_hd__lpflow*",
@@ -129,7 +124,7 @@ def name_nets(module):
                 if not isinstance(bit, str):
                     names.setdefault(bit, f"n{bit}")
 
-    used = set()
+    used = {"vdd", "vss"}
     for bit in sorted(names, key=str):
         label = names[bit]
         if label in used:
@@ -148,6 +143,8 @@ def check_structure(module):
         kind = cell["type"]
         if not kind.startswith(CELL_PREFIX):
             sys.exit(f"cell {name} is {kind}, not a kit cell")
+        if "__dl" in kind and kind != CLOCK_GATE:
+            sys.exit(f"cell {name} is a latch ({kind})")
         if "__df" in kind:
             clock = cell["connections"].get("CLK", cell["connections"].get("CLK_N"))
             if clock != gated:
@@ -215,9 +212,8 @@ def main():
     os.chdir(ROOT)
     design = run_yosys()
     module = design["modules"]["sequencer"]
-    missing = set(PORTS) - {"vdd", "vss"} - set(module["ports"])
-    if missing:
-        sys.exit(f"sequencer lacks ports {sorted(missing)}")
+    if set(module["ports"]) != set(PORTS) - {"vdd", "vss"}:
+        sys.exit(f"sequencer has ports {sorted(module['ports'])}, expected {PORTS[2:]}")
     check_structure(module)
 
     netlist = OUT / "sequencer.spice"
