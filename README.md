@@ -1,0 +1,73 @@
+# dahsampler
+
+dahsampler is a fully differential switched-capacitor sample-and-hold macro in SKY130 with 1.8 V
+devices. It samples a differential input of ±0.5 V around 0.9 V on a 5 MHz clock and holds it on
+1 pF a side for the SAR of a telemetry channel. The held output settles within 0.1 % of its final
+value 90 ns into each hold phase, from 1.7 to 1.9 V and from -40 to 105 C. The output common mode
+is set by a switched-capacitor common-mode feedback of MIM capacitors and transmission gates, with
+no continuous-time common-mode amplifier. Between bursts the macro sleeps, and on en it wakes
+through a sequencer in a fixed number of clocks.
+
+## Blocks
+
+```
+             vcmi                               vcm     vbref
+              |                                  |        |
+ inp ──[sha: input TG]──botp──┤Cs├──topp──┐  ┌──[cmfb: Cc, Cr, TGs]──┐
+ inn ──[sha: input TG]──botn──┤Cs├──topn──┤  │          │ ctrl        │
+        botp/botn flip to outp/outn in ph2│  │          v             │
+                                        [ota: folded cascode]──outp/outn──> SAR, 1 pF a side
+ clk ──[clkgen]── ph1 ph1e ph2 (and bars) ──> sha, cmfb        ^ vbn vbp vcasn vcasp
+         ^ clk_en                                              |
+ en ──[sequencer]── bias_en ──────────────────────────────> [bias] ── vbref
+         |── cm_rst ──> cmfb
+         └── ready
+```
+
+| Block | File | Content |
+|---|---|---|
+| bias | `ip/bias.spice` | constant-gm core on res_high_po, start-up branch cut off by bias_en, cascode bias, sink replica for vbref, rails pulled in power-down |
+| ota | `ip/ota.spice` | folded cascode with an nfet_01v8_lvt pair, PMOS sources and cascodes, NMOS cascodes and sinks driven by ctrl, and the two 2 pF sampling capacitors |
+| cmfb | `ip/cmfb.spice` | sense capacitors Cc (200 fF) and refresh capacitors Cr (50 fF), transmission gates, reset and power-down switches |
+| sha | `ip/sha.spice` | input, top-plate, flip and output-short transmission gates |
+| clkgen | `ip/clkgen.spice` | NAND gate on clk_en, non-overlapping ph1, ph1e and ph2 with their complements |
+| sequencer | `rtl/sequencer.sv` | wake-up sequence behind one kit clock gate, synthesised to sky130_fd_sc_hd cells by `scripts/synth_sequencer.py` |
+
+`ip/dahsampler_core.spice` wires the five analog blocks and `ip/dahsampler.spice` adds the
+sequencer. Clock low is the sampling phase (ph1) and clock high the hold phase (ph2).
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V |
+| inp, inn | input | differential input, ±0.5 V around 0.9 V |
+| outp, outn | output | held differential output, 1 pF a side |
+| vcm | input | output common-mode reference, 0.9 V |
+| vcmi | input | top-plate common mode, 0.9 V |
+| clk | input | 5 MHz sampling clock |
+| en | input | enable; low powers the macro down |
+| ready | output | high from the first valid hold after enable |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs ngspice, Yosys, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the project's
+sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Open items are
+listed in `signoff/pending`.
+
+```
+make sim CORNER=ss TEMP=-40    # whole macro on transistors: settling, output common mode, supply current
+make wake CORNER=ff TEMP=105   # power-down, release and the first valid sample
+make test                      # measurement tests, then signoff run on every configuration
+```
+
+`make loop`, `make psrr`, `make startup` and `make noise` run the other benches the same way.
+CORNER and TEMP default to tt and 27. The layout, the real-number model, the sequencer's logic
+bench and its OpenROAD flow are not built yet.
+
+## Documents
+
+- `doc/design_review.rst`: findings of the design review and what covers each.
+- `doc/design_notes.md`: design failures met so far, with their causes and fixes.
