@@ -28,7 +28,7 @@ through a sequencer in a fixed number of clocks.
 |---|---|---|
 | bias | `ip/bias.spice` | constant-gm core on res_high_po, start-up branch cut off by bias_en, cascode bias, sink replica for vbref, rails pulled in power-down |
 | ota | `ip/ota.spice` | folded cascode with an nfet_01v8_lvt pair, PMOS sources and cascodes, NMOS cascodes and sinks driven by ctrl, and the two 2 pF sampling capacitors |
-| cmfb | `ip/cmfb.spice` | sense capacitors Cc (200 fF) and refresh capacitors Cr (50 fF), transmission gates, reset and power-down switches |
+| cmfb | `ip/cmfb.spice` | sense capacitors Cc (200 fF) and refresh capacitors Cr (50 fF), lvt switches, reset and power-down switches, 200 fF decoupling on vbref |
 | sha | `ip/sha.spice` | input, top-plate, flip and output-short transmission gates |
 | clkgen | `ip/clkgen.spice` | NAND gate on clk_en, non-overlapping ph1, ph1e and ph2 with their complements |
 | sequencer | `rtl/sequencer.sv` | wake-up sequence behind one kit clock gate, synthesised to sky130_fd_sc_hd cells by `scripts/synth_sequencer.py` |

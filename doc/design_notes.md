@@ -22,6 +22,17 @@ schematic unless an entry says otherwise.
 - **Dead band of 1.8 V switches.** At ss, 1.7 V and -40 C a transmission gate of nfet_01v8 and
   pfet_01v8 conducts almost nothing around 0.9 V, so no sensible width meets the on-resistance
   budgets. Every signal switch uses the lvt devices.
+- **Injection offset on ctrl.** With equal minimum switches on the ctrl side of Cr, the output
+  common mode sat 2.3 mV off at tt and 4.1 mV off at ff. The ph2 switch dumped most of its charge
+  onto Cr, because vbref is a high-impedance replica gate. A 200 fF MIM now decouples vbref inside
+  the cmfb block, and the ph1 switch on the ctrl side is wider (0.65 um against 0.42 um).
+- **ctrl-side switch too slow.** vbref came out at 0.71 to 0.76 V, higher than first assumed. There
+  a minimum nfet_01v8 has 470 kohm at ss, so ctrl would not settle in the 400 ns reset. The
+  ctrl-side switches are minimum lvt devices (18 kohm at ss and 0.8 V).
+- **Common-mode offset after reset.** In reset the OTA's imbalance current flows through the reset
+  switches and the 200 ohm vcm source, so Cc charges off target. With 1 kohm reset switches this
+  gave 33 to 43 mV in a block test with a stand-in OTA. The reset switches were widened to
+  0.59 kohm at ss. What remains decays by about 0.8 each clock through the refresh capacitors.
 - **Clock generator leakage.** With pfet_01v8 at L = 0.15 um the clock generator drew 1.32 uA in
   sleep at ff and 105 C, because such a device leaks about 85 nA per um there (1.45 nA at
   L = 0.18 um). Every PMOS of the clock generator now has L of at least 0.2 um, and the sleep
