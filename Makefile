@@ -6,7 +6,7 @@ SEQUENCER_NETLIST := build/sequencer/sequencer.spice
 
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer sim wake loop psrr startup noise test pytest signoff clean
+.PHONY: all sequencer sim wake loop psrr startup noise crossings test pytest signoff clean
 
 all: sequencer
 
@@ -17,6 +17,10 @@ $(SEQUENCER_NETLIST): rtl/sequencer.sv scripts/synth_sequencer.py
 
 sim wake loop psrr startup noise: $(SEQUENCER_NETLIST)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
+
+# Corners the ranges allow beyond the locked three, run outside CI and recorded in doc/crossings.md
+crossings: $(SEQUENCER_NETLIST)
+	signoff sim benches/crossings.toml startup loop sim wake wake_twice ramp_enabled -j 4 --out build/crossings
 
 pytest:
 	python3 -m pytest -q tests

@@ -46,8 +46,8 @@ and the test or run that covers it. "Not yet covered" means the covering part is
      - major
      - Headroom is budgeted at ss, ff and ff with 1.7 V. The loop bench prints the gain with the
        outputs 0.25 V apart a side.
-     - loop bench ``gain_swing_db``; ``function`` row at ff; the crossing run at ff and 1.7 V
-       outside CI is not yet run
+     - loop bench ``gain_swing_db``; ``function`` row at ff; crossing run at ff, 1.7 V and 105 C
+       outside CI (``doc/crossings.md``)
    * - R5
      - 600 ns of bias settling was budgeted at tt, equal to the row, so ss would miss it.
      - major
@@ -99,4 +99,5 @@ and the test or run that covers it. "Not yet covered" means the covering part is
      - major
      - en low clears every flip-flop asynchronously, so each wake runs the whole sequence. A
        power-on reset for a ramp with en high is not built.
-     - second wake: not yet covered; power-on reset: open, listed in ``signoff/pending``
+     - second wake: ``benches/wake_twice.sp``, run outside CI (``doc/crossings.md``); power-on
+       reset: open, listed in ``signoff/pending``

@@ -49,7 +49,34 @@ sequencer. Clock low is the sampling phase (ph1) and clock high the hold phase (
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, with no layout yet, from the last whole run of
+`signoff run signoff/dahsampler.toml`, which ended SIGNOFF OPEN. A blank cell is a corner at which
+the specification does not hold that row. The supply ripple row is the worst of eight fixed-seed
+mismatch samples. Both planted faults were caught in the same run.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| settling | at most 0.1 % | 3.3e-06 | 6.6e-05 | 2.0e-06 |
+| ota_gain | at least 60 dB | 71.8 | 73.4 | 68.9 |
+| phase_margin_dm | at least 55 deg | 88.2 | 82.2 | 90.5 |
+| phase_margin_cm | at least 45 deg | 94.5 | 94.1 | 96.6 |
+| output_cm | at most 30 mV | 9.37 | 5.35 | 6.81 |
+| supply_ripple | at most 0.5 mV | 0.080 | 0.197 | |
+| wake_ready | at most 2000 ns | 1395.3 | 1395.5 | 1395.2 |
+| wake_first_sample | at most 2000 ns | 1484.8 | 1484.9 | 1484.8 |
+| wake_first_error | at most 0.1 % | 5.2e-04 | 2.0e-04 | 2.1e-04 |
+| supply_active | at most 1 mA | 0.403 | | |
+| supply_sleep | at most 2 uA | | | 0.063 |
+| function_typical | at most 5 mV | 0.170 | | |
+| function | at most 5 mV | 0.170 | 0.142 | 0.259 |
+| bias_startup | at most 600 ns | 143.9 | 213.2 | 101.3 |
+| noise (stretch) | at most 150 uV | 164.5 | 134.8 | 200.4 |
+
+The rows model_agreement, logic_bench, logic_reset, flow_violations, flow_setup_slack and
+flow_hold_slack, and the stretch row sndr, are not measured because the model, the sequencer's
+logic bench and its flow are not built yet. They stand in `signoff/pending`. The noise figure is an
+estimate from .noise, and it misses its stretch goal. Runs at the other corners that the ranges
+allow are recorded in `doc/crossings.md`.
 
 ## Use
 

@@ -62,8 +62,26 @@ schematic unless an entry says otherwise.
 - **Comparison read as a redirect.** ngspice's control language takes `>` as an output redirect,
   so the noise bench's operating-point check failed to parse. It uses `gt`.
 
+## Planted faults
+
+- **A fault that moves the operating point is not a catch.** The first OTA fault tied the PMOS
+  cascode gates to vbp. That pushes the sources into triode, so the sink current needed by the
+  common-mode loop no longer matches the replica, and the output common mode moves 32 to 48 mV at
+  tt and ff. The loop bench then refuses its operating point and prints no gain, which the sign-off
+  counts as a run error, not as a missed row. Gates tied to vss do not serve either, because a PMOS
+  whose threshold is near 1 V still cascodes there (70 dB at tt). The fault now draws the four
+  cascodes at the kit's minimum length of 0.15 um. The currents stay put and the gain falls to 53,
+  56 and 50 dB at tt, ss and ff.
+
 ## Open
 
-- **Noise over the stretch goal.** The noise estimate is 165 uV at tt and 201 uV at ff against the
+- **Common-mode margin after reset at ff and -40 C.** The first hold after ready sits 27.9 mV off
+  0.9 V at ff, 1.9 V and -40 C (crossing run, `doc/crossings.md`), against the 30 mV row. The reset
+  leaves Cc charged off target while the OTA's imbalance current flows through the reset switches,
+  and the refresh capacitors remove it at about 0.9 each clock. The locked corners show at most
+  9.4 mV. Releasing cm_rst where no hold current flows, or a longer reset with the outputs shorted,
+  are the candidates.
+
+- **Noise over the stretch goal.** The noise estimate is 164.5 uV at tt and 200.4 uV at ff against the
   150 uV goal. Most of it is the hold-phase noise of the OTA, whose PMOS sources carry twice the
   input pair's current. This is a stretch row and gates nothing.
