@@ -20,11 +20,13 @@ and the test or run that covers it. "Not yet covered" means the covering part is
        leakage at ff moves such a node by tens of volts, the sinks turn off and the outputs rail,
        so the .ac measures a railed amplifier.
      - major
-     - Top plates reach vcmi through 1 GH inductors, each Cc gets its held voltage from a source
-       and a 1 GH inductor, the gain is read at the OTA's pins, and no figure is printed when the
-       output common mode or a top plate is more than 30 mV off.
+     - Top plates reach vcmi through 1 GH inductors. ctrl gets the held voltage of the Cc pair
+       from one controlled source on the output common mode and a 1 GH inductor (a source for
+       each Cc would tie the outputs together at DC). The gain is read at the OTA's pins, and no
+       figure is printed when the output common mode or a top plate is more than 30 mV off.
      - loop bench (``loop_post.py`` refuses an offset operating point, tested with
-       ``tests/cases/loop_op_offset.txt``); noise bench checks its own operating point
+       ``tests/cases/loop_op_cm_off.txt`` and ``loop_op_top_off.txt``); the noise bench checks its
+       own operating point
    * - R2
      - The start-up branch detects the zero-current state, which power-down forces, so at ff its
        injector fights the pull-down and draws several times the 2 uA sleep row.
