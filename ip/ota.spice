@@ -22,13 +22,4 @@ xm10 sinkn ctrl vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd
 xcsp topp botp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                            $ 2 pF, kT/C of 64 uV rms differential
 xcsn topn botn sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* WIRE LOADS
-cw_tail tail vss 3f
-cw_foldp foldp vss 5f
-cw_foldn foldn vss 5f
-cw_sinkp sinkp vss 2f
-cw_sinkn sinkn vss 2f
-cw_topp topp vss 2f
-cw_topn topn vss 2f
-cw_ctrl ctrl vss 4f
 .ends ota
