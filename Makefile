@@ -15,6 +15,18 @@ sequencer: $(SEQUENCER_NETLIST)
 $(SEQUENCER_NETLIST): rtl/sequencer.sv scripts/synth_sequencer.py
 	python3 scripts/synth_sequencer.py
 
+.PHONY: layout layout-png
+
+layout: build/gds/ota.gds
+
+build/gds/ota.gds: layout/ota.py ip/ota.spice
+	python3 layout/ota.py
+
+layout-png: doc/ota_layout.png
+
+doc/ota_layout.png: layout/render.py build/gds/ota.gds
+	python3 layout/render.py
+
 sim wake loop psrr startup noise: $(SEQUENCER_NETLIST)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
 

@@ -62,6 +62,12 @@ schematic unless an entry says otherwise.
 - **Comparison read as a redirect.** ngspice's control language takes `>` as an output redirect,
   so the noise bench's operating-point check failed to parse. It uses `gt`.
 
+## OTA layout
+
+- **Blank layout picture.** The first PNG from `layout/render.py` was white and 4 kB, because the
+  last argument of `save_image_with_options` is monochrome and had been passed as true. It is now
+  false, and the picture shows every layer with the port labels.
+
 ## Planted faults
 
 - **A fault that moves the operating point is not a catch.** The first OTA fault tied the PMOS
