@@ -3,41 +3,47 @@ TEMP ?= 27
 CONFIG := signoff/dahsampler.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER_NETLIST := build/sequencer/sequencer.spice
+GDS := build/gds/ota.gds
+BUILT := $(SEQUENCER_NETLIST) $(GDS)
 
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer sim wake loop psrr startup noise crossings test pytest signoff clean
+.PHONY: all sequencer layout layout-png sim wake loop psrr startup noise extract crossings test pytest signoff clean
 
-all: sequencer
+all: sequencer layout
 
 sequencer: $(SEQUENCER_NETLIST)
 
 $(SEQUENCER_NETLIST): rtl/sequencer.sv scripts/synth_sequencer.py
 	python3 scripts/synth_sequencer.py
 
-.PHONY: layout layout-png
+layout: $(GDS)
 
-layout: build/gds/ota.gds
-
-build/gds/ota.gds: layout/ota.py ip/ota.spice
+$(GDS): layout/ota.py ip/ota.spice
 	python3 layout/ota.py
 
 layout-png: doc/ota_layout.png
 
-doc/ota_layout.png: layout/render.py build/gds/ota.gds
+doc/ota_layout.png: layout/render.py $(GDS)
 	python3 layout/render.py
 
-sim wake loop psrr startup noise: $(SEQUENCER_NETLIST)
+# Every bench simulates the drawn OTA from its extraction, so each waits for the GDS.
+sim wake loop psrr startup noise: $(BUILT)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
 
-# Corners the ranges allow beyond the locked three, run outside CI and recorded in doc/crossings.md
-crossings: $(SEQUENCER_NETLIST)
-	signoff sim benches/crossings.toml startup loop sim wake wake_twice ramp_enabled -j 4 --out build/crossings
+# Extraction of the drawn OTA, then the whole macro again on it
+extract: $(BUILT)
+	signoff extract signoff/ota.toml ota
+	signoff sim $(CONFIG) sim --corner $(CORNER) --at temp=$(TEMP) --out build/extract
+
+# Corners the ranges allow beyond the locked four, run outside CI and recorded in doc/crossings.md
+crossings: $(BUILT)
+	signoff sim benches/crossings.toml startup loop sim wake wake_twice ramp -j 4 --out build/crossings
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: $(SEQUENCER_NETLIST)
+signoff: $(BUILT)
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

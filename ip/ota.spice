@@ -6,20 +6,28 @@ xm1 foldp topp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=12 ad=17.4 as=
 xm2 foldn topn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=6.96 ps=17
 
 * PMOS SOURCES AND CASCODES
-xm3 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=20 ad=43.5 as=43.5 pd=11.6 ps=26.6     $ 16x the bias diode; long for ro at the folding node
-xm4 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=20 ad=43.5 as=43.5 pd=11.6 ps=26.6
-xm5 outp vcasp foldp vdd sky130_fd_pr__pfet_01v8 w=76 l=0.5 nf=10 ad=22 as=22 pd=5.8 ps=21          $ folding pole near 600 MHz against 1.7 mS of gm
-xm6 outn vcasp foldn vdd sky130_fd_pr__pfet_01v8 w=76 l=0.5 nf=10 ad=22 as=22 pd=5.8 ps=21
+* The sources carry 1.5 times the pair's share, so the folded branch runs at half the pair's
+* current and the sinks need little gm, for low noise and a low input-referred offset.
+xm3 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=16 ad=34.8 as=39.15 pd=4.64 ps=35.22  $ 12.8x the bias diode, 140 uA; 2 um for area and a low offset
+xm4 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=16 ad=34.8 as=39.15 pd=4.64 ps=35.22
+xm5 outp vcasp foldp vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=2.9 ps=13.48   $ folding pole near 500 MHz
+xm6 outn vcasp foldn vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=2.9 ps=13.48
 
 * NMOS CASCODES AND SINKS
-xm7 outp vcasn sinkp vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=1.16 ps=13.2
-xm8 outn vcasn sinkn vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=1.16 ps=13.2
-xm9 sinkp ctrl vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=2.32 ps=14.3        $ gate is the common-mode control node; 8x the vbref replica
-xm10 sinkn ctrl vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=2.32 ps=14.3
+xm7 outp vcasn sinkp vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xm8 outn vcasn sinkn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xm9 sinkp ctrl vss vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74      $ gate is the common-mode control node; 2x the vbref replica
+xm10 sinkn ctrl vss vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74    $ 1.5 um for area, a third of the pair's gm
 
 * SAMPLING CAPACITORS
 * Top plate (c0) on the amplifier input, so the bottom plate's parasitic hangs on the driven node.
 xcsp topp botp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                            $ 2 pF, kT/C of 64 uV rms differential
 xcsn topn botn sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* HOLD LOAD
+* A differential load narrows the hold-phase noise bandwidth, which settling can spare. Two
+* halves of opposite orientation give each output one bottom plate.
+xclp outp outn sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2                                              $ 300 fF
+xcln outn outp sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
 .ends ota

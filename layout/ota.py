@@ -27,8 +27,9 @@ ROWS = [
     (("xm0",), "bottom", {"drain": "top"}),
 ]
 CAPS = ("xcsp", "xcsn")
+HOLDS = ("xclp", "xcln")
 
-MAX_FINGER = 8.0    # wider schematic fingers are drawn as several
+MAX_FINGER = 16.0   # wider schematic fingers are drawn as several
 DUMMIES = 1         # at each end of a row
 BREAK = 0.3         # diffusion gap where neighbouring fingers share no net
 TRACK_START, TRACK_PITCH, BUS = 1.0, 0.6, 0.3
@@ -36,6 +37,7 @@ TAP = 0.41
 ROW_GAP = 1.5
 CAP_GAP = 2.4       # between the two capm plates
 CAP_MARGIN = 0.3    # met3 bottom plate around capm
+HOLD_GAP = 1.0      # between a hold capacitor and the rows beside it
 RAIL = 1.0
 
 
@@ -334,6 +336,36 @@ def main():
         canvas.box("met3", x - 0.3, spot - 0.3, x + 0.3, spot + 0.3)
         canvas.via("via3", x, spot, 0.2)
         canvas.via("via2", x, spot, 0.2)
+
+    # Hold capacitors beside the output buses
+    for name in HOLDS:
+        cap = devices[name]
+        plate, base = cap["nets"]
+        owner = next(row for row in rows if row.track(plate) is not None)
+        hand = owner.hand[plate]
+        w, l = grid(cap["w"]), grid(cap["l"])
+        low, high = sorted(owner.track(net) for net in cap["nets"])
+        bottom = low - 0.3  # foot of the bottom plate tab, which spans both buses
+        top = bottom + 1.5 + 2 * CAP_MARGIN + l
+        beside = [row.half for row in rows if row.y - row.below < top and row.y + row.above > bottom]
+        inner = max(beside) + HOLD_GAP
+        centre = hand * grid(inner + CAP_MARGIN + w / 2)
+        draw_cap(canvas, centre, top, w, l, plate, base)
+        canvas.via("via2", centre, owner.track(base), 0.2)
+
+        # Top plate strap on met4, down to its own bus beside the row
+        # Both straps and landings cover both buses, so the two outputs carry mirrored metal.
+        x = hand * grid(inner - 1.5)
+        plate_bottom = top - CAP_MARGIN - l
+        edge = hand * (inner + CAP_MARGIN + 1)
+        canvas.box("met4", x - 0.3, low - 0.3, x + 0.3, plate_bottom + 0.8)
+        canvas.box("met4", x, plate_bottom + 0.2, edge, plate_bottom + 0.8)
+        canvas.box("met3", x - 0.3, low - 0.3, x + 0.3, high + 0.3)
+        canvas.via("via3", x, owner.track(plate), 0.2)
+        canvas.via("via2", x, owner.track(plate), 0.2)
+        for net, end in ((plate, x), (base, centre)):
+            spot = owner.track(net)
+            canvas.box("met2", 0, spot - BUS / 2, end + hand * 0.3, spot + BUS / 2)
 
     # Port labels
     for port in ports:
