@@ -37,10 +37,10 @@ xshnp refresh_n_out ph1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1
 xshnc refresh_n_ctrl ph1 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.35 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as xshpc
 
 * RESET
-xrstpn outp cm_rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 0.6 kohm at ss with xrstpp
-xrstpp outp cm_rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ keeps the drop of the OTA current in reset small
-xrstnn outn cm_rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ as xrstpn
-xrstnp outn cm_rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ as xrstpp
+xrstpn outp cm_rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.4 kohm at ss with xrstpp; the replica leaves little current to carry
+xrstpp outp cm_rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ small, so its release kicks the outputs little
+xrstnn outn cm_rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xrstpn
+xrstnp outn cm_rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xrstpp
 xrstc ctrl cm_rst vbref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; lvt settles ctrl from 0 V well within the reset
 xrstin cm_rstb cm_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xrstip cm_rstb cm_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 1 ns edge at ss into both reset pfets; l=0.2 leaks 0.5 nA, not 66 nA, at ff and 105 C
