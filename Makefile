@@ -8,7 +8,7 @@ BUILT := $(SEQUENCER_NETLIST) $(GDS)
 
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer layout layout-png sim wake loop psrr startup noise extract crossings test pytest signoff clean
+.PHONY: all sequencer layout layout-png sim wake loop psrr startup noise ramp retention extract crossings test pytest signoff clean
 
 all: sequencer layout
 
@@ -28,7 +28,7 @@ doc/ota_layout.png: layout/render.py $(GDS)
 	python3 layout/render.py
 
 # Every bench simulates the drawn OTA from its extraction, so each waits for the GDS.
-sim wake loop psrr startup noise: $(BUILT)
+sim wake loop psrr startup noise ramp retention: $(BUILT)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
 
 # Extraction of the drawn OTA, then the whole macro again on it

@@ -31,7 +31,7 @@ vvcmi vcmi_src 0 0.9
 rvcmi vcmi_src vcmi 200
 
 * CORE AND SAR LOAD
-xdut vdd 0 inp inn outp outn vcm vcmi clk bias_en clk_en cm_rst dahsampler_core
+xdut vdd 0 inp inn outp outn vcm vcmi clk bias_en clk_en cm_rst bias_ok dahsampler_core
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
@@ -40,30 +40,30 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save clk outp outn
+save clk outp outn vdd bias_ok
 
 tran 0.1n 1.2u 0 0.2n
-wrdata psrr0.txt v(clk) v(outp) v(outn)
+wrdata psrr0.txt v(clk) v(outp) v(outn) v(vdd) v(bias_ok)
 
 alterparam ripple=0.05
 alterparam ripple_delay=0.5n
 reset
 tran 0.1n 1.2u 0 0.2n
-wrdata psrr1.txt v(clk) v(outp) v(outn)
+wrdata psrr1.txt v(clk) v(outp) v(outn) v(vdd) v(bias_ok)
 
 alterparam ripple_delay=25.5n
 reset
 tran 0.1n 1.2u 0 0.2n
-wrdata psrr2.txt v(clk) v(outp) v(outn)
+wrdata psrr2.txt v(clk) v(outp) v(outn) v(vdd) v(bias_ok)
 
 alterparam ripple_delay=39.5n
 reset
 tran 0.1n 1.2u 0 0.2n
-wrdata psrr3.txt v(clk) v(outp) v(outn)
+wrdata psrr3.txt v(clk) v(outp) v(outn) v(vdd) v(bias_ok)
 
 alterparam ripple_delay=14.5n
 reset
 tran 0.1n 1.2u 0 0.2n
-wrdata psrr4.txt v(clk) v(outp) v(outn)
+wrdata psrr4.txt v(clk) v(outp) v(outn) v(vdd) v(bias_ok)
 .endc
 .end

@@ -1,4 +1,4 @@
-dahsampler bias start-up from power-down and from a supply ramp
+dahsampler bias start-up from power-down and from a supply ramp, and bias_ok on a supply fall
 
 * The bias runs on its own supply source so that its branch current, a fixed multiple of the
 * reference, can be read alone. The OTA it biases shares the same waveform on a second source.
@@ -7,13 +7,16 @@ dahsampler bias start-up from power-down and from a supply ramp
 .param t_ramp=100n
 .param t_range=1.1u
 .param ramp_rate=1.7e6
+.param fall_mode=0
+.param t_fall=2.6u
+.param fall_rate=0.1e6
 
 .include ../ip/bias.spice
 .include ../ip/ota.spice
 
 * SUPPLIES
-vbiasdd vdd_bias 0 pwl(0 {ramp_mode ? 0 : vdd} {t_ramp} {ramp_mode ? 0 : vdd} {t_range} {ramp_mode ? 1.7 : vdd} {t_range + (vdd - 1.7) / ramp_rate + 1p} {vdd})
-votadd vdd_ota 0 pwl(0 {ramp_mode ? 0 : vdd} {t_ramp} {ramp_mode ? 0 : vdd} {t_range} {ramp_mode ? 1.7 : vdd} {t_range + (vdd - 1.7) / ramp_rate + 1p} {vdd})
+vbiasdd vdd_bias 0 pwl(0 {ramp_mode ? 0 : vdd} {t_ramp} {ramp_mode ? 0 : vdd} {t_range} {ramp_mode ? 1.7 : vdd} {t_range + (vdd - 1.7) / ramp_rate + 1p} {vdd} {t_fall} {vdd} {t_fall + (vdd - 0.6) / fall_rate} {fall_mode ? 0.6 : vdd})
+votadd vdd_ota 0 pwl(0 {ramp_mode ? 0 : vdd} {t_ramp} {ramp_mode ? 0 : vdd} {t_range} {ramp_mode ? 1.7 : vdd} {t_range + (vdd - 1.7) / ramp_rate + 1p} {vdd} {t_fall} {vdd} {t_fall + (vdd - 0.6) / fall_rate} {fall_mode ? 0.6 : vdd})
 
 * ENABLE
 * In ramp mode the enable is high from the start, through the same kit inverter.
@@ -23,7 +26,7 @@ ren en_b en_sel 1
 cen en_sel 0 10f
 
 * DEVICE UNDER TEST
-xdut vdd_bias 0 bias_en vbn vbp vcasn vcasp vbref bias
+xdut vdd_bias 0 bias_en vbn vbp vcasn vcasp vbref bias_ok bias
 vtopp topp 0 0.9
 vtopn topn 0 0.9
 xota vdd_ota 0 topp topn botp botn outp outn vbref vbn vbp vcasn vcasp ota
@@ -37,7 +40,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save vbiasdd#branch bias_en
+save vbiasdd#branch bias_en vdd_bias bias_ok
 
 * enable edge from power-down
 tran 0.5n 2u
@@ -50,5 +53,12 @@ reset
 tran 0.5n 2.5u
 let iref = -i(vbiasdd)
 wrdata startup_ramp.txt iref
+
+* supply falling at 0.1 V/us from 2.6 us, for the supply at which bias_ok falls
+alterparam ramp_mode=0
+alterparam fall_mode=1
+reset
+tran 2n 16u
+wrdata startup_fall.txt v(vdd_bias) v(bias_ok)
 .endc
 .end

@@ -3,8 +3,10 @@ Design review findings
 
 The plan was reviewed before design work by reading and hand arithmetic, with no simulation.
 Each finding was folded into the plan. A second set of cases came from a later reading of the
-plan and the specification (S1 and S2). The table gives the failing case, its severity, the fix,
-and the test or run that covers it. "Not yet covered" means the covering part is not built.
+plan and the specification (S1 and S2). The first landing was then read as a netlist and run
+outside CI (R11 to R16), and the changed plan was read once more (R17 to R21). The table gives
+the failing case, its severity, the fix, and the test or run that covers it. "Not yet covered"
+means the covering part is not built.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +62,8 @@ and the test or run that covers it. "Not yet covered" means the covering part is
        planted fault it fails no row.
      - major
      - Plant slips with large effects aimed at short benches.
-     - not yet covered (faults are pending)
+     - signoff faults check: ``ota_cascode_length`` fails ``ota_gain`` and ``sha_flip_phase``
+       fails ``function_typical``
    * - R7
      - The model takes its gain from the transistors at the same corner, so a gain fault moves the
        model too and model agreement stays within 1 mV.
@@ -99,7 +102,85 @@ and the test or run that covers it. "Not yet covered" means the covering part is
        state, so ready can rise before the bias has started. A second wake could also skip the
        sequence if en low did not clear the flip-flops.
      - major
-     - en low clears every flip-flop asynchronously, so each wake runs the whole sequence. A
-       power-on reset for a ramp with en high is not built.
-     - second wake: ``benches/wake_twice.sp``, run outside CI (``doc/crossings.md``); power-on
-       reset: open, listed in ``signoff/pending``
+     - en low or bias_ok low clears every flip-flop asynchronously, so each wake, a supply ramp
+       with en high and a dip that stops the bias all run the whole sequence.
+     - second wake: ``benches/wake_twice.sp``, run outside CI (``doc/crossings.md``); ramp and
+       dip: ramp bench ``sequence_edges`` (row ``supply_dip_sequence``), caught fault
+       ``fault_power_on_clear``
+
+   * - R11
+     - At ff and -40 C the first hold after ready sat 26.5 mV (1.7 V) and 27.9 mV (1.9 V) off
+       0.9 V, and mismatch spread it by about 7 mV sigma, so the 30 mV row failed there with
+       mismatch.
+     - major
+     - The replica is half an OTA half (R19). Cc and Cr are doubled to 400 fF and 100 fF, so the
+       floating control node moves the output common mode less when it settles after the reset.
+       ff_cold is a locked corner.
+     - ``output_cm`` at four corners; project row ``output_cm_mismatch`` over 8 samples at every
+       corner
+   * - R12
+     - Only the ripple row saw mismatch, yet the offset reaches the held output one for one.
+     - major
+     - Project rows ``hold_error_mismatch`` (tt, ss) and ``output_cm_mismatch`` (every corner) on the
+       sim bench over 8 fixed-seed samples.
+     - the two project rows in ``signoff/dahsampler.toml``
+   * - R13
+     - A supply ramp or dip with en high leaves the sequencer in any state, and nothing clears it.
+     - major
+     - bias_ok from the start-up detector; every flip-flop is cleared while en or bias_ok is low.
+     - ramp bench (R17)
+   * - R14
+     - Once the OTA is drawn, a fault planted in its schematic changes nothing that is simulated.
+     - major
+     - ``layout/ota.py`` reads W, L and nf from ``ip/ota.spice``, and the cascode fault rebuilds the
+       GDS with ``make layout``.
+     - signoff faults check, ``ota_cascode_length`` on ``ota_gain`` with the OTA extracted
+   * - R15
+     - The noise estimate was 164.5 uV at tt and 200.4 uV at ff against the 150 uV stretch goal.
+     - minor
+     - The sources carry 1.5 times the pair's share, so the sinks need a third of the pair's gm,
+       and a 600 fF differential hold load narrows the noise bandwidth. Three attempts are
+       recorded in ``doc/design_notes.md``.
+     - noise bench ``total_uv`` (stretch row)
+   * - R16
+     - The review table still called the planted faults pending.
+     - minor
+     - R6 names the faults and the rows they fail.
+     - this table
+   * - R17
+     - A ramp from 0 V can't show the power-on fault, because the latches settle by their own
+       asymmetry and no ready state exists at 0 V.
+     - major
+     - After a normal wake to ready, the supply dips to 0.9 V for 2 us and ramps back. Ready must
+       fall in the dip and rise only after the whole sequence. The fault ``fault_power_on_clear``
+       leaves bias_ok out of the clear.
+     - ramp bench at every corner; signoff faults check
+   * - R18
+     - The pair alone is about 1.4 mV sigma, and with the first cut's sources and sinks the
+       input-referred offset was about 2.1 mV sigma, so the worst of 8 samples could pass 5 mV.
+     - major
+     - The sinks carry half the pair's current at 1.5 um, and the sources are 2 um long with 2.5
+       times the area. The pair is unchanged, because a larger one lowers the feedback factor.
+     - project row ``hold_error_mismatch`` over 8 samples at tt and ss
+   * - R19
+     - The one-eighth replica alone gave about 4.4 mV sigma of output common mode, and 12 mV of
+       systematic error at ff_cold.
+     - major
+     - The replica is half an OTA half at the OTA's own lengths, with its input copy cascoded so
+       that its tail device sees the OTA tail's drain voltage.
+     - project row ``output_cm_mismatch`` over 8 samples at every corner
+   * - R20
+     - The layout script reads only sizes from the schematic, so a wiring slip planted there never
+       reaches the extracted OTA.
+     - major
+     - The cascode fault is a size slip (cascodes at 0.15 um) rebuilt with ``make layout``, and it
+       fails the gain row at all four corners, ff_cold included. The model's fault will be the same
+       slip.
+     - signoff faults check on ``ota_gain``
+   * - R21
+     - A layout key only in the sign-off configuration would leave the crossing runs on a bare
+       schematic, and bench targets could run before the GDS exists.
+     - minor
+     - The ota cell's layout key is in ``benches/dahsampler_benches.toml``, which both
+       configurations include, and every simulation target in the Makefile depends on the GDS.
+     - ``make crossings``, recorded in ``doc/crossings.md``

@@ -1,4 +1,4 @@
-.subckt bias vdd vss bias_en vbn vbp vcasn vcasp vbref
+.subckt bias vdd vss bias_en vbn vbp vcasn vcasp vbref bias_ok
 
 * CONSTANT-GM CORE
 xmn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
@@ -10,24 +10,26 @@ xmp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=1.16
 * TAIL AND SOURCE BIAS
 xmp3 vbn pg vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=1.16 ps=15.2
 xmnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ tail is 16x
-xmn3 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=9.4 l=1 nf=2 ad=2.73 as=2.73 pd=1.16 ps=10.6  $ sources are 16x
+xmn3 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16         $ 45 uA slews the 10 pF of source gates on vbp in about 250 ns at ss
+xmpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=75.2 l=2 nf=8 ad=10.904 as=13.63 pd=2.32 ps=21.7  $ sources are 3.2x, at their length
 
 * CASCODE BIAS
 * Long, narrow diodes put each cascode gate one overdrive and some margin beyond its mirror.
 xmp4 vcasn pg vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=1.16 ps=15.2
-xmnc vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmnc vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmn4 vcasp vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmpc vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * SINK REPLICA FOR VBREF
-* One eighth of an OTA half, with the input device replaced by half the tail. Its sink is
-* diode-connected through its cascode, so vbref is the gate voltage the real sinks need.
-xrp3 repf vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18.75 l=1 nf=2 ad=5.44 as=5.44 pd=1.16 ps=19.9
-xrn1 repf vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrp5 vbref vcasp repf vdd sky130_fd_pr__pfet_01v8 w=9.5 l=0.5 nf=2 ad=2.76 as=2.76 pd=1.16 ps=10.7
-xrn7 vbref vcasn reps vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xrn9 reps vbref vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Half of an OTA half at the OTA's own lengths, so vbref keeps the current density, the lengths
+* and the mismatch area of the sinks it biases. Its sink is diode-connected through its cascode,
+* so vbref is the gate voltage that the real sinks need.
+xrp3 repf vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=8 ad=17.4 as=21.75 pd=2.32 ps=32.9                 $ half of xm3
+xrt reptail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16              $ a quarter of the tail, one input's half share
+xri repf vcasn reptail vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=1.16 ps=11.16         $ holds reptail near the OTA's tail node, 0.21 to 0.39 V over corners
+xrp5 vbref vcasp repf vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=1.74 ps=11.74          $ half of xm5
+xrn7 vbref vcasn reps vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ half of xm7
+xrn9 reps vbref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16            $ half of xm9
 
 * START-UP
 * The sense inverter is weak on top, so it flips only while ng sits near ground. It and the
@@ -39,6 +41,19 @@ xsd start bias_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xms pg start inject vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmse inject bias_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* bias_ok
+* Below about 1.3 V the core falls out of regulation without reaching its zero-current state, and
+* ng still sits near 0.5 V at 0.9 V, so the sense inverter alone would report a running core. xhn
+* pulls headroom low once pg falls a threshold below ng, which happens only when the PMOS mirror
+* runs out of supply.
+xhp headroom pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ weak copy of xmp2
+xhn headroom ng pg vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ trips at a supply of 1.2 to 1.36 V
+xhs headroom start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ beats xhp while the injector pulls pg down
+xbip headroom_b headroom vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L = 0.5 for sleep leakage
+xbin headroom_b headroom vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xbip
+xbop bias_ok headroom_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the clear gate and its wire
+xbon bias_ok headroom_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xbip
+
 * POWER-DOWN
 xip bias_enb bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin bias_enb bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -49,6 +64,7 @@ xpd4 vbn bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xpd5 vcasp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpd6 vcasn bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpd7 vbref bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd8 headroom bias_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ headroom floats otherwise
 
 * WIRE LOADS
 cw_ng ng vss 2f
@@ -56,7 +72,11 @@ cw_pg pg vss 3f
 cw_nr nr vss 2f
 cw_repf repf vss 1f
 cw_reps reps vss 1f
+cw_reptail reptail vss 1f
 cw_start start vss 1f
+cw_headroom headroom vss 1f
+cw_headroom_b headroom_b vss 1f
+cw_bias_ok bias_ok vss 3f
 cw_vbn vbn vss 10f
 cw_vbp vbp vss 10f
 cw_vcasn vcasn vss 10f

@@ -1,7 +1,8 @@
 .subckt dahsampler vdd vss inp inn outp outn vcm vcmi clk en ready
-xsequencer vdd vss clk en bias_en clk_en cm_rst ready sequencer
-xcore vdd vss inp inn outp outn vcm vcmi clk bias_en clk_en cm_rst dahsampler_core
+xsequencer vdd vss clk en bias_ok bias_en clk_en cm_rst ready sequencer
+xcore vdd vss inp inn outp outn vcm vcmi clk bias_en clk_en cm_rst bias_ok dahsampler_core
 cw_bias_en bias_en vss 10f
 cw_clk_en clk_en vss 5f
 cw_cm_rst cm_rst vss 10f
+cw_bias_ok bias_ok vss 5f
 .ends dahsampler

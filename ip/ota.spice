@@ -8,7 +8,7 @@ xm2 foldn topn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=12 ad=17.4 as=
 * PMOS SOURCES AND CASCODES
 * The sources carry 1.5 times the pair's share, so the folded branch runs at half the pair's
 * current and the sinks need little gm, for low noise and a low input-referred offset.
-xm3 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=16 ad=34.8 as=39.15 pd=4.64 ps=35.22  $ 12.8x the bias diode, 140 uA; 2 um for area and a low offset
+xm3 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=16 ad=34.8 as=39.15 pd=4.64 ps=35.22  $ 3.2x the bias diode, 140 uA; 2 um for area and a low offset
 xm4 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=16 ad=34.8 as=39.15 pd=4.64 ps=35.22
 xm5 outp vcasp foldp vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=2.9 ps=13.48   $ folding pole near 500 MHz
 xm6 outn vcasp foldn vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=2.9 ps=13.48

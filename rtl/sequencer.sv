@@ -5,6 +5,7 @@ module sequencer #(
 ) (
     input  logic clk,
     input  logic en,
+    input  logic bias_ok,
     output logic bias_en,
     output logic clk_en,
     output logic cm_rst,
@@ -15,6 +16,7 @@ module sequencer #(
     localparam int RESET_BITS = CM_RESET > 1 ? $clog2(CM_RESET) : 1;
 
     logic                  gated_clk;
+    logic                  clear_n;     // low while en or bias_ok is low
     logic [1:0]            sync;        // reset synchroniser
     logic [WAIT_BITS-1:0]  wait_count;
     logic                  bias_done;
@@ -22,6 +24,7 @@ module sequencer #(
 
     // CLOCK GATE AND BIAS ENABLE
     // Every flip-flop runs on the gated clock, so in sleep only the gate's latch sees clk.
+    // bias_en follows en alone, because bias_ok can rise only once the bias runs.
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .CLK(clk),
         .GATE(en),
@@ -33,9 +36,18 @@ module sequencer #(
         .X(bias_en)
     );
 
+    // CLEAR
+    // A supply dip stops the bias but not the flip-flops, so bias_ok clears them as en does and the
+    // whole sequence runs again from a running bias.
+    sky130_fd_sc_hd__and2_1 clear_gate (
+        .A(en),
+        .B(bias_ok),
+        .X(clear_n)
+    );
+
     // ENABLE SYNCHRONISER
-    always_ff @(posedge gated_clk or negedge en)
-        if (!en)
+    always_ff @(posedge gated_clk or negedge clear_n)
+        if (!clear_n)
             sync <= '0;
         else
             sync <= {sync[0], 1'b1};
@@ -43,8 +55,8 @@ module sequencer #(
     // BIAS WAIT
     assign bias_done = wait_count == WAIT_BITS'(BIAS_WAIT);
 
-    always_ff @(posedge gated_clk or negedge en)
-        if (!en)
+    always_ff @(posedge gated_clk or negedge clear_n)
+        if (!clear_n)
             wait_count <= '0;
         else if (sync[1] && !bias_done)
             wait_count <= wait_count + 1'b1;
@@ -52,8 +64,8 @@ module sequencer #(
     // CLOCK ENABLE AND COMMON-MODE RESET
     // These change on the falling edge so that clk_en never moves while clk is high,
     // because the clock generator gates clk with a plain NAND and would pass a runt phase.
-    always_ff @(negedge gated_clk or negedge en)
-        if (!en) begin
+    always_ff @(negedge gated_clk or negedge clear_n)
+        if (!clear_n) begin
             clk_en      <= 1'b0;
             cm_rst      <= 1'b0;
             reset_count <= '0;
@@ -67,8 +79,8 @@ module sequencer #(
         end
 
     // READY
-    always_ff @(posedge gated_clk or negedge en)
-        if (!en)
+    always_ff @(posedge gated_clk or negedge clear_n)
+        if (!clear_n)
             ready <= 1'b0;
         else if (clk_en && !cm_rst)
             ready <= 1'b1;

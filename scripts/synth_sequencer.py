@@ -14,9 +14,11 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LIBRARY = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 KIT_SPICE = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-PORTS = ["vdd", "vss", "clk", "en", "bias_en", "clk_en", "cm_rst", "ready"]
+PORTS = ["vdd", "vss", "clk", "en", "bias_ok", "bias_en", "clk_en", "cm_rst", "ready"]
 SUPPLY_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_1"
+CLEAR_GATE = "clear_gate"
+CLEAR_PINS = ("RESET_B", "SET_B")
 CELL_PREFIX = "sky130_fd_sc_hd__"
 
 # Cells kept out of the netlist
@@ -139,6 +141,9 @@ def check_structure(module):
     if len(gates) != 1:
         sys.exit(f"expected one {CLOCK_GATE}, found {len(gates)}")
     gated = gates[0]["connections"]["GCLK"]
+    if CLEAR_GATE not in module["cells"]:
+        sys.exit(f"no cell {CLEAR_GATE} drives the flip-flops' clear")
+    clear = module["cells"][CLEAR_GATE]["connections"]["X"]
     for name, cell in module["cells"].items():
         kind = cell["type"]
         if not kind.startswith(CELL_PREFIX):
@@ -149,6 +154,9 @@ def check_structure(module):
             clock = cell["connections"].get("CLK", cell["connections"].get("CLK_N"))
             if clock != gated:
                 sys.exit(f"flip-flop {name} is not clocked by the clock gate")
+            pins = [pin for pin in CLEAR_PINS if pin in cell["connections"]]
+            if len(pins) != 1 or cell["connections"][pins[0]] != clear:
+                sys.exit(f"flip-flop {name} is not cleared by {CLEAR_GATE}")
 
 
 def write_spice(design, module, path):

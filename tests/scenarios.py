@@ -92,32 +92,45 @@ def write_wake(folder, first_gain=8e-4, before_gain=1e-2, stop=3450 * NS, idd_si
 
 # PSRR BENCH
 # The quiet run is sampled every 0.5 ns, the rippled runs on a grid offset by 0.25 ns. A one-sample spike
-# in a rippled run is then seen at full height only on the union of both time axes.
+# in a rippled run is then seen at full height only on the union of both time axes. bias_ok rises at
+# 150 ns, as after the bias start-up, and follows the supply, ripple included.
 PSRR_AFTER = 250 * NS
 PSRR_HOLDS = 6
 PSRR_STOP = 1250 * NS
 PSRR_LEVELS = [0.2, -0.4, 0.45, -0.1, 0.3, -0.25]
+PSRR_OK_RISE = 150 * NS
+PSRR_OK_FROM = 200 * NS
+PSRR_RIPPLE = 0.05
 
 
 def psrr_holds():
     return clock_holds(100 * NS, PSRR_HOLDS)
 
 
-def psrr_columns(t, glitches):
+def psrr_columns(t, glitches, ripple=0.0, ok_dips=()):
     holds = psrr_holds()
     vd = settling(t, holds, PSRR_LEVELS, [2 * NS] * PSRR_HOLDS)
     for when, height in glitches:
         vd[np.argmin(np.abs(t - when))] += height
-    return {"time": t, "v(clk)": logic(t, holds), "v(outp)": VCM + vd / 2, "v(outn)": VCM - vd / 2}
+    vdd = VDD + ripple / 2 * np.where(np.mod(t, 50 * NS) < 25 * NS, 1.0, -1.0)
+    ok = vdd * logic(t, [(PSRR_OK_RISE, None)], 1.0)
+    for when, share in ok_dips:
+        index = np.argmin(np.abs(t - when))
+        ok[index] = share * vdd[index]
+    return {"time": t, "v(clk)": logic(t, holds), "v(outp)": VCM + vd / 2, "v(outn)": VCM - vd / 2,
+            "v(vdd)": vdd, "v(bias_ok)": ok}
 
 
-def write_psrr(folder, glitches):
-    """glitches: for each rippled run, (hold index, offset into the hold, height in volts) triples."""
+def write_psrr(folder, glitches, ok_dips=None):
+    """glitches: for each rippled run, (hold index, offset into the hold, height in volts) triples.
+    ok_dips: run number to (instant, bias_ok as a share of the supply) pairs."""
     holds = psrr_holds()
-    write_table(Path(folder) / "psrr0.txt", psrr_columns(grid(PSRR_STOP), []))
+    ok_dips = ok_dips or {}
+    write_table(Path(folder) / "psrr0.txt", psrr_columns(grid(PSRR_STOP), [], ok_dips=ok_dips.get(0, ())))
     for number, run in enumerate(glitches, start=1):
         placed = [(holds[index][0] + offset, height) for index, offset, height in run]
-        write_table(Path(folder) / f"psrr{number}.txt", psrr_columns(grid(PSRR_STOP, offset=0.25 * NS), placed))
+        write_table(Path(folder) / f"psrr{number}.txt",
+                    psrr_columns(grid(PSRR_STOP, offset=0.25 * NS), placed, PSRR_RIPPLE, ok_dips.get(number, ())))
 
 
 # STARTUP BENCH
@@ -143,9 +156,25 @@ RAMP_SHAPE = [(300 * NS, 0.97), (400 * NS, 1.0)]
 RAMP_NS = 300 + 100 * 2 / 3
 
 
+# Supply falling at 0.1 V/us from 2.6 us to 0.6 V, with bias_ok high from 100 ns until the supply
+# passes the stop voltage.
+FALL_AT = 2.6 * US
+FALL_RATE = 0.1 / US
+STOP_V = 1.3
+
+
+def write_startup_fall(path, stop_v=STOP_V, ok_from=100 * NS):
+    t = grid(16 * US, step=STARTUP_STEP)
+    end = FALL_AT + (VDD - 0.6) / FALL_RATE
+    vdd = np.interp(t, [t[0], FALL_AT, end, t[-1]], [VDD, VDD, 0.6, 0.6])
+    stop = None if stop_v is None else FALL_AT + (VDD - stop_v) / FALL_RATE
+    write_table(path, {"time": t, "v(vdd_bias)": vdd, "v(bias_ok)": vdd * logic(t, [(ok_from, stop)], 1.0)})
+
+
 def write_startup_pair(folder, enable_shape=ENABLE_SHAPE, ramp_shape=RAMP_SHAPE):
     write_startup(Path(folder) / "startup_enable.txt", ENABLE_AT, enable_shape)
     write_startup(Path(folder) / "startup_ramp.txt", RAMP_AT, ramp_shape)
+    write_startup_fall(Path(folder) / "startup_fall.txt")
 
 
 # LOOP BENCH
@@ -189,3 +218,48 @@ def write_loop(folder, dm=None, cm=None, gain=None, swing=None, op=GOOD_OP, freq
     write_table(folder / "loop_gain.txt", {"frequency": frequency, "a": gain})
     if swing is not None:
         write_table(folder / "loop_gain_swing.txt", {"frequency": frequency, "a": swing})
+
+
+# RAMP BENCH
+# The supply ramps from 0 at 100 ns to VDD at 1.1 us, falls to the dip level from 3 us to 3.1 us, stays
+# there to 5.1 us and ramps back by 6.1 us. Clock rises at 100 ns + k x 200 ns and falls 100 ns later.
+# bias_ok rises 50 ns after a falling clock edge, so a count of falling edges comes out one short.
+RAMP_CLOCK = [(100 * NS + index * 200 * NS, 200 * NS + index * 200 * NS) for index in range(39)]
+RAMP_OK_FIRST = 850 * NS
+RAMP_OK_FALL = 3080 * NS
+RAMP_CLEAR = 5650 * NS
+RAMP_READY_FALL = 3082 * NS
+RAMP_STOP = 8 * US
+RAMP_SEQUENCE = 7
+
+
+def ramp_supply(t, dip_level):
+    return np.interp(t, [0, 100 * NS, 1.1 * US, 3 * US, 3.1 * US, 5.1 * US, 6.1 * US, t[-1]],
+                     [0, 0, VDD, VDD, dip_level, dip_level, VDD, VDD])
+
+
+def ready_edge(after, edges):
+    """Instant ready rises: 0.3 ns after the given count of rising clock edges from an instant."""
+    rises = [start for start, _ in RAMP_CLOCK if start > after]
+    return rises[edges - 1] + 0.3 * NS
+
+
+def write_ramp(folder, dip_level=0.9, first_edges=RAMP_SEQUENCE, sequence_edges=RAMP_SEQUENCE,
+               ready_falls=True, ok_falls=True, ready_returns=True, power_up_high=False, stop=RAMP_STOP):
+    t = grid(stop)
+    vdd = ramp_supply(t, dip_level)
+    ok = [(RAMP_OK_FIRST, RAMP_OK_FALL if ok_falls else None)] + ([(RAMP_CLEAR, None)] if ok_falls else [])
+    if ready_falls:
+        ready = [(ready_edge(RAMP_OK_FIRST, first_edges), RAMP_READY_FALL)]
+        if ready_returns:
+            ready.append((ready_edge(RAMP_CLEAR, sequence_edges), None))
+    else:
+        ready = [(ready_edge(RAMP_OK_FIRST, first_edges), None)]
+    if power_up_high:
+        ready.insert(0, (500 * NS, 700 * NS))
+
+    # Every logic level follows the supply of its instant, as on the dipping rail.
+    write_table(Path(folder) / "ramp.txt", {
+        "time": t, "v(vdd)": vdd, "v(clk)": vdd * logic(t, RAMP_CLOCK, 1.0),
+        "v(ready)": vdd * logic(t, ready, 1.0), "v(xdut.bias_ok)": vdd * logic(t, ok, 1.0),
+    })

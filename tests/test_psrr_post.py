@@ -3,9 +3,9 @@ import pytest
 
 import psrr_post
 from records import NS, assert_refused, measured, run_post, truncate
-from scenarios import PSRR_AFTER, write_psrr
+from scenarios import PSRR_AFTER, PSRR_OK_FROM, PSRR_OK_RISE, PSRR_RIPPLE, VDD, write_psrr
 
-AFTER = ["--after", f"{PSRR_AFTER:g}"]
+AFTER = ["--after", f"{PSRR_AFTER:g}", "--ok-from", f"{PSRR_OK_FROM:g}"]
 BASE_SPIKES = [[(2, 95 * NS, 1e-4)], [(3, 40 * NS, 5e-3)], [(5, 120 * NS, 2e-2)], [(0, 95 * NS, 1e-2)]]
 
 
@@ -18,7 +18,10 @@ def test_harness_run_takes_the_worst_run(tmp_path):
     spikes = [list(run) for run in BASE_SPIKES]
     spikes[1].append((4, 99 * NS, -4.5e-4))
     write_psrr(tmp_path, spikes)
-    assert measured(run_post("psrr_post.py", tmp_path, *AFTER)) == {"err_mv": pytest.approx(0.45, rel=1e-6)}
+    assert measured(run_post("psrr_post.py", tmp_path, *AFTER)) == {
+        "err_mv": pytest.approx(0.45, rel=1e-6),
+        "ok_min_pct": pytest.approx(100.0, rel=1e-9),
+    }
 
 
 @pytest.mark.parametrize("order", ["worst_first", "worst_last"])
@@ -70,3 +73,35 @@ def test_rippled_run_without_a_hold_is_refused(tmp_path):
     write_psrr(tmp_path, [[], [], [], []])
     truncate(tmp_path / "psrr4.txt", 200 * NS)
     assert_refused(run_post("psrr_post.py", tmp_path, *AFTER))
+
+
+# BIAS_OK UNDER RIPPLE
+
+def ok_min(folder, start=PSRR_OK_FROM):
+    return psrr_post.ok_min_pct(load(folder), start)
+
+
+def test_bias_ok_following_the_ripple_is_whole(tmp_path):
+    # Against the quiet supply, the rippled bias_ok would read 1.4 % low half the time.
+    write_psrr(tmp_path, [[], [], [], []])
+    assert ok_min(tmp_path) == pytest.approx(100.0, rel=1e-9)
+    rippled = load(tmp_path)[1]
+    absolute = np.min(rippled["v(bias_ok)"][rippled["time"] >= PSRR_OK_FROM]) / VDD
+    assert 100 * absolute == pytest.approx(100 * (VDD - PSRR_RIPPLE / 2) / VDD, rel=1e-9)
+
+
+@pytest.mark.parametrize("run", [0, 2, 4])
+def test_lowest_bias_ok_of_any_run(tmp_path, run):
+    write_psrr(tmp_path, [[], [], [], []], ok_dips={run: [(700 * NS, 0.4)], 3: [(900 * NS, 0.8)]})
+    assert ok_min(tmp_path) == pytest.approx(40.0, rel=1e-9)
+
+
+def test_start_up_is_left_out(tmp_path):
+    write_psrr(tmp_path, [[], [], [], []], ok_dips={1: [(PSRR_OK_FROM - 10 * NS, 0.1)], 2: [(600 * NS, 0.7)]})
+    assert ok_min(tmp_path) == pytest.approx(70.0, rel=1e-9)
+    assert ok_min(tmp_path, start=PSRR_OK_RISE - 50 * NS) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_bias_ok_check_after_the_record_is_refused(tmp_path):
+    write_psrr(tmp_path, [[], [], [], []])
+    assert_refused(run_post("psrr_post.py", tmp_path, "--after", f"{PSRR_AFTER:g}", "--ok-from", "2e-6"))

@@ -3,7 +3,8 @@ import shutil
 import pytest
 
 from records import NS, US, assert_refused, drop_column, garble, measured, run_main, run_post, truncate
-from scenarios import ENABLE_AT, PSRR_AFTER, RAMP_AT, write_loop, write_psrr, write_sim, write_startup_pair, write_wake
+from scenarios import (ENABLE_AT, FALL_AT, PSRR_AFTER, RAMP_AT, write_loop, write_psrr, write_ramp, write_sim,
+                       write_startup_pair, write_wake)
 
 # bench: (writer, script, arguments, file to spoil, needed column, a stop that leaves too little to measure)
 BENCHES = {
@@ -11,9 +12,11 @@ BENCHES = {
     "wake": (write_wake, "wake_post.py", [], "wake.txt", "v(en)", 1.2 * US),
     "psrr": (lambda folder: write_psrr(folder, [[(2, 95 * NS, 1e-4)]] * 4), "psrr_post.py",
              ["--after", f"{PSRR_AFTER:g}"], "psrr0.txt", "v(clk)", 240 * NS),
-    "startup": (write_startup_pair, "startup_post.py", ["--enable-at", f"{ENABLE_AT:g}", "--ramp-at", f"{RAMP_AT:g}"],
+    "startup": (write_startup_pair, "startup_post.py",
+                ["--enable-at", f"{ENABLE_AT:g}", "--ramp-at", f"{RAMP_AT:g}", "--fall-at", f"{FALL_AT:g}"],
                 "startup_ramp.txt", "iref", RAMP_AT + 350 * NS),
     "loop": (write_loop, "loop_post.py", [], "loop_cm.txt", "t", 1e4),
+    "ramp": (write_ramp, "ramp_post.py", [], "ramp.txt", "v(ready)", 5.5 * US),
 }
 COMPANION_FILES = {"psrr": "psrr4.txt", "startup": "startup_enable.txt", "loop": "loop_op.txt"}
 

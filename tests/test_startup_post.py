@@ -3,10 +3,10 @@ import pytest
 import startup_post
 import waves
 from records import NS, US, assert_refused, measured, run_post
-from scenarios import (ENABLE_AT, ENABLE_NS, ENABLE_SHAPE, RAMP_AT, RAMP_NS, RAMP_SHAPE, write_startup,
-                       write_startup_pair)
+from scenarios import (ENABLE_AT, ENABLE_NS, ENABLE_SHAPE, FALL_AT, RAMP_AT, RAMP_NS, RAMP_SHAPE, STOP_V, write_startup,
+                       write_startup_fall, write_startup_pair)
 
-STARTS = ["--enable-at", f"{ENABLE_AT:g}", "--ramp-at", f"{RAMP_AT:g}"]
+STARTS = ["--enable-at", f"{ENABLE_AT:g}", "--ramp-at", f"{RAMP_AT:g}", "--fall-at", f"{FALL_AT:g}"]
 QUICK_RAMP = [(100 * NS, 1.02), (200 * NS, 1.0)]  # leaves the band at 150 ns
 
 
@@ -19,7 +19,10 @@ def settle_ns(path, start):
                          ids=["worst_last", "worst_first"])
 def test_harness_run_takes_the_slower_start(tmp_path, ramp, expected):
     write_startup_pair(tmp_path, ramp_shape=ramp)
-    assert measured(run_post("startup_post.py", tmp_path, *STARTS)) == {"start_ns": pytest.approx(expected, rel=1e-6)}
+    assert measured(run_post("startup_post.py", tmp_path, *STARTS)) == {
+        "start_ns": pytest.approx(expected, rel=1e-6),
+        "stop_v": pytest.approx(STOP_V, rel=1e-6),
+    }
 
 
 def test_overshoot_counts_until_the_last_exit(tmp_path):
@@ -75,7 +78,7 @@ def test_zero_final_current_is_refused(tmp_path):
     assert_refused(run_post("startup_post.py", tmp_path, *STARTS))
 
 
-@pytest.mark.parametrize("drop", ["--enable-at", "--ramp-at"])
+@pytest.mark.parametrize("drop", ["--enable-at", "--ramp-at", "--fall-at"])
 def test_both_start_instants_are_required(tmp_path, drop):
     write_startup_pair(tmp_path)
     index = STARTS.index(drop)
@@ -85,3 +88,35 @@ def test_both_start_instants_are_required(tmp_path, drop):
 def test_start_outside_the_record_is_refused(tmp_path):
     write_startup_pair(tmp_path)
     assert_refused(run_post("startup_post.py", tmp_path, "--enable-at", "5e-6", "--ramp-at", f"{RAMP_AT:g}"))
+
+
+# BIAS_OK ON THE SUPPLY FALL
+
+def stop_v(path, fall_at=FALL_AT):
+    table = waves.read(path, ("v(vdd_bias)", "v(bias_ok)"))
+    return startup_post.stop_voltage(table["time"], table["v(vdd_bias)"], table["v(bias_ok)"], fall_at)
+
+
+@pytest.mark.parametrize("stop", [1.45, 1.25, 0.95])
+def test_stop_voltage_is_the_supply_where_bias_ok_falls(tmp_path, stop):
+    write_startup_fall(tmp_path / "startup_fall.txt", stop_v=stop)
+    assert stop_v(tmp_path / "startup_fall.txt") == pytest.approx(stop, abs=1e-6)
+
+
+def test_bias_ok_that_follows_the_supply_down_is_refused(tmp_path):
+    # Against a fixed half of the starting supply this record would read as a fall at 0.9 V.
+    write_startup_fall(tmp_path / "startup_fall.txt", stop_v=None)
+    with pytest.raises(waves.MeasureError, match="bias_ok"):
+        stop_v(tmp_path / "startup_fall.txt")
+
+
+def test_bias_ok_low_before_the_fall_is_refused(tmp_path):
+    write_startup_pair(tmp_path)
+    write_startup_fall(tmp_path / "startup_fall.txt", ok_from=2.7 * US)
+    assert_refused(run_post("startup_post.py", tmp_path, *STARTS))
+
+
+def test_missing_fall_record_is_refused(tmp_path):
+    write_startup_pair(tmp_path)
+    (tmp_path / "startup_fall.txt").unlink()
+    assert_refused(run_post("startup_post.py", tmp_path, *STARTS))

@@ -8,7 +8,7 @@ import numpy as np
 import waves
 from waves import MeasureError
 
-COLUMNS = ("v(clk)", "v(outp)", "v(outn)")
+COLUMNS = ("v(clk)", "v(outp)", "v(outn)", "v(vdd)", "v(bias_ok)")
 RIPPLED_RUNS = 4
 
 
@@ -36,6 +36,18 @@ def err_mv(quiet, rippled_runs, level, after):
     return 1000 * max(peak_error(quiet, run, start, end) for run in rippled_runs for start, end in windows)
 
 
+def ok_min_pct(runs, start):
+    """Lowest bias_ok from start on over every run, as a share of the supply at the same instant."""
+    lowest = []
+    for run in runs:
+        t = run["time"]
+        if start >= t[-1]:
+            raise MeasureError(f"{run['name']}: the record ends before {start:g} s")
+        inside = t >= start
+        lowest.append(np.min(run["v(bias_ok)"][inside] / run["v(vdd)"][inside]))
+    return 100 * min(lowest)
+
+
 def load(path):
     table = waves.read(path, COLUMNS)
     table["vd"] = table["v(outp)"] - table["v(outn)"]
@@ -43,18 +55,22 @@ def load(path):
     return table
 
 
-def measure(level, after):
+def measure(level, after, ok_from):
     quiet = load(waves.run_file("psrr0.txt"))
     rippled_runs = [load(waves.run_file(f"psrr{number}.txt")) for number in range(1, RIPPLED_RUNS + 1)]
-    return {"err_mv": err_mv(quiet, rippled_runs, level, after)}
+    return {
+        "err_mv": err_mv(quiet, rippled_runs, level, after),
+        "ok_min_pct": ok_min_pct([quiet, *rippled_runs], ok_from),
+    }
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Held error under supply ripple, against the run without ripple.")
+    parser = argparse.ArgumentParser(description="Held error under supply ripple, against the run without ripple, and the lowest bias_ok.")
     parser.add_argument("--after", type=float, default=0.0, help="first hold start considered, seconds")
+    parser.add_argument("--ok-from", type=float, default=0.0, help="first instant of the bias_ok check, seconds")
     parser.add_argument("--vdd", type=float, help="supply in volts (default SIGNOFF_VDD)")
     args = parser.parse_args(argv)
-    return waves.report(lambda: measure(waves.logic_level(args.vdd), args.after))
+    return waves.report(lambda: measure(waves.logic_level(args.vdd), args.after, args.ok_from))
 
 
 if __name__ == "__main__":

@@ -36,7 +36,18 @@ def settle_time(t, iref, start, off_at=None):
     return max(leave - start, 0.0)
 
 
-def measure(enable_at, ramp_at):
+def stop_voltage(t, vdd, bias_ok, fall_at):
+    """Supply at which bias_ok falls below half of it on the slow fall."""
+    if not t[0] <= fall_at < t[-1]:
+        raise MeasureError(f"fall at {fall_at:g} s is outside the record")
+    level = bias_ok - vdd / 2
+    if waves.value_at(t, level, fall_at) < 0:
+        raise MeasureError("bias_ok is already low where the supply starts to fall")
+    when = waves.first_crossing(t, level, 0.0, "v(bias_ok) on the supply fall", rising=False, after=fall_at)
+    return waves.value_at(t, vdd, when)
+
+
+def measure(enable_at, ramp_at, fall_at):
     times = []
     for name, start, off_at in (("startup_enable.txt", enable_at, enable_at), ("startup_ramp.txt", ramp_at, None)):
         table = waves.read(waves.run_file(name), ("iref",))
@@ -44,15 +55,21 @@ def measure(enable_at, ramp_at):
             times.append(settle_time(table["time"], table["iref"], start, table["time"][0] if off_at is None else off_at))
         except MeasureError as error:
             raise MeasureError(f"{name}: {error}") from None
-    return {"start_ns": 1e9 * max(times)}
+    table = waves.read(waves.run_file("startup_fall.txt"), ("v(vdd_bias)", "v(bias_ok)"))
+    try:
+        stop_v = stop_voltage(table["time"], table["v(vdd_bias)"], table["v(bias_ok)"], fall_at)
+    except MeasureError as error:
+        raise MeasureError(f"startup_fall.txt: {error}") from None
+    return {"start_ns": 1e9 * max(times), "stop_v": stop_v}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Bias start-up time from an enable edge and from a supply ramp.")
+    parser = argparse.ArgumentParser(description="Bias start-up time from an enable edge and from a supply ramp, and the supply at which bias_ok falls.")
     parser.add_argument("--enable-at", type=float, required=True, help="instant of the enable edge, seconds")
     parser.add_argument("--ramp-at", type=float, required=True, help="instant the ramped supply enters its range, seconds")
+    parser.add_argument("--fall-at", type=float, required=True, help="instant the slow supply fall starts, seconds")
     args = parser.parse_args(argv)
-    return waves.report(lambda: measure(args.enable_at, args.ramp_at))
+    return waves.report(lambda: measure(args.enable_at, args.ramp_at, args.fall_at))
 
 
 if __name__ == "__main__":

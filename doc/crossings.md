@@ -39,9 +39,12 @@ Cc by the reset rather than a steady offset.
 
 `wake_twice` sleeps the macro at 3.5 us and enables it again at 4.3 us. Ready rose 1395.3 ns after
 both enables at tt and at ff_hot_low_rc_high, and the first hold after the second wake held
-0.3999 V for 0.4 V in. `ramp_enabled` ramps the supply from 0 to its final value in 1 us with en
-high. At tt the supply reached 1.7 V at 1044 ns and ready rose at 1700.7 ns, because the sequence
-had already started while the supply was still ramping; the bias had settled by then (startup bench,
-about 150 ns after the supply is in range), and the held outputs were right. The operating point at
-0 V starts every flip-flop cleared, so this run can't show the random power-up state of silicon,
-and the missing power-on reset stays open.
+0.3999 V for 0.4 V in.
+
+The ramp bench, now one of the sign-off benches, ramps the supply from 0 V in 1 us with en high,
+waits for ready, dips the supply to 0.9 V for 2 us and ramps it back. It was run with `signoff sim`
+at tt, ff_cold and the three crossings, on the schematic with the OTA from its extracted layout.
+At every one of them ready rose at the seventh rising clock edge after bias_ok, both after the
+ramp from 0 V and after the dip (`sequence_edges` and `first_edges` of 7), and bias_ok came back
+at 1.24 to 1.34 V. With bias_ok left out of the clear (the planted fault, on a copy with the OTA
+schematic), ready stayed high through the dip at the same corners (`sequence_edges` of 0).

@@ -16,6 +16,32 @@ schematic unless an entry says otherwise.
   supply passes about 1.4 V, so with a 1 us ramp the current reaches its band about 900 ns after
   the ramp begins. The startup bench counts from the supply entering its specified range (1.7 V)
   instead. At ss the bias has settled by then, and the enable edge sets the worst case.
+- **Output common mode off after reset at ff, -40 C.** The first hold after ready sat 27.9 mV off
+  0.9 V there, and a mismatch run at tt reached 22 mV. Three causes added up. The one-eighth
+  replica put vbref 12 mV under the control voltage that the OTA needs at ff_cold, because its
+  input copy (a tail device with 1.6 V on its drain) carried more than its share. The reset left
+  Cc charged to that error while the OTA's imbalance current flowed through 0.6 kohm switches. Once
+  released, the floating ctrl node then moved the outputs by about (1 + Cg/2Cc) times the error,
+  where the sinks' gate capacitance Cg was as large as 2Cc. We made the replica half an OTA half
+  at the OTA's own lengths, with its input copy cascoded so that its tail device sees about the
+  OTA tail's drain voltage. We doubled Cc and Cr, halved the sinks' gate area and cut the reset
+  switches to a quarter, since little current is left for them to carry. The worst of 8 mismatch
+  samples at ff_cold fell from 15.0 mV (replica alone) to 10.8 mV (`signoff sim ... sim --corner
+  ff_cold,tt --samples 8`, OTA extracted).
+- **Replica input copy too high at ff.** With an lvt input copy, gated by vcasn, the replica's tail
+  node sat 0.1 to 0.15 V above the OTA's tail at ff, and the output common mode moved +7.8 mV
+  there in an operating-point run. A standard-threshold copy of W = 15 um holds it at 0.21 to
+  0.39 V over the corners, and the error at -2.8 to +3.5 mV.
+- **Longer sources carried more current.** At L = 2 um the sources ran 8 % above their L = 1 um
+  current at the same ratio, because less drain-induced barrier lowering is left at their 0.3 to
+  0.4 V drain. Their width went from 256 to 240 um.
+- **Bias start-up slowed to 837 ns at ss.** The 2 um sources put about 10 pF of gate on vbp, and the
+  11 uA of its diode branch needed over 400 ns to slew the line down from the power-down rail. The
+  vbp branch now carries 45 uA, and start-up is back to 214 ns at ss.
+- **Sinks at the edge of saturation with 1.7 V and 105 C.** With the new currents the sinks kept
+  only 42 mV above their saturation voltage at ff, 1.7 V and 105 C. The cascode-bias diode was
+  narrowed to W = 0.42 um, which gives the sinks 73 to 157 mV over the corners while the NMOS
+  cascodes keep at least 90 mV at the low output.
 
 ## Sampling switches and clock generator
 
@@ -50,6 +76,55 @@ schematic unless an entry says otherwise.
   falling edge, so the asynchronous clear never fires. Testbenches drive en low from an initial
   block.
 
+## Power-on clear
+
+bias_ok clears every flip-flop of the sequencer, as en does. The ramp bench dips the supply to
+0.9 V, which must lie below the supply at which bias_ok falls and above the one at which the
+flip-flops lose their state. Both were found with `signoff sim` on the schematic, with the OTA
+from its extracted layout: bias_ok's fall on the startup bench's slow fall (0.1 V/us, bias with its
+OTA load), its return as `clear_v` of the ramp bench (1 V/us), and the flip-flops on the retention
+bench.
+
+| Corner | bias_ok falls | bias_ok returns | Flip-flop state after 2 us |
+|---|---|---|---|
+| tt | 1.284 V | 1.344 V | kept down to 0 V |
+| ss | 1.311 V | 1.293 V | kept down to 0 V |
+| ff | 1.274 V | 1.325 V | kept down to 0 V |
+| ff_cold | 1.326 V | 1.241 V | kept down to 0 V |
+| ss_cold_rc_low | 1.362 V | 1.291 V | kept down to 0 V |
+| ff_hot_low_rc_high | 1.197 V | 1.252 V | kept down to 0 V |
+| ss_hot | 1.236 V | 1.301 V | kept down to 0 V |
+
+- **Start-up sense blind to a supply dip.** With bias_ok taken from the start-up sense alone, a
+  slow supply fall left it high down to 0.5 V at every corner. Below about 1.3 V the core falls
+  out of regulation, but it does not return to its zero-current state. At 0.9 V ng still sits at
+  0.49 to 0.56 V and the core carries 0.04 % (ss) to 11 % (ff) of its current, so the sense
+  inverter never flips. A headroom sense (xhn) now pulls bias_ok low once pg falls a threshold
+  below ng, which happens only when the PMOS mirror runs out of supply.
+- **pg sensed against ground was too weak at ss.** The first headroom sense was an lvt NMOS with
+  its gate on pg, against a weak copy of xmp2. At ss, -40 C and 1.7 V pg sits at only 0.41 V,
+  below that device's threshold, so bias_ok was low in normal operation at ss, ss_cold_rc_low and
+  ff_cold. xhn senses ng minus pg instead, with its source on pg, and bias_ok now falls at 1.20 to
+  1.36 V, at least 0.31 V under the lowest supply with ripple (1.675 V).
+- **Replica comparator too shallow at ff and 105 C.** A quarter-scale copy of xmn2 with four times
+  xrb, against 3/8 of xmp2, flips once xmn2 leaves saturation. At ff and 105 C, however, the core
+  still carries 11 % of its current at 0.9 V, the copy's lead grows only 1.4 times, and it tripped
+  at 0.95 to 1.02 V, too close to the dip. It also needed four more poly resistors, so it was
+  dropped for xhn.
+- **No flip-flop loss point in simulation.** With the clock stopped and bias_ok tied high, the
+  sequencer came back with ready, clk_en and cm_rst intact after 2 us at every level down to 0 V,
+  at all seven corners. A storage node keeps its charge for 2 us in the models and the latch
+  resolves to its old value on the return, so the simulation can't show where silicon loses its
+  state. The dip level is therefore set by bias_ok, and the planted fault shows the hazard itself:
+  without the clear, ready stayed high through the 0.9 V dip at every corner with the clock running.
+- **Random power-up state read as the wake.** The flip-flops can come up with ready high before the
+  clear takes hold (at ss it stayed high until the supply reached 0.99 V). The first version of
+  `tools/ramp_post.py` took the first rise of ready above 0.6 V as the wake, so such a pulse would
+  have been measured instead. The wake is now the last rise of ready before the dip.
+- **Probe named inside the core.** The psrr deck first saved `xdut.bias_ok`, but it instantiates
+  dahsampler_core, whose bias_ok is a port, so ngspice found no such vector and every run failed.
+  The deck now saves the bench's own net.
+
 ## Benches
 
 - **Loop gain read negative at the first point.** The 1 GH top-plate inductors resonate with the
@@ -61,12 +136,22 @@ schematic unless an entry says otherwise.
   now sets ctrl.
 - **Comparison read as a redirect.** ngspice's control language takes `>` as an output redirect,
   so the noise bench's operating-point check failed to parse. It uses `gt`.
+- **Scratch decks disagreed with the sign-off runs.** An operating-point deck run without the
+  sign-off's ngspice start-up file (which selects HSPICE compatibility) put the output common mode
+  at ff_cold 6 mV off where the sign-off run gave 12 mV, and a copy of the sim deck gave 14 mV
+  where the sign-off run gave 28 mV after reset. Every exploratory deck now runs with that file.
 
 ## OTA layout
 
 - **Blank layout picture.** The first PNG from `layout/render.py` was white and 4 kB, because the
   last argument of `save_image_with_options` is monochrome and had been passed as true. It is now
   false, and the picture shows every layer with the port labels.
+- **Cell 2.4 times wider with 2 um sources.** The script cut every schematic finger wider than
+  8 um in two, so the 15 um fingers of the 2 um sources became 64 fingers in one row, about 150 um
+  long, and the cell grew to 160 x 112 um. The limit is now 16 um, and the cell is 86 x 117 um.
+- **Fault patch offset.** The two new constants in `layout/ota.py` moved the context of
+  `tests/faults/layout_input_finger.patch` by two lines. The hunk header was regenerated, and the
+  slip it makes is unchanged.
 
 ## Planted faults
 
@@ -81,13 +166,24 @@ schematic unless an entry says otherwise.
 
 ## Open
 
-- **Common-mode margin after reset at ff and -40 C.** The first hold after ready sits 27.9 mV off
-  0.9 V at ff, 1.9 V and -40 C (crossing run, `doc/crossings.md`), against the 30 mV row. The reset
-  leaves Cc charged off target while the OTA's imbalance current flows through the reset switches,
-  and the refresh capacitors remove it at about 0.9 each clock. The locked corners show at most
-  9.4 mV. Releasing cm_rst where no hold current flows, or a longer reset with the outputs shorted,
-  are the candidates.
+- **Held error over mismatch.** The input pair alone is about 1.4 mV sigma, and a 30-seed
+  operating-point estimate gives 1.5 mV for the whole OTA. The worst of the 8 fixed seeds of the
+  sign-off sits near 3 to 4.4 mV against 5 mV, depending on which devices the draws fall on. A
+  larger pair is not the cure, because its capacitance lowers the feedback factor.
 
-- **Noise over the stretch goal.** The noise estimate is 164.5 uV at tt and 200.4 uV at ff against the
-  150 uV goal. Most of it is the hold-phase noise of the OTA, whose PMOS sources carry twice the
-  input pair's current. This is a stretch row and gates nothing.
+## Noise attempts
+
+The noise row is a stretch goal and gates nothing. Each attempt was checked with the loop bench at
+the four corners (gain and both margins met), and attempt 3 with the sim bench at every corner as
+well. The figures are from the noise bench on the schematic, at tt, ss, ff and ff_cold.
+
+| Attempt | Change | Total noise (uV rms) |
+|---|---|---|
+| first cut | sources at twice the pair's share | 164.5, 134.8, 200.4, not run |
+| 1 | sources at 1.5 times the pair's share, sinks at 1.5 um | 153.0, 124.6, 187.0, 137.6 |
+| 2 | 500 fF differential hold load (two 250 fF MIMs) | 123.4, 98.8, 151.7, 112.3 |
+| 3 | 600 fF hold load | 119.3, 95.4, 146.7, 108.7 |
+
+Attempt 3 met the goal at every corner. The hold load narrows the noise bandwidth, and settling
+pays for it (0.0003 % at ss against 0.1 %). With the OTA drawn and the later sizes, the figures are
+in the README.
