@@ -41,7 +41,7 @@ xsd start bias_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xms pg start inject vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmse inject bias_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bias_ok
+* BIAS OK
 * Below about 1.3 V the core falls out of regulation without reaching its zero-current state, and
 * ng still sits near 0.5 V at 0.9 V, so the sense inverter alone would report a running core. xhn
 * pulls headroom low once pg falls a threshold below ng, which happens only when the PMOS mirror

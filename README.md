@@ -6,7 +6,8 @@ devices. It samples a differential input of ±0.5 V around 0.9 V on a 5 MHz cloc
 value 90 ns into each hold phase, from 1.7 to 1.9 V and from -40 to 105 C. The output common mode
 is set by a switched-capacitor common-mode feedback of MIM capacitors and transmission gates, with
 no continuous-time common-mode amplifier. Between bursts the macro sleeps, and on en it wakes
-through a sequencer in a fixed number of clocks.
+through a sequencer in a fixed number of clocks. The OTA with its sampling capacitors is drawn,
+and every bench simulates it from its extracted layout.
 
 ## Blocks
 
@@ -20,18 +21,19 @@ through a sequencer in a fixed number of clocks.
  clk ──[clkgen]── ph1 ph1e ph2 (and bars) ──> sha, cmfb        ^ vbn vbp vcasn vcasp
          ^ clk_en                                              |
  en ──[sequencer]── bias_en ──────────────────────────────> [bias] ── vbref
-         |── cm_rst ──> cmfb
-         └── ready
+      ^  |── cm_rst ──> cmfb                                  |
+      |  └── ready                                            |
+      └─────────────────────── bias_ok ───────────────────────┘
 ```
 
 | Block | File | Content |
 |---|---|---|
-| bias | `ip/bias.spice` | constant-gm core on res_high_po, start-up branch cut off by bias_en, cascode bias, sink replica for vbref, rails pulled in power-down |
-| ota | `ip/ota.spice` | folded cascode with an nfet_01v8_lvt pair, PMOS sources and cascodes, NMOS cascodes and sinks driven by ctrl, and the two 2 pF sampling capacitors |
-| cmfb | `ip/cmfb.spice` | sense capacitors Cc (200 fF) and refresh capacitors Cr (50 fF), lvt switches, reset and power-down switches, 200 fF decoupling on vbref |
+| bias | `ip/bias.spice` | constant-gm core on res_high_po, start-up branch cut off by bias_en, bias_ok from a supply-headroom sense, cascode bias, a half OTA half as the sink replica for vbref, rails pulled in power-down |
+| ota | `ip/ota.spice`, drawn by `layout/ota.py` | folded cascode with an nfet_01v8_lvt pair, PMOS sources and cascodes, NMOS cascodes and sinks driven by ctrl, the two 2 pF sampling capacitors and a 600 fF differential hold load |
+| cmfb | `ip/cmfb.spice` | sense capacitors Cc (400 fF) and refresh capacitors Cr (100 fF), lvt switches, reset and power-down switches, 400 fF decoupling on vbref |
 | sha | `ip/sha.spice` | input, top-plate, flip and output-short transmission gates |
 | clkgen | `ip/clkgen.spice` | NAND gate on clk_en, non-overlapping ph1, ph1e and ph2 with their complements |
-| sequencer | `rtl/sequencer.sv` | wake-up sequence behind one kit clock gate, synthesised to sky130_fd_sc_hd cells by `scripts/synth_sequencer.py` |
+| sequencer | `rtl/sequencer.sv` | wake-up sequence behind one kit clock gate, cleared while en or bias_ok is low, synthesised to sky130_fd_sc_hd cells by `scripts/synth_sequencer.py` |
 
 `ip/dahsampler_core.spice` wires the five analog blocks and `ip/dahsampler.spice` adds the
 sequencer. Clock low is the sampling phase (ph1) and clock high the hold phase (ph2).

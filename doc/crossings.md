@@ -1,50 +1,67 @@
 # Crossing runs
 
-The locked corners are tt, ss (1.7 V, -40 C, high R and C) and ff (1.9 V, 105 C, low R and C).
-Before the corners count as closed, the benches were run once outside CI at the crossings that the
-supply and temperature ranges allow, with passives against transistors. The configuration is
-`benches/crossings.toml` and the command is `make crossings`. Every figure below is from the
-schematic, from one run of `signoff sim benches/crossings.toml` on the committed netlists.
+The locked corners are tt, ss (1.7 V, -40 C, high R and C), ff (1.9 V, 105 C, low R and C) and
+ff_cold (1.9 V, -40 C, low R and C). Before the corners count as closed, the shortest bench of each
+block was run once outside CI at the crossings that the supply and temperature ranges allow, with
+passives against transistors. The configuration is `benches/crossings.toml` and the command is
+`make crossings`. Every figure below is from one run of `make crossings` on the committed
+netlists, with the OTA simulated from its extracted layout and the other blocks from their
+schematics. No mismatch was drawn in these runs.
 
 | Corner | Devices | Supply | Temperature | R and C |
 |---|---|---|---|---|
 | ss_cold_rc_low | ss | 1.7 V | -40 C | low |
 | ff_hot_low_rc_high | ff | 1.7 V | 105 C | high |
 | ss_hot | ss | 1.7 V | 105 C | high |
-| ff_cold | ff | 1.9 V | -40 C | low |
+| ff_cold_low | ff | 1.7 V | -40 C | low |
+| ss_hot_high | ss | 1.9 V | 105 C | high |
 
 ## Results
 
-| Figure | tt | ss_cold_rc_low | ff_hot_low_rc_high | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|---|---|
-| startup start_ns | 143.9 | 153.4 | 146.6 | 148.8 | 386.1 | 600 |
-| loop gain_db | 71.75 | 73.03 | 68.94 | 70.17 | 71.96 | 60 min |
-| loop pm_dm_deg | 88.2 | 80.2 | 89.7 | 86.9 | 90.0 | 55 min |
-| loop pm_cm_deg | 94.5 | 96.2 | 93.8 | 95.3 | 94.1 | 45 min |
-| loop gain_swing_db | 70.51 | 71.72 | 65.65 | 66.10 | 71.22 | printed |
-| sim settle_pct | 3.3e-6 | 4.1e-6 | 6.9e-6 | 1.1e-5 | 3.6e-7 | 0.1 |
-| sim hold_error_mv | 0.170 | 0.157 | 0.250 | 0.223 | 0.151 | 5 |
-| sim vocm_err_mv | 9.4 | 10.0 | 3.2 | 14.0 | 27.9 | 30 |
-| sim idd_ma | 0.403 | 0.401 | 0.390 | 0.412 | 0.402 | 1 at tt |
-| wake sleep_ua | 0.033 | 0.031 | 0.051 | 0.033 | 0.037 | 2 at ff |
-| wake ready_ns | 1395.3 | 1395.5 | 1395.2 | 1395.4 | 1395.2 | 2000 |
-| wake first_ns | 1484.8 | 1484.9 | 1484.8 | 1484.8 | 1484.8 | 2000 |
-| wake first_error_pct | 5.2e-4 | 1.8e-4 | 3.1e-4 | 1.9e-4 | 1.9e-4 | 0.1 |
+| Figure | tt | ss_cold_rc_low | ff_hot_low_rc_high | ss_hot | ff_cold_low | ss_hot_high | Limit |
+|---|---|---|---|---|---|---|---|
+| startup start_ns | 150.3 | 157.3 | 151.8 | 150.1 | 163.2 | 139.0 | 600 |
+| startup stop_v | 1.284 | 1.362 | 1.197 | 1.236 | 1.326 | 1.236 | printed |
+| loop gain_db | 71.83 | 72.52 | 68.90 | 69.91 | 71.64 | 71.04 | 60 min |
+| loop pm_dm_deg | 84.8 | 79.6 | 86.3 | 85.3 | 83.1 | 86.1 | 55 min |
+| loop pm_cm_deg | 94.8 | 96.4 | 94.1 | 95.4 | 94.7 | 95.4 | 45 min |
+| loop gain_swing_db | 70.51 | 71.09 | 65.79 | 65.03 | 70.56 | 68.75 | printed |
+| sim settle_pct | 2.6e-5 | 2.2e-5 | 4.9e-5 | 2.4e-5 | 1.4e-5 | 3.2e-5 | 0.1 |
+| sim hold_error_mv | 0.163 | 0.166 | 0.250 | 0.232 | 0.181 | 0.186 | 5 |
+| sim vocm_err_mv | 2.3 | 11.4 | 2.7 | 8.6 | 3.3 | 7.4 | 30 |
+| sim idd_ma | 0.468 | 0.476 | 0.451 | 0.489 | 0.434 | 0.509 | 1 at tt |
+| wake sleep_ua | 0.033 | 0.031 | 0.052 | 0.033 | 0.031 | 0.038 | 2 at ff |
+| wake ready_ns | 1395.5 | 1395.7 | 1395.4 | 1395.6 | 1395.5 | 1395.5 | 2000 |
+| wake first_ns | 1485 | 1485 | 1485 | 1485 | 1485 | 1485 | 2000 |
+| wake first_error_pct | 3.1e-5 | 2.6e-4 | 6.5e-6 | 2.4e-4 | 3.7e-7 | 1.0e-4 | 0.1 |
+| ramp sequence_edges | 7 | 7 | 7 | 7 | 8 | 7 | 7 min |
+| ramp first_edges | 7 | 7 | 7 | 7 | 7 | 7 | printed |
+| ramp clear_v | 1.344 | 1.291 | 1.252 | 1.301 | 1.200 | 1.309 | printed |
 
-Nothing broke. The output common mode at ff_cold has the least margin (27.9 mV of 30). It is the
-first hold after reset, and it decays by about 0.9 each clock toward 13 mV, so it is charge left on
-Cc by the reset rather than a steady offset.
+Nothing broke. The output common mode has the least margin at ss_cold_rc_low (11.4 mV of 30),
+and the slow, cold corner with low resistors keeps the least phase margin (79.6 degrees). At
+ff_cold_low the clear was released inside a flip-flop's recovery window, so the sequence took one
+edge more after the dip. bias_ok returned with the supply at 1.20 to 1.36 V, well above the 0.9 V
+of the dip at every crossing.
 
-## Second wake and supply ramp with en high
+The first set of crossing runs, on the first cut and on the schematic, had its least margin at
+ff_cold (27.9 mV of 30 on the output common mode). That corner is now locked, and the output
+common mode was mended at its causes (`doc/design_notes.md`).
 
-`wake_twice` sleeps the macro at 3.5 us and enables it again at 4.3 us. Ready rose 1395.3 ns after
-both enables at tt and at ff_hot_low_rc_high, and the first hold after the second wake held
-0.3999 V for 0.4 V in.
+## Second wake and supply dip
 
-The ramp bench, now one of the sign-off benches, ramps the supply from 0 V in 1 us with en high,
-waits for ready, dips the supply to 0.9 V for 2 us and ramps it back. It was run with `signoff sim`
-at tt, ff_cold and the three crossings, on the schematic with the OTA from its extracted layout.
-At every one of them ready rose at the seventh rising clock edge after bias_ok, both after the
-ramp from 0 V and after the dip (`sequence_edges` and `first_edges` of 7), and bias_ok came back
-at 1.24 to 1.34 V. With bias_ok left out of the clear (the planted fault, on a copy with the OTA
-schematic), ready stayed high through the dip at the same corners (`sequence_edges` of 0).
+`wake_twice` sleeps the macro at 3.5 us and enables it again at 4.3 us. In the run above, ready
+rose 1395.4 to 1395.7 ns after both enables at every crossing, and the first hold after the second
+wake held 0.3998 to 0.3999 V for 0.4 V in.
+
+The ramp bench is a sign-off bench. It ramps the supply from 0 V in 1 us with en high, waits for
+ready, dips the supply to 0.9 V for 2 us and ramps it back. Ready rose after the whole sequence
+both times at every crossing above. With bias_ok left out of the clear (the planted fault, run
+during design on a copy of the tree at tt, ss, ff, ff_cold and three crossings, with the OTA
+schematic), ready stayed high through the dip (`sequence_edges` of 0).
+
+The flip-flops' own state-loss voltage was searched for with `benches/retention.sp`, which stops
+the clock and dips the supply with no clear. In these models the sequencer kept its state through
+a 2 us dip at every level down to 0 V at tt, ss, ff, ff_cold and three crossings, so simulation
+can't place that voltage. The dip therefore tests the hazard where it is sharpest, with every
+flip-flop still holding its state.
