@@ -27,14 +27,18 @@ layout-png: doc/ota_layout.png
 doc/ota_layout.png: layout/render.py $(GDS)
 	python3 layout/render.py
 
-# Every bench simulates the drawn OTA from its extraction, so each waits for the GDS.
-sim wake loop psrr startup noise ramp retention: $(BUILT)
+# Every bench simulates the drawn OTA from its extraction, so each waits for the GDS. The sim bench
+# runs without its mismatch samples here, because the sign-off draws them.
+sim: $(BUILT)
+	signoff sim $(CONFIG) sim --corner $(CORNER) --at temp=$(TEMP) --samples 0
+
+wake loop psrr startup noise ramp retention: $(BUILT)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
 
 # Extraction of the drawn OTA, then the whole macro again on it
 extract: $(BUILT)
 	signoff extract signoff/ota.toml ota
-	signoff sim $(CONFIG) sim --corner $(CORNER) --at temp=$(TEMP) --out build/extract
+	signoff sim $(CONFIG) sim --corner $(CORNER) --at temp=$(TEMP) --samples 0 --out build/extract
 
 # Corners the ranges allow beyond the locked four, run outside CI and recorded in doc/crossings.md
 crossings: $(BUILT)

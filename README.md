@@ -51,52 +51,74 @@ sequencer. Clock low is the sampling phase (ph1) and clock high the hold phase (
 
 ## Results
 
-Every figure below is from the schematic, with no layout yet, from the last whole run of
-`signoff run signoff/dahsampler.toml`, which ended SIGNOFF OPEN. A blank cell is a corner at which
-the specification does not hold that row. The supply ripple row is the worst of eight fixed-seed
-mismatch samples. Both planted faults were caught in the same run.
+The figures below are from the last whole run of `signoff run signoff/dahsampler.toml` in
+`.ci/run`, which ended SIGNOFF OPEN with only the model, logic and flow rows open. In every bench
+the OTA and its capacitors are simulated from their extracted layout (capacitance only), and the
+other blocks from their schematics. A blank cell is a corner at which the row is not held. All
+three planted faults of this configuration were caught in the same run.
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| settling | at most 0.1 % | 3.3e-06 | 6.6e-05 | 2.0e-06 |
-| ota_gain | at least 60 dB | 71.8 | 73.4 | 68.9 |
-| phase_margin_dm | at least 55 deg | 88.2 | 82.2 | 90.5 |
-| phase_margin_cm | at least 45 deg | 94.5 | 94.1 | 96.6 |
-| output_cm | at most 30 mV | 9.37 | 5.35 | 6.81 |
-| supply_ripple | at most 0.5 mV | 0.080 | 0.197 | |
-| wake_ready | at most 2000 ns | 1395.3 | 1395.5 | 1395.2 |
-| wake_first_sample | at most 2000 ns | 1484.8 | 1484.9 | 1484.8 |
-| wake_first_error | at most 0.1 % | 5.2e-04 | 2.0e-04 | 2.1e-04 |
-| supply_active | at most 1 mA | 0.403 | | |
-| supply_sleep | at most 2 uA | | | 0.063 |
-| function_typical | at most 5 mV | 0.170 | | |
-| function | at most 5 mV | 0.170 | 0.142 | 0.259 |
-| bias_startup | at most 600 ns | 143.9 | 213.2 | 101.3 |
-| noise (stretch) | at most 150 uV | 164.5 | 134.8 | 200.4 |
+| Row | Limit | tt | ss | ff | ff_cold |
+|---|---|---|---|---|---|
+| settling | at most 0.1 % | 2.6e-05 | 2.4e-04 | 1.1e-06 | 1.7e-05 |
+| ota_gain | at least 60 dB | 71.8 | 71.9 | 69.2 | 72.1 |
+| phase_margin_dm | at least 55 deg | 84.8 | 81.7 | 86.1 | 84.5 |
+| phase_margin_cm | at least 45 deg | 94.8 | 94.2 | 97.0 | 94.6 |
+| output_cm | at most 30 mV | 2.32 | 5.30 | 6.02 | 2.48 |
+| supply_ripple, worst of 8 samples | at most 0.5 mV | 0.072 | 0.104 | | |
+| wake_ready | at most 2000 ns | 1395.5 | 1395.7 | 1395.4 | 1395.4 |
+| wake_first_sample | at most 2000 ns | 1485 | 1485 | 1485 | 1485 |
+| wake_first_error | at most 0.1 % | 3.1e-05 | 6.3e-05 | 2.2e-04 | 2.3e-05 |
+| supply_active | at most 1 mA | 0.468 | | | |
+| supply_sleep | at most 2 uA | | | 0.064 | |
+| function_typical | at most 5 mV | 0.163 | | | |
+| function | at most 5 mV | 0.163 | 0.165 | 0.267 | 0.161 |
+| bias_startup | at most 600 ns | 150.3 | 213.8 | 106.0 | 149.3 |
+| noise (stretch) | at most 150 uV | 116.7 | 95.8 | 141.9 | 106.1 |
+
+The project's own rows, in `signoff/dahsampler.toml`, come from the same run. The mismatch rows
+give the worst of 8 fixed-seed samples, and in parentheses the spread (sigma) of the same 8
+figures, which are magnitudes.
+
+| Row | Limit | tt | ss | ff | ff_cold |
+|---|---|---|---|---|---|
+| hold_error_mismatch | at most 5 mV | 2.89 (0.79) | 2.87 (0.80) | | |
+| output_cm_mismatch | at most 30 mV | OCM_TT | OCM_SS | OCM_FF | OCM_FFC |
+| supply_dip_sequence | at least 7 edges | 7 | 7 | 7 | 7 |
+| bias_ok_ripple, worst of 8 samples | at least 90 % | 99.83 | 99.79 | | |
+
+The drawn OTA has its own configuration, `signoff/ota.toml`, which ended SIGNOFF PASS in the same
+`.ci/run`: no DRC error in the kit's KLayout deck or in Magic's rules, an LVS match of its 15
+devices, and the gain row met at every corner with the cell extracted. The input-finger fault of
+the layout was caught by LVS. The cell is 86.1 x 117.1 um (10,080 um2) and is drawn in
+`doc/ota_layout.png`.
 
 The rows model_agreement, logic_bench, logic_reset, flow_violations, flow_setup_slack and
 flow_hold_slack, and the stretch row sndr, are not measured because the model, the sequencer's
 logic bench and its flow are not built yet. They stand in `signoff/pending`. The noise figure is an
-estimate from .noise, and it misses its stretch goal. Runs at the other corners that the ranges
-allow are recorded in `doc/crossings.md`.
+estimate from .noise. Runs at the other corners that the ranges allow are recorded in
+`doc/crossings.md`.
 
 ## Use
 
-The project needs ngspice, Yosys, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the project's
-sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Open items are
-listed in `signoff/pending`.
+The project needs ngspice, Yosys, Magic, Netgen, KLayout with its Python module, the SKY130 PDK
+under `PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last
+line is SIGNOFF PASS is signed off. Open items are listed in `signoff/pending`.
 
 ```
 make sim CORNER=ss TEMP=-40    # whole macro on transistors: settling, output common mode, supply current
 make wake CORNER=ff TEMP=105   # power-down, release and the first valid sample
+make layout extract            # draw the OTA, extract it and run the whole macro on it again
 make test                      # measurement tests, then signoff run on every configuration
 ```
 
-`make loop`, `make psrr`, `make startup` and `make noise` run the other benches the same way.
-CORNER and TEMP default to tt and 27. The layout, the real-number model, the sequencer's logic
-bench and its OpenROAD flow are not built yet.
+`make loop`, `make psrr`, `make startup`, `make noise` and `make ramp` run the other benches the
+same way, and `make layout-png` renders the layout picture. CORNER and TEMP default to tt and 27.
+Every simulation target builds the GDS first, because the benches simulate the drawn OTA. The
+real-number model, the sequencer's logic bench and its OpenROAD flow are not built yet.
 
 ## Documents
 
 - `doc/design_review.rst`: findings of the design review and what covers each.
-- `doc/design_notes.md`: design failures met so far, with their causes and fixes.
+- `doc/design_notes.md`: design failures met so far, with their causes and fixes, and the noise
+  attempts.
+- `doc/crossings.md`: runs at the corners that the ranges allow beyond the locked four.

@@ -167,9 +167,10 @@ bench.
 ## Open
 
 - **Held error over mismatch.** The input pair alone is about 1.4 mV sigma, and a 30-seed
-  operating-point estimate gives 1.5 mV for the whole OTA. The worst of the 8 fixed seeds of the
-  sign-off sits near 3 to 4.4 mV against 5 mV, depending on which devices the draws fall on. A
-  larger pair is not the cure, because its capacitance lowers the feedback factor.
+  operating-point estimate gives 1.5 mV for the whole OTA. The worst of the 8 fixed seeds was
+  2.9 mV at tt and ss in the last sign-off run, but design runs with other device lists, and so
+  other draws, reached 4.4 mV at ss against 5 mV. A larger pair is not the cure, because its
+  capacitance lowers the feedback factor.
 
 ## Noise attempts
 
