@@ -113,9 +113,10 @@ means the covering part is not built.
        0.9 V, and mismatch spread it by about 7 mV sigma, so the 30 mV row failed there with
        mismatch.
      - major
-     - The replica is half an OTA half (R19). Cc and Cr are doubled to 400 fF and 100 fF, so the
-       floating control node moves the output common mode less when it settles after the reset.
-       ff_cold is a locked corner.
+     - The replica is a whole OTA half (R19). Cc and Cr are tripled to 600 fF and 150 fF and the
+       sinks' gate area is halved, so the floating control node moves the output common mode less
+       when it settles after the reset. The reset switches are a quarter of their size, so their
+       release kicks the outputs less. ff_cold is a locked corner.
      - ``output_cm`` at four corners; project row ``output_cm_mismatch`` over 8 samples at every
        corner
    * - R12
@@ -159,15 +160,16 @@ means the covering part is not built.
      - The pair alone is about 1.4 mV sigma, and with the first cut's sources and sinks the
        input-referred offset was about 2.1 mV sigma, so the worst of 8 samples could pass 5 mV.
      - major
-     - The sinks carry half the pair's current at 1.5 um, and the sources are 2 um long with 2.5
-       times the area. The pair is unchanged, because a larger one lowers the feedback factor.
+     - The sinks carry half the pair's current, and so a third of its gm, and the sources are 2 um
+       long with 3.2 times the first cut's area. The pair is unchanged, because a larger one lowers the feedback factor.
      - project row ``hold_error_mismatch`` over 8 samples at tt and ss
    * - R19
      - The one-eighth replica alone gave about 4.4 mV sigma of output common mode, and 12 mV of
        systematic error at ff_cold.
      - major
-     - The replica is half an OTA half at the OTA's own lengths, with its input copy cascoded so
-       that its tail device sees the OTA tail's drain voltage.
+     - The replica is a whole OTA half at the OTA's own sizes (150 uA more than the first cut's),
+       with its input copy cascoded so that its tail device sees about the OTA tail's drain
+       voltage.
      - project row ``output_cm_mismatch`` over 8 samples at every corner
    * - R20
      - The layout script reads only sizes from the schematic, so a wiring slip planted there never

@@ -10,7 +10,7 @@ xmp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=1.16
 * TAIL AND SOURCE BIAS
 xmp3 vbn pg vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=1.16 ps=15.2
 xmnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ tail is 16x
-xmn3 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16         $ 45 uA slews the 10 pF of source gates on vbp in about 250 ns at ss
+xmn3 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16         $ 45 uA slews the 13 pF of source gates on vbp in about 300 ns at ss
 xmpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=75.2 l=2 nf=8 ad=10.904 as=13.63 pd=2.32 ps=21.7  $ sources are 3.2x, at their length
 
 * CASCODE BIAS
@@ -21,15 +21,15 @@ xmn4 vcasp vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 p
 xmpc vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * SINK REPLICA FOR VBREF
-* Half of an OTA half at the OTA's own lengths, so vbref keeps the current density, the lengths
-* and the mismatch area of the sinks it biases. Its sink is diode-connected through its cascode,
+* A whole OTA half at the OTA's own sizes, so vbref keeps the current density, the lengths and
+* the mismatch area of the sinks it biases. Its sink is diode-connected through its cascode,
 * so vbref is the gate voltage that the real sinks need.
-xrp3 repf vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=8 ad=17.4 as=21.75 pd=2.32 ps=32.9                 $ half of xm3
-xrt reptail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16              $ a quarter of the tail, one input's half share
-xri repf vcasn reptail vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=1.16 ps=11.16         $ holds reptail near the OTA's tail node, 0.21 to 0.39 V over corners
-xrp5 vbref vcasp repf vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=1.74 ps=11.74          $ half of xm5
-xrn7 vbref vcasn reps vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ half of xm7
-xrn9 reps vbref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16            $ half of xm9
+xrp3 repf vbp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=16 ad=34.8 as=39.15 pd=4.64 ps=35.22  $ as xm3
+xrt reptail vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74  $ half the tail, one input's share
+xri repf vcasn reptail vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32  $ holds reptail near the OTA's tail node, 0.21 to 0.39 V over corners
+xrp5 vbref vcasp repf vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=2.9 ps=13.48  $ as xm5
+xrn7 vbref vcasn reps vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16  $ as xm7
+xrn9 reps vbref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74  $ as xm9
 
 * START-UP
 * The sense inverter is weak on top, so it flips only while ng sits near ground. It and the

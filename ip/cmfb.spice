@@ -5,17 +5,17 @@
 * plate with the least parasitic, and the bottom-plate parasitic lands on driven nodes.
 
 * SENSE CAPACITORS
-xccp ctrl outp sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9 $ 400 fF
-xccn ctrl outn sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9 $ 400 fF
+xccp ctrl outp sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1 $ 600 fF
+xccn ctrl outn sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1 $ 600 fF
 
 * REFRESH CAPACITORS
-xcrp refresh_p_ctrl refresh_p_out sky130_fd_pr__cap_mim_m3_1 w=6.95 l=6.95 $ 100 fF
-xcrn refresh_n_ctrl refresh_n_out sky130_fd_pr__cap_mim_m3_1 w=6.95 l=6.95 $ 100 fF
+xcrp refresh_p_ctrl refresh_p_out sky130_fd_pr__cap_mim_m3_1 w=8.55 l=8.55 $ 150 fF
+xcrn refresh_n_ctrl refresh_n_out sky130_fd_pr__cap_mim_m3_1 w=8.55 l=8.55 $ 150 fF
 
 * VBREF DECOUPLING
 * The ph2 switches open onto vbref, which is a replica gate of several kohm. The local capacitor
 * makes their charge split as it does between Cr and ctrl in ph1, so the cancellation holds.
-xdecap vbref vss sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9 $ 400 fF, same cell as Cc
+xdecap vbref vss sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1 $ 600 fF, same cell as Cc
 
 * CHARGE CR IN PH2
 xchpn refresh_p_out ph2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, lvt conducts at 0.9 V at ss

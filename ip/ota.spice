@@ -16,7 +16,7 @@ xm6 outn vcasp foldn vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7
 * NMOS CASCODES AND SINKS
 xm7 outp vcasn sinkp vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 xm8 outn vcasn sinkn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-xm9 sinkp ctrl vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74      $ gate is the common-mode control node; 2x the vbref replica
+xm9 sinkp ctrl vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74      $ gate is the common-mode control node; the vbref replica copies it
 xm10 sinkn ctrl vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74    $ a third of the pair's gm; small gate area keeps ctrl light
 
 * SAMPLING CAPACITORS

@@ -28,9 +28,9 @@ and every bench simulates it from its extracted layout.
 
 | Block | File | Content |
 |---|---|---|
-| bias | `ip/bias.spice` | constant-gm core on res_high_po, start-up branch cut off by bias_en, bias_ok from a supply-headroom sense, cascode bias, a half OTA half as the sink replica for vbref, rails pulled in power-down |
+| bias | `ip/bias.spice` | constant-gm core on res_high_po, start-up branch cut off by bias_en, bias_ok from a supply-headroom sense, cascode bias, a copy of an OTA half as the sink replica for vbref, rails pulled in power-down |
 | ota | `ip/ota.spice`, drawn by `layout/ota.py` | folded cascode with an nfet_01v8_lvt pair, PMOS sources and cascodes, NMOS cascodes and sinks driven by ctrl, the two 2 pF sampling capacitors and a 600 fF differential hold load |
-| cmfb | `ip/cmfb.spice` | sense capacitors Cc (400 fF) and refresh capacitors Cr (100 fF), lvt switches, reset and power-down switches, 400 fF decoupling on vbref |
+| cmfb | `ip/cmfb.spice` | sense capacitors Cc (600 fF) and refresh capacitors Cr (150 fF), lvt switches, reset and power-down switches, 600 fF decoupling on vbref |
 | sha | `ip/sha.spice` | input, top-plate, flip and output-short transmission gates |
 | clkgen | `ip/clkgen.spice` | NAND gate on clk_en, non-overlapping ph1, ph1e and ph2 with their complements |
 | sequencer | `rtl/sequencer.sv` | wake-up sequence behind one kit clock gate, cleared while en or bias_ok is low, synthesised to sky130_fd_sc_hd cells by `scripts/synth_sequencer.py` |

@@ -22,12 +22,13 @@ schematic unless an entry says otherwise.
   input copy (a tail device with 1.6 V on its drain) carried more than its share. The reset left
   Cc charged to that error while the OTA's imbalance current flowed through 0.6 kohm switches. Once
   released, the floating ctrl node then moved the outputs by about (1 + Cg/2Cc) times the error,
-  where the sinks' gate capacitance Cg was as large as 2Cc. We made the replica half an OTA half
-  at the OTA's own lengths, with its input copy cascoded so that its tail device sees about the
-  OTA tail's drain voltage. We doubled Cc and Cr, halved the sinks' gate area and cut the reset
-  switches to a quarter, since little current is left for them to carry. The worst of 8 mismatch
-  samples at ff_cold fell from 15.0 mV (replica alone) to 10.8 mV (`signoff sim ... sim --corner
-  ff_cold,tt --samples 8`, OTA extracted).
+  where the sinks' gate capacitance Cg was as large as 2Cc. We made the replica a whole OTA half at
+  the OTA's own sizes, with its input copy cascoded so that its tail device sees about the OTA
+  tail's drain voltage. We tripled Cc and Cr (600 fF and 150 fF), halved the sinks' gate area and
+  cut the reset switches to a quarter, since little current is left for them to carry. In design
+  runs with the OTA extracted (`signoff sim ... sim --samples 8`), the worst of 8 samples went from
+  15.0 mV at ff_cold with a half-sized replica and the old sinks to 6.4 mV, and the last two steps
+  took ff from 15.1 to 12.6 mV (whole replica) and ss from 15.4 to 14.8 mV (Cc of 600 fF).
 - **Replica input copy too high at ff.** With an lvt input copy, gated by vcasn, the replica's tail
   node sat 0.1 to 0.15 V above the OTA's tail at ff, and the output common mode moved +7.8 mV
   there in an operating-point run. A standard-threshold copy of W = 15 um holds it at 0.21 to
@@ -37,7 +38,7 @@ schematic unless an entry says otherwise.
   0.4 V drain. Their width went from 256 to 240 um.
 - **Bias start-up slowed to 837 ns at ss.** The 2 um sources put about 10 pF of gate on vbp, and the
   11 uA of its diode branch needed over 400 ns to slew the line down from the power-down rail. The
-  vbp branch now carries 45 uA, and start-up is back to 214 ns at ss.
+  vbp branch now carries 45 uA, and start-up is 256 ns at ss with the whole replica on vbp too.
 - **Sinks at the edge of saturation with 1.7 V and 105 C.** With the new currents the sinks kept
   only 42 mV above their saturation voltage at ff, 1.7 V and 105 C. The cascode-bias diode was
   narrowed to W = 0.42 um, which gives the sinks 73 to 157 mV over the corners while the NMOS
@@ -140,6 +141,9 @@ bench.
   sign-off's ngspice start-up file (which selects HSPICE compatibility) put the output common mode
   at ff_cold 6 mV off where the sign-off run gave 12 mV, and a copy of the sim deck gave 14 mV
   where the sign-off run gave 28 mV after reset. Every exploratory deck now runs with that file.
+- **Mismatch row drawn at tt alone.** The first output_cm_mismatch row named no corners, and a row
+  with samples draws them only at the typical corner unless its corners are listed. The row now
+  lists all four locked corners.
 
 ## OTA layout
 
