@@ -59,21 +59,21 @@ three planted faults of this configuration were caught in the same run.
 
 | Row | Limit | tt | ss | ff | ff_cold |
 |---|---|---|---|---|---|
-| settling | at most 0.1 % | 2.6e-05 | 2.4e-04 | 1.1e-06 | 1.7e-05 |
+| settling | at most 0.1 % | 2.7e-05 | 2.4e-04 | 5.6e-06 | 2.1e-05 |
 | ota_gain | at least 60 dB | 71.8 | 71.9 | 69.2 | 72.1 |
-| phase_margin_dm | at least 55 deg | 84.8 | 81.7 | 86.1 | 84.5 |
-| phase_margin_cm | at least 45 deg | 94.8 | 94.2 | 97.0 | 94.6 |
-| output_cm | at most 30 mV | 2.32 | 5.30 | 6.02 | 2.48 |
-| supply_ripple, worst of 8 samples | at most 0.5 mV | 0.072 | 0.104 | | |
+| phase_margin_dm | at least 55 deg | 85.1 | 82.2 | 86.3 | 84.7 |
+| phase_margin_cm | at least 45 deg | 94.9 | 94.3 | 97.0 | 94.7 |
+| output_cm | at most 30 mV | 2.19 | 6.49 | 4.59 | 3.16 |
+| supply_ripple, worst of 8 samples | at most 0.5 mV | 0.067 | 0.095 | | |
 | wake_ready | at most 2000 ns | 1395.5 | 1395.7 | 1395.4 | 1395.4 |
 | wake_first_sample | at most 2000 ns | 1485 | 1485 | 1485 | 1485 |
-| wake_first_error | at most 0.1 % | 3.1e-05 | 6.3e-05 | 2.2e-04 | 2.3e-05 |
-| supply_active | at most 1 mA | 0.468 | | | |
+| wake_first_error | at most 0.1 % | 2.5e-06 | 1.2e-05 | 2.0e-04 | 5.5e-05 |
+| supply_active | at most 1 mA | 0.540 | | | |
 | supply_sleep | at most 2 uA | | | 0.064 | |
-| function_typical | at most 5 mV | 0.163 | | | |
-| function | at most 5 mV | 0.163 | 0.165 | 0.267 | 0.161 |
-| bias_startup | at most 600 ns | 150.3 | 213.8 | 106.0 | 149.3 |
-| noise (stretch) | at most 150 uV | 116.7 | 95.8 | 141.9 | 106.1 |
+| function_typical | at most 5 mV | 0.170 | | | |
+| function | at most 5 mV | 0.170 | 0.164 | 0.267 | 0.158 |
+| bias_startup | at most 600 ns | 180.7 | 256.2 | 129.3 | 180.8 |
+| noise (stretch) | at most 150 uV | 113.9 | 93.4 | 138.5 | 103.6 |
 
 The project's own rows, in `signoff/dahsampler.toml`, come from the same run. The mismatch rows
 give the worst of 8 fixed-seed samples, and in parentheses the spread (sigma) of the same 8
@@ -82,9 +82,13 @@ figures, which are magnitudes.
 | Row | Limit | tt | ss | ff | ff_cold |
 |---|---|---|---|---|---|
 | hold_error_mismatch | at most 5 mV | 2.89 (0.79) | 2.87 (0.80) | | |
-| output_cm_mismatch | at most 30 mV | OCM_TT | OCM_SS | OCM_FF | OCM_FFC |
+| output_cm_mismatch | at most 30 mV | 9.21 (3.16) | 14.79 (4.17) | 11.93 (3.60) | 6.48 (1.20) |
 | supply_dip_sequence | at least 7 edges | 7 | 7 | 7 | 7 |
 | bias_ok_ripple, worst of 8 samples | at least 90 % | 99.83 | 99.79 | | |
+
+The supply current is held at tt only. A design run of the same sim bench at ff (1.9 V, 105 C,
+`signoff sim signoff/dahsampler.toml sim --corner ff`, OTA extracted) drew 0.86 mA, because the
+constant-gm bias runs the OTA and its replica hardest there.
 
 The drawn OTA has its own configuration, `signoff/ota.toml`, which ended SIGNOFF PASS in the same
 `.ci/run`: no DRC error in the kit's KLayout deck or in Magic's rules, an LVS match of its 15

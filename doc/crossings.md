@@ -20,29 +20,31 @@ schematics. No mismatch was drawn in these runs.
 
 | Figure | tt | ss_cold_rc_low | ff_hot_low_rc_high | ss_hot | ff_cold_low | ss_hot_high | Limit |
 |---|---|---|---|---|---|---|---|
-| startup start_ns | 150.3 | 157.3 | 151.8 | 150.1 | 163.2 | 139.0 | 600 |
+| startup start_ns | 180.7 | 191.2 | 184.2 | 180.7 | 194.3 | 169.1 | 600 |
 | startup stop_v | 1.284 | 1.362 | 1.197 | 1.236 | 1.326 | 1.236 | printed |
-| loop gain_db | 71.83 | 72.52 | 68.90 | 69.91 | 71.64 | 71.04 | 60 min |
-| loop pm_dm_deg | 84.8 | 79.6 | 86.3 | 85.3 | 83.1 | 86.1 | 55 min |
-| loop pm_cm_deg | 94.8 | 96.4 | 94.1 | 95.4 | 94.7 | 95.4 | 45 min |
-| loop gain_swing_db | 70.51 | 71.09 | 65.79 | 65.03 | 70.56 | 68.75 | printed |
-| sim settle_pct | 2.6e-5 | 2.2e-5 | 4.9e-5 | 2.4e-5 | 1.4e-5 | 3.2e-5 | 0.1 |
-| sim hold_error_mv | 0.163 | 0.166 | 0.250 | 0.232 | 0.181 | 0.186 | 5 |
-| sim vocm_err_mv | 2.3 | 11.4 | 2.7 | 8.6 | 3.3 | 7.4 | 30 |
-| sim idd_ma | 0.468 | 0.476 | 0.451 | 0.489 | 0.434 | 0.509 | 1 at tt |
-| wake sleep_ua | 0.033 | 0.031 | 0.052 | 0.033 | 0.031 | 0.038 | 2 at ff |
+| loop gain_db | 71.83 | 72.52 | 68.91 | 69.90 | 71.64 | 71.04 | 60 min |
+| loop pm_dm_deg | 85.1 | 80.2 | 86.5 | 85.6 | 83.5 | 86.4 | 55 min |
+| loop pm_cm_deg | 94.9 | 96.4 | 94.3 | 95.5 | 94.8 | 95.5 | 45 min |
+| loop gain_swing_db | 70.51 | 71.09 | 65.81 | 64.99 | 70.56 | 68.76 | printed |
+| sim settle_pct | 2.7e-5 | 3.0e-5 | 8.7e-5 | 1.5e-5 | 1.1e-5 | 3.2e-5 | 0.1 |
+| sim hold_error_mv | 0.170 | 0.167 | 0.250 | 0.233 | 0.184 | 0.183 | 5 |
+| sim vocm_err_mv | 2.2 | 12.6 | 3.5 | 9.3 | 3.7 | 8.1 | 30 |
+| sim idd_ma | 0.540 | 0.549 | 0.520 | 0.565 | 0.500 | 0.588 | 1 at tt |
+| wake sleep_ua | 0.033 | 0.031 | 0.052 | 0.033 | 0.031 | 0.039 | 2 at ff |
 | wake ready_ns | 1395.5 | 1395.7 | 1395.4 | 1395.6 | 1395.5 | 1395.5 | 2000 |
 | wake first_ns | 1485 | 1485 | 1485 | 1485 | 1485 | 1485 | 2000 |
-| wake first_error_pct | 3.1e-5 | 2.6e-4 | 6.5e-6 | 2.4e-4 | 3.7e-7 | 1.0e-4 | 0.1 |
+| wake first_error_pct | 2.5e-6 | 3.0e-5 | 4.0e-5 | 1.9e-4 | 1.7e-4 | 9.5e-5 | 0.1 |
 | ramp sequence_edges | 7 | 7 | 7 | 7 | 8 | 7 | 7 min |
 | ramp first_edges | 7 | 7 | 7 | 7 | 7 | 7 | printed |
 | ramp clear_v | 1.344 | 1.291 | 1.252 | 1.301 | 1.200 | 1.309 | printed |
 
-Nothing broke. The output common mode has the least margin at ss_cold_rc_low (11.4 mV of 30),
-and the slow, cold corner with low resistors keeps the least phase margin (79.6 degrees). At
-ff_cold_low the clear was released inside a flip-flop's recovery window, so the sequence took one
-edge more after the dip. bias_ok returned with the supply at 1.20 to 1.36 V, well above the 0.9 V
-of the dip at every crossing.
+Nothing broke. The output common mode has the least margin at ss_cold_rc_low (12.6 mV of 30
+with no mismatch, against 6.5 mV at the locked ss corner with high resistors and capacitors), so
+the worst mismatch sample there can pass the 15 mV that the locked corners keep. It was not run
+over mismatch. The same corner keeps the least phase margin (80.2 degrees). At ff_cold_low the
+clear was released inside a flip-flop's recovery window, so the sequence took one edge more after
+the dip. bias_ok returned with the supply at 1.20 to 1.34 V, well above the 0.9 V of the dip at
+every crossing.
 
 The first set of crossing runs, on the first cut and on the schematic, had its least margin at
 ff_cold (27.9 mV of 30 on the output common mode). That corner is now locked, and the output

@@ -175,6 +175,10 @@ bench.
   2.9 mV at tt and ss in the last sign-off run, but design runs with other device lists, and so
   other draws, reached 4.4 mV at ss against 5 mV. A larger pair is not the cure, because its
   capacitance lowers the feedback factor.
+- **Output common mode at ss with low resistors and capacitors.** The crossing ss_cold_rc_low puts
+  the first hold after ready 12.6 mV off 0.9 V with no mismatch, against 6.5 mV at the locked ss
+  corner, so its worst mismatch sample may pass the 15 mV that the locked corners keep. It has not
+  been run over mismatch.
 
 ## Noise attempts
 
