@@ -266,6 +266,13 @@ def draw_cap(canvas, x, top, w, l, plate, bottom):
     canvas.place(plate, "met4", x, y + l / 2)
 
 
+def cap_place(cap, rows):
+    """Plate nets, the row whose bus the top plate joins, its side, and the grid size."""
+    plate, base = cap["nets"]
+    owner = next(row for row in rows if row.track(plate) is not None)
+    return plate, base, owner, owner.hand[plate], grid(cap["w"]), grid(cap["l"])
+
+
 def jumper(canvas, x, y0, y1):
     canvas.box("met3", x - 0.2, min(y0, y1) - 0.2, x + 0.2, max(y0, y1) + 0.2)
     for y in (y0, y1):
@@ -317,11 +324,7 @@ def main():
     bottom = rows[-1]
     plate_top = bottom.y - bottom.below - CAP_GAP
     for name in CAPS:
-        cap = devices[name]
-        plate, base = cap["nets"]
-        owner = next(row for row in rows if row.track(plate) is not None)
-        hand = owner.hand[plate]
-        w, l = grid(cap["w"]), grid(cap["l"])
+        plate, base, owner, hand, w, l = cap_place(devices[name], rows)
         centre = hand * (CAP_GAP / 2 + w / 2)
         draw_cap(canvas, centre, plate_top, w, l, plate, base)
 
@@ -339,12 +342,8 @@ def main():
 
     # Hold capacitors beside the output buses
     for name in HOLDS:
-        cap = devices[name]
-        plate, base = cap["nets"]
-        owner = next(row for row in rows if row.track(plate) is not None)
-        hand = owner.hand[plate]
-        w, l = grid(cap["w"]), grid(cap["l"])
-        low, high = sorted(owner.track(net) for net in cap["nets"])
+        plate, base, owner, hand, w, l = cap_place(devices[name], rows)
+        low, high = sorted(owner.track(net) for net in (plate, base))
         bottom = low - 0.3  # foot of the bottom plate tab, which spans both buses
         top = bottom + 1.5 + 2 * CAP_MARGIN + l
         beside = [row.half for row in rows if row.y - row.below < top and row.y + row.above > bottom]
