@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build/gds/ota.gds"
 PNG = ROOT / "doc/ota_layout.png"
 
-# Drawing layers, lowest first: name, colour, fill pattern
+# Drawing layers, lowest first: GDS layer, colour, fill pattern
 STYLE = [
     ((64, 20), 0x8c8c8c, 1), ((65, 20), 0x2aa02a, 0), ((65, 44), 0x1e6e1e, 0),
     ((125, 44), 0xd4a017, 1), ((66, 20), 0xd62728, 0), ((67, 20), 0x9467bd, 2),
