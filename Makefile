@@ -5,10 +5,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER_NETLIST := build/sequencer/sequencer.spice
 GDS := build/gds/ota.gds
 BUILT := $(SEQUENCER_NETLIST) $(GDS)
+PDK_ROOT ?= /opt/pdk
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+MODEL_SOURCES := benches/model_tb.sv model/dahsampler.sv rtl/sequencer.sv
+MODEL := build/model/model_tb.vvp
 
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer layout layout-png sim wake loop psrr startup noise ramp retention extract crossings test pytest signoff clean
+.PHONY: all sequencer layout layout-png sim wake loop psrr startup noise ramp retention extract crossings model logic logic-bench flow plots test pytest signoff clean
 
 all: sequencer layout
 
@@ -40,9 +44,31 @@ extract: $(BUILT)
 	signoff extract signoff/ota.toml ota
 	signoff sim $(CONFIG) sim --corner $(CORNER) --at temp=$(TEMP) --samples 0 --out build/extract
 
+# The model bench compiles the model again in each of its runs, with the parameters it derived
+$(MODEL): $(MODEL_SOURCES)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ $(MODEL_SOURCES) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
+model: $(MODEL) $(BUILT)
+	signoff sim $(CONFIG) model --corner $(CORNER) --at temp=$(TEMP)
+
+# The sequencer through the stock OpenROAD flow, judged at its slow and fast corners
+flow:
+	python3 scripts/flow_sequencer.py build/flow
+
+# The sequencer RTL in Icarus, around the model and alone through reset
+logic-bench:
+	python3 scripts/logic_bench.py build/logic
+
+logic: sequencer logic-bench flow
+
 # Corners the ranges allow beyond the locked four, run outside CI and recorded in doc/crossings.md
 crossings: $(BUILT)
 	signoff sim benches/crossings.toml startup loop sim wake wake_twice ramp -j 4 --out build/crossings
+
+# Datasheet plots in doc/, from the last sign-off run at tt
+plots:
+	python3 tools/plots.py
 
 pytest:
 	python3 -m pytest -q tests

@@ -70,7 +70,8 @@ means the covering part is not built.
      - major
      - The model bench prints its derived parameters and a project row holds the model's gain to
        60 dB, with a second cascode fault aimed at that row.
-     - not yet covered (the model is pending)
+     - project row ``model_gain`` at every corner, and ``fault_model_gain`` in the signoff faults
+       check
    * - R8
      - The 20 MHz ripple is locked to the clock, so one waveform can't put an edge both on the
        sampling instant and on the read point.
@@ -176,9 +177,9 @@ means the covering part is not built.
        reaches the extracted OTA.
      - major
      - The cascode fault is a size slip (cascodes at 0.15 um) rebuilt with ``make layout``, and it
-       fails the gain row at all four corners, ff_cold included. The model's fault will be the same
+       fails the gain row at all four corners, ff_cold included. The model's fault is the same
        slip.
-     - signoff faults check on ``ota_gain``
+     - signoff faults check on ``ota_gain`` and on ``model_gain``
    * - R21
      - A layout key only in the sign-off configuration would leave the crossing runs on a bare
        schematic, and bench targets could run before the GDS exists.

@@ -1,0 +1,285 @@
+import math
+import os
+
+import numpy as np
+import pytest
+
+import model_bench
+import waves
+from records import CASES, NS, US, VCM, clock_holds, grid, logic, write_table
+from waves import MeasureError
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
+# LOOP
+
+def one_pole_loop(dc=1000.0, unity=80e6, beta=0.75):
+    frequency = 100 * 10 ** (np.arange(161) / 20)
+    loop = dc / (1 + 1j * frequency * dc / unity)
+    return frequency, loop, loop / beta
+
+
+def test_feedback_factor_and_unity_frequency():
+    frequency, loop, gain = one_pole_loop()
+    assert model_bench.feedback_factor(loop, gain) == pytest.approx(0.75, rel=1e-9)
+    assert model_bench.unity_mhz(frequency, loop) == pytest.approx(80.0, rel=2e-3)
+
+
+@pytest.mark.parametrize("unity", [40e6, 160e6])
+def test_unity_frequency_follows_the_loop(unity):
+    frequency, loop, _ = one_pole_loop(unity=unity)
+    assert model_bench.unity_mhz(frequency, loop) == pytest.approx(unity / 1e6, rel=2e-3)
+
+
+def test_loop_larger_than_the_gain_is_refused():
+    _, loop, gain = one_pole_loop()
+    with pytest.raises(MeasureError):
+        model_bench.feedback_factor(gain, loop)
+
+
+@pytest.mark.parametrize("dc, unity", [(0.5, 1e6), (1e9, 1e30)])
+def test_loop_that_never_crosses_one_is_refused(dc, unity):
+    frequency, loop, _ = one_pole_loop(dc=dc, unity=unity)
+    with pytest.raises(MeasureError):
+        model_bench.unity_mhz(frequency, loop)
+
+
+# STEP
+
+STEP_HOLDS = clock_holds(100 * NS, 10)
+STEP_LEVELS = {6: 0.0, 7: 0.5, 8: -0.5, 9: 0.0}  # holds at 1.3, 1.5, 1.7 and 1.9 us
+
+
+def write_step(folder, offset=0.3e-3, common=2e-3, rates=(50.0, 50.0), stop=2.05 * US):
+    t = grid(stop, 0.1 * NS)
+    clk = logic(t, STEP_HOLDS)
+    vin = np.zeros_like(t)
+    vd = np.zeros_like(t)
+    vocm = np.full_like(t, VCM)
+    slews = iter(rates)
+    for index, level in STEP_LEVELS.items():
+        start, end = STEP_HOLDS[index]
+        vin[(t >= start - 50 * NS) & (t < start + 150 * NS)] = level
+        inside = (t >= start) & (t < end)
+        if level:
+            rate = next(slews) * 1e6
+            vd[inside] = np.sign(level) * np.minimum(rate * (t[inside] - start), abs(level))
+        else:
+            vd[inside] = offset
+        vocm[inside] = VCM + common
+    write_table(folder / "step.txt", {
+        "time": t, "v(clk)": clk, "v(sinp)": VCM + vin / 2, "v(sinn)": VCM - vin / 2,
+        "v(outp)": vocm + vd / 2, "v(outn)": vocm - vd / 2,
+    })
+
+
+def step_of(folder):
+    return model_bench.step_parameters(waves.read(folder / "step.txt"), 0.9)
+
+
+def test_step_gives_offsets_and_slew(tmp_path):
+    write_step(tmp_path)
+    found = step_of(tmp_path)
+    assert found["offset_mv"] == pytest.approx(0.3, rel=1e-6)
+    assert found["cm_offset_mv"] == pytest.approx(2.0, rel=1e-6)
+    assert found["slew_v_per_us"] == pytest.approx(50.0, rel=1e-2)
+
+
+def test_offsets_keep_their_sign(tmp_path):
+    write_step(tmp_path, offset=-0.3e-3, common=-2e-3)
+    found = step_of(tmp_path)
+    assert found["offset_mv"] == pytest.approx(-0.3, rel=1e-6)
+    assert found["cm_offset_mv"] == pytest.approx(-2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("rates", [(40.0, 60.0), (60.0, 40.0)])
+def test_slew_is_the_mean_of_both_steps(tmp_path, rates):
+    write_step(tmp_path, rates=rates)
+    assert step_of(tmp_path)["slew_v_per_us"] == pytest.approx(50.0, rel=1e-2)
+
+
+def test_step_record_without_its_last_hold_is_refused(tmp_path):
+    write_step(tmp_path, stop=1.85 * US)
+    with pytest.raises(MeasureError):
+        step_of(tmp_path)
+
+
+# RAMP
+
+def pwl_points(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(name))
+    values = line[line.index("(") + 1:line.rindex(")")].split()
+    times = [float(value.rstrip("n")) * (NS if value.endswith("n") else 1) for value in values[0::2]]
+    return np.array(times), np.array([float(value) for value in values[1::2]])
+
+
+def test_ramp_source_sets_each_level_in_its_sampling_phase():
+    levels = [-0.4, 0.1, 0.3]
+    text = model_bench.ramp_source(levels)
+    for name, sign in (("vinp", 1), ("vinn", -1)):
+        times, values = pwl_points(text, name)
+        for index, level in enumerate(levels):
+            start = model_bench.FIRST_HOLD + index * model_bench.PERIOD
+            before = levels[max(index - 1, 0)]
+            assert np.interp(start, times, values) == pytest.approx(VCM + sign * level / 2)
+            assert np.interp(start - 60 * NS, times, values) == pytest.approx(VCM + sign * before / 2)
+
+
+def ramp_table(levels, ready_at=1.7 * US, gain=0.999, stop=6.45 * US):
+    t = grid(stop, 0.5 * NS)
+    holds = clock_holds(100 * NS, 32)
+    vd = np.zeros_like(t)
+    for index, level in enumerate(levels):
+        start, end = holds[12 + index]
+        vd[(t >= start) & (t < end)] = gain * level
+    return {
+        "time": t, "v(clk)": logic(t, holds), "v(ready)": logic(t, [(ready_at, None)]),
+        "v(outp)": VCM + vd / 2, "v(outn)": VCM - vd / 2,
+    }
+
+
+def test_transistor_held_values_at_the_read_point():
+    levels = np.linspace(-0.5, 0.5, 20)
+    held = model_bench.transistor_held(ramp_table(levels), 0.9, 20)
+    assert held == pytest.approx(0.999 * levels, abs=1e-9)
+
+
+def test_late_ready_is_refused():
+    with pytest.raises(MeasureError):
+        model_bench.transistor_held(ramp_table(np.zeros(20), ready_at=2.6 * US), 0.9, 20)
+
+
+def test_record_short_of_the_last_hold_is_refused():
+    with pytest.raises(MeasureError):
+        model_bench.transistor_held(ramp_table(np.zeros(20), stop=6.2 * US), 0.9, 20)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_error_is_the_worst_difference(order):
+    transistor = np.array([0.0, 0.001, -0.002])[::order]
+    model = np.array([0.0, 0.0015, -0.0005])[::order]
+    assert model_bench.error_mv(transistor, model) == pytest.approx(1.5, rel=1e-9)
+    assert model_bench.error_mv(model, transistor) == pytest.approx(1.5, rel=1e-9)
+
+
+def test_unequal_sample_counts_are_refused():
+    with pytest.raises(MeasureError):
+        model_bench.error_mv([0.0, 0.1], [0.0])
+
+
+def test_model_record_is_read():
+    held = model_bench.read_model_held(CASES / "model_held_ok.txt", 3)
+    assert held == pytest.approx([-0.499698029, 0.0, 0.499698029])
+
+
+@pytest.mark.parametrize("name", ["model_held_garbled.txt", "model_held_short.txt", "model_held_not_ready.txt"])
+def test_spoilt_model_record_is_refused(name):
+    with pytest.raises(MeasureError):
+        model_bench.read_model_held(CASES / name, 3)
+
+
+def test_missing_model_record_is_refused(tmp_path):
+    with pytest.raises(MeasureError):
+        model_bench.read_model_held(tmp_path / "held.txt", 3)
+
+
+# SNDR
+
+def test_sndr_of_a_known_spur():
+    n = np.arange(1024)
+    held = 0.01 + 0.49 * np.sin(2 * math.pi * 101 * n / 1024) + 0.49e-3 * np.sin(2 * math.pi * 303 * n / 1024)
+    assert model_bench.sndr_db(held) == pytest.approx(60.0, abs=1e-6)
+
+
+def test_sndr_falls_6_db_for_twice_the_spur():
+    n = np.arange(1024)
+    held = 0.49 * np.sin(2 * math.pi * 101 * n / 1024) + 0.98e-3 * np.cos(2 * math.pi * 200 * n / 1024)
+    assert model_bench.sndr_db(held) == pytest.approx(20 * math.log10(500), abs=1e-6)
+
+
+def test_sndr_of_white_noise_draws():
+    n = np.arange(1024)
+    noise = np.random.default_rng(1).normal(0, 100e-6, n.size)
+    held = 0.49 * np.sin(2 * math.pi * 101 * n / 1024) + noise
+    assert model_bench.sndr_db(held) == pytest.approx(10 * math.log10(0.49 ** 2 / 2 / 100e-6 ** 2), abs=0.3)
+
+
+def test_sine_levels_are_coherent():
+    levels = model_bench.sine_levels()
+    spectrum = np.abs(np.fft.rfft(levels))
+    assert np.argmax(spectrum) == model_bench.SNDR_CYCLES
+    assert np.max(np.abs(levels)) == pytest.approx(model_bench.SNDR_AMPLITUDE, rel=1e-3)
+
+
+# DECKS AND PRINTED FIGURES
+
+def test_deck_loses_its_leaf_cells_and_gets_the_header(tmp_path):
+    text = model_bench.prepare(model_bench.BENCHES / "loop.sp", "/run/header.spice", "/run/cells.spice", ".subckt inv\n.ends\n")
+    lines = text.splitlines()
+    assert lines[0].startswith("dahsampler")
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert not any("ip/ota.spice" in line or "ip/bias.spice" in line for line in lines)
+
+
+def test_deck_keeps_its_upper_levels():
+    text = model_bench.prepare(model_bench.BENCHES / "model_ramp.sp", "h", "n", "")
+    assert f".include {model_bench.ROOT / 'ip/dahsampler_core.spice'}" in text
+    assert ".include ramp_input.spice" in text
+
+
+def test_deck_without_a_title_is_refused(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(".include ../ip/ota.spice\n.end\n")
+    with pytest.raises(MeasureError):
+        model_bench.prepare(deck, "h", "n", "")
+
+
+def test_printed_figure():
+    assert model_bench.printed("sampled_uv = 58.1\ntotal_uv = 113.86\n", "total_uv") == pytest.approx(113.86)
+
+
+@pytest.mark.parametrize("text", ["sampled_uv = 58.1\n", "total_uv = 1\ntotal_uv = 2\n", "total_uv = 11x\n"])
+def test_missing_or_garbled_printed_figure_is_refused(text):
+    with pytest.raises(MeasureError):
+        model_bench.printed(text, "total_uv")
+
+
+# MODEL
+
+BASE = {"VDD": 1.8, "GAIN_DB": 60.0, "GAIN_SWING_DB": 60.0, "BETA": 0.5, "BANDWIDTH_MHZ": 100.0,
+        "SLEW_V_PER_US": 1000.0, "OFFSET_MV": 1.0, "CM_OFFSET_MV": 0.0}
+LEVELS = [-0.5, 0.0, 0.25, 0.5]
+
+
+def model_held(tmp_path, **changes):
+    return model_bench.model_run(tmp_path, "case", LEVELS, dict(BASE, **changes), PDK_ROOT)
+
+
+def test_model_holds_with_its_finite_gain(tmp_path):
+    expected = np.array(LEVELS) / (1 + 1 / (1000 * 0.5)) + 1e-3
+    assert model_held(tmp_path) == pytest.approx(expected, abs=1e-7)
+
+
+def test_model_gain_compresses_over_the_swing(tmp_path):
+    # Incremental gain 40 dB at 0.5 V: A(v) = 1000 / (1 + 36 v^2)
+    held = model_held(tmp_path, GAIN_SWING_DB=40.0, OFFSET_MV=0.0)
+    for level, value in zip(LEVELS, held):
+        v = level
+        for _ in range(20):
+            v = level - (v + 12 * v ** 3) / 500
+        assert value == pytest.approx(v, abs=1e-7)
+
+
+def test_model_slews_at_its_rate(tmp_path):
+    # 5 V/us is 0.45 V after 90 ns, short of the 0.5 V level
+    held = model_held(tmp_path, GAIN_DB=120.0, GAIN_SWING_DB=120.0, OFFSET_MV=0.0, SLEW_V_PER_US=5.0)
+    assert held[3] == pytest.approx(0.45, abs=2e-3)
+    assert held[0] == pytest.approx(-0.45, abs=2e-3)
+
+
+def test_model_settles_with_its_time_constant(tmp_path):
+    # A 30 ns time constant leaves exp(-3) of the level at the read point
+    held = model_held(tmp_path, GAIN_DB=120.0, GAIN_SWING_DB=120.0, OFFSET_MV=0.0,
+                      BANDWIDTH_MHZ=1e3 / (2 * math.pi * 30))
+    assert held[3] == pytest.approx(0.5 * (1 - math.exp(-3)), rel=5e-3)

@@ -1,0 +1,323 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import waves
+from waves import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+LEAVES = ("bias", "ota", "cmfb", "sha", "clkgen", "sequencer")
+INVERTER = "sky130_fd_sc_hd__inv_1"
+
+VCM = 0.9
+PERIOD = 200e-9
+FIRST_HOLD = 2.5e-6     # rising clock edge of the first compared hold
+RAMP_LEVELS = np.linspace(-0.5, 0.5, 20)
+STEP_FROM = 1.25e-6     # holds of the step deck after the common-mode reset
+END_MARGIN = 2e-9
+
+SNDR_SAMPLES = 1024
+SNDR_CYCLES = 101       # odd and prime to 1024, so every sample has its own phase
+SNDR_AMPLITUDE = 0.49   # differential peak, 0.18 dB under the 0.5 V full scale
+
+NGSPICE_TIMEOUT_S = 1500
+ICARUS_TIMEOUT_S = 300
+
+
+# BLOCK DECKS
+
+def kit_inverter(pdk_root):
+    path = Path(pdk_root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    match = re.search(rf"^\.subckt {INVERTER} .*?^\.ends", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise MeasureError(f"{path}: no {INVERTER}")
+    return match[0] + "\n"
+
+
+def prepare(deck, header, netlist, inverter):
+    """The deck with signoff's header and netlist in place of its own copies of the leaf cells."""
+    lines = Path(deck).read_text().splitlines()
+    if not lines or lines[0].startswith("."):
+        raise MeasureError(f"{deck}: no title line")
+    body = []
+    for line in lines[1:]:
+        match = re.fullmatch(r"\s*\.include\s+(\S+)\s*", line, re.IGNORECASE)
+        if match and match[1].startswith("../"):
+            target = (Path(deck).parent / match[1]).resolve()
+            if target.parent == ROOT / "ip" and target.stem in LEAVES:
+                continue
+            line = f".include {target}"
+        body.append(line)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", inverter.rstrip(), *body]) + "\n"
+
+
+def ngspice(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    log = folder / "run.log"
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=NGSPICE_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"ngspice in {folder.name} passed {NGSPICE_TIMEOUT_S} s") from None
+    output = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*(error|fatal)\b", output, re.IGNORECASE | re.MULTILINE):
+        raise MeasureError(f"ngspice failed in {folder.name}, see {log}")
+    return output
+
+
+def printed(text, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1 or not waves.is_number(found[0]) or not math.isfinite(float(found[0])):
+        raise MeasureError(f"{name}: {len(found)} lines of the form '{name} = number'")
+    return float(found[0])
+
+
+# LOOP: GAIN, FEEDBACK FACTOR AND BANDWIDTH
+
+def feedback_factor(loop, gain):
+    """Loop gain over OTA gain at the lowest frequency."""
+    if abs(gain[0]) == 0:
+        raise MeasureError("zero OTA gain at the lowest frequency")
+    beta = abs(loop[0]) / abs(gain[0])
+    if not 0 < beta <= 1:
+        raise MeasureError(f"feedback factor of {beta:.4g}")
+    return beta
+
+
+def unity_mhz(frequency, loop):
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain starts below 1")
+    falling = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
+    if falling.size == 0:
+        raise MeasureError("loop gain never falls through 1")
+    index = falling[0]
+    x = np.log10(frequency[index:index + 2])
+    y = np.log10(magnitude[index:index + 2])
+    return 10 ** (x[0] - y[0] * (x[1] - x[0]) / (y[1] - y[0])) / 1e6
+
+
+# STEP: OFFSETS AND SLEW
+
+def step_parameters(table, level):
+    t = table["time"]
+    vd = table["v(outp)"] - table["v(outn)"]
+    vin = table["v(sinp)"] - table["v(sinn)"]
+    vocm = (table["v(outp)"] + table["v(outn)"]) / 2
+    holds = [(start, end) for start, end in waves.holds(t, table["v(clk)"], level) if start > STEP_FROM]
+
+    zero = [hold for hold in holds if abs(waves.value_at(t, vin, hold[0])) < 0.05]
+    steps = [hold for hold in holds if abs(waves.value_at(t, vin, hold[0])) > 0.4]
+    if len(zero) != 2 or len(steps) != 2:
+        raise MeasureError(f"{len(zero)} holds at zero input and {len(steps)} at full scale, 2 and 2 expected")
+
+    offset = np.mean([waves.value_at(t, vd, waves.read_time(*hold)) for hold in zero])
+    common = np.mean([waves.value_at(t, vocm, end - END_MARGIN) - VCM for _, end in holds])
+
+    # Slew from 25 % to 75 % of the held value, while the OTA still slews
+    rates = []
+    for start, end in steps:
+        held = waves.value_at(t, vd, waves.read_time(start, end))
+        sign = math.copysign(1.0, held)
+        inside = (t >= start) & (t <= end)
+        early = waves.first_crossing(t[inside], sign * vd[inside], 0.25 * abs(held), "output at 25 %")
+        late = waves.first_crossing(t[inside], sign * vd[inside], 0.75 * abs(held), "output at 75 %")
+        rates.append(0.5 * abs(held) / (late - early) / 1e6)
+
+    return {"offset_mv": 1000 * offset, "cm_offset_mv": 1000 * common, "slew_v_per_us": float(np.mean(rates))}
+
+
+# RAMP: TRANSISTORS AGAINST THE MODEL
+
+def ramp_source(levels):
+    def pwl(sign):
+        points = [f"0 {VCM + sign * levels[0] / 2:.6f}"]
+        for index, level in enumerate(levels[1:], start=1):
+            change = FIRST_HOLD + index * PERIOD - PERIOD / 4
+            points.append(f"{(change - 0.5e-9) * 1e9:.1f}n {VCM + sign * levels[index - 1] / 2:.6f}")
+            points.append(f"{(change + 0.5e-9) * 1e9:.1f}n {VCM + sign * level / 2:.6f}")
+        return " ".join(points)
+
+    return f"vinp sinp 0 pwl({pwl(1)})\nvinn sinn 0 pwl({pwl(-1)})\n"
+
+
+def transistor_held(table, level, count):
+    t, clk = table["time"], table["v(clk)"]
+    vd = table["v(outp)"] - table["v(outn)"]
+    ready = waves.first_crossing(t, table["v(ready)"], level, "v(ready)")
+    if ready > FIRST_HOLD:
+        raise MeasureError(f"ready at {ready * 1e9:.1f} ns, after the first compared hold")
+    holds = waves.holds(t, clk, level)
+    held = []
+    for index in range(count):
+        nominal = FIRST_HOLD + index * PERIOD
+        near = [hold for hold in holds if abs(hold[0] - nominal) < PERIOD / 4]
+        if len(near) != 1:
+            raise MeasureError(f"no single hold near {nominal * 1e9:.0f} ns")
+        held.append(waves.value_at(t, vd, waves.read_time(*near[0])))
+    return np.array(held)
+
+
+def read_model_held(path, count):
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if lines[0].split() != ["sample", "level", "held", "ready"]:
+        raise MeasureError(f"{path}: no header line")
+    if len(rows) != count:
+        raise MeasureError(f"{path}: {len(rows)} samples, {count} expected")
+    held = []
+    for number, row in enumerate(rows):
+        if len(row) != 4 or row[0] != str(number) or not all(waves.is_number(value) for value in row[1:3]):
+            raise MeasureError(f"{path}: garbled sample {number}")
+        if row[3] != "1":
+            raise MeasureError(f"{path}: ready is {row[3]} at sample {number}")
+        held.append(float(row[2]))
+    return np.array(held)
+
+
+def error_mv(transistor, model):
+    if len(transistor) != len(model) or len(model) == 0:
+        raise MeasureError(f"{len(transistor)} transistor samples against {len(model)} of the model")
+    return 1000 * float(np.max(np.abs(np.asarray(model) - np.asarray(transistor))))
+
+
+# SNDR OF THE MODEL
+
+def sine_levels(count=SNDR_SAMPLES, cycles=SNDR_CYCLES, amplitude=SNDR_AMPLITUDE):
+    return amplitude * np.sin(2 * math.pi * cycles * np.arange(count) / count)
+
+
+def sndr_db(held, cycles=SNDR_CYCLES):
+    """Coherent record: the signal is one bin, everything but DC and that bin is noise and distortion."""
+    held = np.asarray(held, dtype=float)
+    power = np.abs(np.fft.rfft(held)) ** 2
+    if not 0 < cycles < power.size - 1:
+        raise MeasureError(f"signal bin {cycles} outside the spectrum")
+    rest = power[1:].sum() - power[cycles]
+    if rest <= 0:
+        raise MeasureError("no noise or distortion in the record")
+    return 10 * math.log10(power[cycles] / rest)
+
+
+# MODEL RUNS
+
+def model_run(folder, name, levels, parameters, pdk_root):
+    folder.mkdir(parents=True, exist_ok=True)
+    levels_path = folder / f"{name}_levels.txt"
+    held_path = folder / f"{name}_held.txt"
+    levels_path.write_text("".join(f"{level:.9f}\n" for level in levels))
+    verilog = Path(pdk_root) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    overrides = [f"-Pmodel_tb.{key}={value:.9g}" if isinstance(value, float) else f"-Pmodel_tb.{key}={value}"
+                 for key, value in parameters.items()]
+    compile_command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", *overrides,
+                       "-o", str(folder / f"{name}.vvp"), str(BENCHES / "model_tb.sv"),
+                       str(ROOT / "model/dahsampler.sv"), str(ROOT / "rtl/sequencer.sv"),
+                       str(verilog / "primitives.v"), str(verilog / "sky130_fd_sc_hd.v")]
+    run_command = ["vvp", "-n", str(folder / f"{name}.vvp"), f"+levels={levels_path}", f"+held={held_path}"]
+    for command in (compile_command, run_command):
+        try:
+            result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=ICARUS_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise MeasureError(f"{command[0]} passed {ICARUS_TIMEOUT_S} s") from None
+        (folder / f"{name}.{command[0]}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+            raise MeasureError(f"{command[0]} failed for the {name} run, see {folder}")
+    return read_model_held(held_path, len(levels))
+
+
+# BENCH
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"not set: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def measure():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    level = waves.logic_level()
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    inverter = kit_inverter(pdk_root)
+
+    def block(name, deck):
+        return ngspice(folder / name, prepare(BENCHES / deck, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], inverter))
+
+    # Gain, feedback factor and bandwidth from the hold loop
+    block("loop", "loop.sp")
+    post = subprocess.run([sys.executable, str(ROOT / "tools/loop_post.py")], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder / "loop")))
+    if post.returncode != 0:
+        raise MeasureError(f"loop: {post.stderr.strip()}")
+    figures = {"gain_db": printed(post.stdout, "gain_db"), "gain_swing_db": printed(post.stdout, "gain_swing_db")}
+    loop = waves.read(folder / "loop/loop_dm.txt", ("t",))
+    gain = waves.read(folder / "loop/loop_gain.txt", ("a",))
+    figures["beta"] = feedback_factor(loop["t"], gain["a"])
+    figures["bandwidth_mhz"] = unity_mhz(loop["frequency"], loop["t"])
+
+    # Offsets and slew from the core
+    block("step", "model_step.sp")
+    figures.update(step_parameters(waves.read(folder / "step/step.txt",
+                                              ("v(clk)", "v(sinp)", "v(sinn)", "v(outp)", "v(outn)")), level))
+
+    # Noise estimate for the SNDR draws
+    figures["noise_uv"] = printed(block("noise", "noise.sp"), "total_uv")
+
+    # The ramp on the whole macro and on the model
+    (folder / "ramp").mkdir(parents=True, exist_ok=True)
+    (folder / "ramp/ramp_input.spice").write_text(ramp_source(RAMP_LEVELS))
+    block("ramp", "model_ramp.sp")
+    transistor = transistor_held(waves.read(folder / "ramp/ramp.txt", ("v(clk)", "v(ready)", "v(outp)", "v(outn)")),
+                                 level, len(RAMP_LEVELS))
+    parameters = {
+        "VDD": float(env["SIGNOFF_VDD"]),
+        "GAIN_DB": figures["gain_db"],
+        "GAIN_SWING_DB": figures["gain_swing_db"],
+        "BETA": figures["beta"],
+        "BANDWIDTH_MHZ": figures["bandwidth_mhz"],
+        "SLEW_V_PER_US": figures["slew_v_per_us"],
+        "OFFSET_MV": figures["offset_mv"],
+        "CM_OFFSET_MV": figures["cm_offset_mv"],
+    }
+    model = model_run(folder / "model", "ramp", RAMP_LEVELS, parameters, pdk_root)
+    figures["error_mv"] = error_mv(transistor, model)
+    with open(folder / "comparison.txt", "w") as handle:
+        handle.write("level transistor model\n")
+        for row in zip(RAMP_LEVELS, transistor, model):
+            handle.write(" ".join(f"{value:.9f}" for value in row) + "\n")
+
+    # SNDR with the noise drawn per sample and the gain's compression
+    parameters.update(NOISE_UV=figures["noise_uv"], SEED=1)
+    held = model_run(folder / "model", "sine", sine_levels(), parameters, pdk_root)
+    figures["sndr_db"] = sndr_db(held)
+    np.savetxt(folder / "sine_held.txt", held, fmt="%.9f", header="held", comments="")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model parameters from block runs, model against the macro, model SNDR.")
+    parser.parse_args(argv)
+    return waves.report(measure)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
