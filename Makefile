@@ -64,7 +64,7 @@ logic: sequencer logic-bench flow
 
 # Corners the ranges allow beyond the locked four, run outside CI and recorded in doc/crossings.md
 crossings: $(BUILT)
-	signoff sim benches/crossings.toml startup loop sim wake wake_twice ramp -j 4 --out build/crossings
+	signoff sim benches/crossings.toml startup loop sim wake wake_twice ramp model -j 4 --out build/crossings
 
 # Datasheet plots in doc/, from the last sign-off run at tt
 plots:

@@ -22,8 +22,22 @@ def one_pole_loop(dc=1000.0, unity=80e6, beta=0.75):
 
 def test_feedback_factor_and_unity_frequency():
     frequency, loop, gain = one_pole_loop()
-    assert model_bench.feedback_factor(loop, gain) == pytest.approx(0.75, rel=1e-9)
+    assert model_bench.feedback_factor(frequency, loop, gain) == pytest.approx(0.75, rel=1e-9)
     assert model_bench.unity_mhz(frequency, loop) == pytest.approx(80.0, rel=2e-3)
+
+
+def test_feedback_factor_is_read_above_the_leakage_corner():
+    # A 2.6 Mohm shunt on the 2 pF top plate leaves 0.8 of the loop gain below 30 kHz.
+    frequency, loop, gain = one_pole_loop()
+    leak = 1 / (1 + 0.25 / (1 + 1j * frequency / 30e3))
+    assert model_bench.feedback_factor(frequency, loop * leak, gain) == pytest.approx(0.75, rel=2e-3)
+    assert abs(loop[0] * leak[0] / gain[0]) == pytest.approx(0.6, rel=1e-3)
+
+
+def test_sweep_that_misses_the_reading_frequency_is_refused():
+    frequency, loop, gain = one_pole_loop()
+    with pytest.raises(MeasureError):
+        model_bench.feedback_factor(frequency[:60], loop[:60], gain[:60])
 
 
 @pytest.mark.parametrize("unity", [40e6, 160e6])
@@ -33,9 +47,9 @@ def test_unity_frequency_follows_the_loop(unity):
 
 
 def test_loop_larger_than_the_gain_is_refused():
-    _, loop, gain = one_pole_loop()
+    frequency, loop, gain = one_pole_loop()
     with pytest.raises(MeasureError):
-        model_bench.feedback_factor(gain, loop)
+        model_bench.feedback_factor(frequency, gain, loop)
 
 
 @pytest.mark.parametrize("dc, unity", [(0.5, 1e6), (1e9, 1e30)])

@@ -22,6 +22,7 @@ PERIOD = 200e-9
 FIRST_HOLD = 2.5e-6     # rising clock edge of the first compared hold
 RAMP_LEVELS = np.linspace(-0.5, 0.5, 20)
 STEP_FROM = 1.25e-6     # holds of the step deck after the common-mode reset
+BETA_AT = 1e6           # frequency at which the feedback factor is read
 END_MARGIN = 2e-9
 
 SNDR_SAMPLES = 1024
@@ -88,11 +89,19 @@ def printed(text, name):
 
 # LOOP: GAIN, FEEDBACK FACTOR AND BANDWIDTH
 
-def feedback_factor(loop, gain):
-    """Loop gain over OTA gain at the lowest frequency."""
-    if abs(gain[0]) == 0:
-        raise MeasureError("zero OTA gain at the lowest frequency")
-    beta = abs(loop[0]) / abs(gain[0])
+def feedback_factor(frequency, loop, gain):
+    """Loop gain over OTA gain at BETA_AT.
+
+    The off top-plate switches conduct a few megohms at zero drain-source voltage, which lowers the
+    loop gain against the OTA's below about 100 kHz. A hold lasts 100 ns, so the divider is read at
+    1 MHz, where only the capacitors count.
+    """
+    if not frequency[0] <= BETA_AT <= frequency[-1]:
+        raise MeasureError(f"the sweep misses {BETA_AT:g} Hz")
+    index = int(np.argmin(np.abs(np.log(frequency / BETA_AT))))
+    if abs(gain[index]) == 0:
+        raise MeasureError(f"zero OTA gain at {frequency[index]:g} Hz")
+    beta = abs(loop[index]) / abs(gain[index])
     if not 0 < beta <= 1:
         raise MeasureError(f"feedback factor of {beta:.4g}")
     return beta
@@ -271,7 +280,9 @@ def measure():
     figures = {"gain_db": printed(post.stdout, "gain_db"), "gain_swing_db": printed(post.stdout, "gain_swing_db")}
     loop = waves.read(folder / "loop/loop_dm.txt", ("t",))
     gain = waves.read(folder / "loop/loop_gain.txt", ("a",))
-    figures["beta"] = feedback_factor(loop["t"], gain["a"])
+    if not np.array_equal(loop["frequency"], gain["frequency"]):
+        raise MeasureError("loop_dm.txt and loop_gain.txt have different frequencies")
+    figures["beta"] = feedback_factor(loop["frequency"], loop["t"], gain["a"])
     figures["bandwidth_mhz"] = unity_mhz(loop["frequency"], loop["t"])
 
     # Offsets and slew from the core

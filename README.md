@@ -51,60 +51,39 @@ sequencer. Clock low is the sampling phase (ph1) and clock high the hold phase (
 
 ## Results
 
-The figures below are from the last whole run of `signoff run signoff/dahsampler.toml` in
-`.ci/run`, which ended SIGNOFF OPEN with only the model, logic and flow rows open. In every bench
-the OTA and its capacitors are simulated from their extracted layout (capacitance only), and the
-other blocks from their schematics. A blank cell is a corner at which the row is not held. All
-three planted faults of this configuration were caught in the same run.
+The table below is from the sign-off runs of `.ci/run` on a clean clone of this commit,
+`signoff run signoff/dahsampler.toml` and `signoff run signoff/ota.toml`. It is written from
+their values by `tools/datasheet.py`, which writes the same table into `doc/datasheet.md`. A blank
+cell is a corner at which the row is not held, and the margin is the distance to the limit in the
+row's unit. Rows with mismatch give the worst of their 8 fixed-seed samples and, in parentheses,
+the spread (standard deviation) of the 8 figures. Every transistor bench simulates the OTA and its
+capacitors from their extracted layout (capacitance only) and the other blocks from their
+schematics. The noise figure is an estimate from .noise.
 
-| Row | Limit | tt | ss | ff | ff_cold |
-|---|---|---|---|---|---|
-| settling | at most 0.1 % | 2.7e-05 | 2.4e-04 | 5.6e-06 | 2.1e-05 |
-| ota_gain | at least 60 dB | 71.8 | 71.9 | 69.2 | 72.1 |
-| phase_margin_dm | at least 55 deg | 85.1 | 82.2 | 86.3 | 84.7 |
-| phase_margin_cm | at least 45 deg | 94.9 | 94.3 | 97.0 | 94.7 |
-| output_cm | at most 30 mV | 2.19 | 6.49 | 4.59 | 3.16 |
-| supply_ripple, worst of 8 samples | at most 0.5 mV | 0.067 | 0.095 | | |
-| wake_ready | at most 2000 ns | 1395.5 | 1395.7 | 1395.4 | 1395.4 |
-| wake_first_sample | at most 2000 ns | 1485 | 1485 | 1485 | 1485 |
-| wake_first_error | at most 0.1 % | 2.5e-06 | 1.2e-05 | 2.0e-04 | 5.5e-05 |
-| supply_active | at most 1 mA | 0.540 | | | |
-| supply_sleep | at most 2 uA | | | 0.064 | |
-| function_typical | at most 5 mV | 0.170 | | | |
-| function | at most 5 mV | 0.170 | 0.164 | 0.267 | 0.158 |
-| bias_startup | at most 600 ns | 180.7 | 256.2 | 129.3 | 180.8 |
-| noise (stretch) | at most 150 uV | 113.9 | 93.4 | 138.5 | 103.6 |
+<!-- rows -->
+<!-- /rows -->
 
-The project's own rows, in `signoff/dahsampler.toml`, come from the same run. The mismatch rows
-give the worst of 8 fixed-seed samples, and in parentheses the spread (sigma) of the same 8
-figures, which are magnitudes.
-
-| Row | Limit | tt | ss | ff | ff_cold |
-|---|---|---|---|---|---|
-| hold_error_mismatch | at most 5 mV | 2.89 (0.79) | 2.87 (0.80) | | |
-| output_cm_mismatch | at most 30 mV | 9.21 (3.16) | 14.79 (4.17) | 11.93 (3.60) | 6.48 (1.20) |
-| supply_dip_sequence | at least 7 edges | 7 | 7 | 7 | 7 |
-| bias_ok_ripple, worst of 8 samples | at least 90 % | 99.83 | 99.79 | | |
+The project's own rows are the two mismatch rows, supply_dip_sequence, bias_ok_ripple and
+model_gain, which holds the gain that the model derives to the specification's 60 dB. All six
+planted faults of the two configurations were caught in the same runs: the OTA's cascodes at
+0.15 um (failing ota_gain and model_gain), the flip switches on the wrong phase, bias_ok left out of
+the sequencer's clear, cm_rst released after ready, and one input-pair finger wired to the wrong
+side in the layout (LVS).
 
 The supply current is held at tt only. A design run of the same sim bench at ff (1.9 V, 105 C,
 `signoff sim signoff/dahsampler.toml sim --corner ff`, OTA extracted) drew 0.86 mA, because the
 constant-gm bias runs the OTA and its replica hardest there.
 
-The drawn OTA has its own configuration, `signoff/ota.toml`, which ended SIGNOFF PASS in the same
-`.ci/run`: no DRC error in the kit's KLayout deck or in Magic's rules, an LVS match of its 15
-devices, and the gain row met at every corner with the cell extracted. The input-finger fault of
-the layout was caught by LVS. The cell is 86.1 x 117.1 um (10,080 um2) and is drawn in
-`doc/ota_layout.png`.
-
-The rows model_agreement, logic_bench, logic_reset, flow_violations, flow_setup_slack and
-flow_hold_slack, and the stretch row sndr, are not measured because the model, the sequencer's
-logic bench and its flow are not built yet. They stand in `signoff/pending`. The noise figure is an
-estimate from .noise. Runs at the other corners that the ranges allow are recorded in
-`doc/crossings.md`.
+The drawn OTA has its own configuration, `signoff/ota.toml`: no DRC error in the kit's KLayout
+deck or in Magic's rules, an LVS match of its 15 devices, and the gain row met at every corner with
+the cell extracted. The cell is 86.1 x 117.1 um (10,080 um2) and is drawn in `doc/ota_layout.png`.
+The routed sequencer is described in `doc/datasheet.md`. Runs at the other corners that the ranges
+allow are recorded in `doc/crossings.md`.
 
 ## Use
 
-The project needs ngspice, Yosys, Magic, Netgen, KLayout with its Python module, the SKY130 PDK
+The project needs ngspice, Yosys, Magic, Netgen, KLayout with its Python module, Icarus Verilog,
+OpenROAD with its stock flow scripts under `FLOW_HOME`, the SKY130 PDK
 under `PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last
 line is SIGNOFF PASS is signed off. Open items are listed in `signoff/pending`.
 
@@ -112,16 +91,25 @@ line is SIGNOFF PASS is signed off. Open items are listed in `signoff/pending`.
 make sim CORNER=ss TEMP=-40    # whole macro on transistors: settling, output common mode, supply current
 make wake CORNER=ff TEMP=105   # power-down, release and the first valid sample
 make layout extract            # draw the OTA, extract it and run the whole macro on it again
+make model logic               # the model against the transistors, then the sequencer's benches and flow
 make test                      # measurement tests, then signoff run on every configuration
 ```
 
 `make loop`, `make psrr`, `make startup`, `make noise` and `make ramp` run the other benches the
 same way, and `make layout-png` renders the layout picture. CORNER and TEMP default to tt and 27.
-Every simulation target builds the GDS first, because the benches simulate the drawn OTA. The
-real-number model, the sequencer's logic bench and its OpenROAD flow are not built yet.
+Every simulation target builds the GDS first, because the benches simulate the drawn OTA.
+
+`make model` compiles the real-number model and runs its bench at CORNER: block runs on
+transistors give the model its parameters, and the model and the whole macro then hold the same
+20-level ramp. `make logic` synthesises the sequencer, runs its self-checking testbench around the
+model and its reset test in Icarus, and takes it through the stock OpenROAD flow under
+`FLOW_HOME`. After a sign-off run, `make plots` renders the datasheet's plots and
+`python3 tools/datasheet.py` writes its tables and this README's.
 
 ## Documents
 
+- `doc/datasheet.md`: pins, operating conditions, the wake sequence, every row at every corner, the
+  model's parameters, the routed sequencer and the main plots.
 - `doc/design_review.rst`: findings of the design review and what covers each.
 - `doc/design_notes.md`: design failures met so far, with their causes and fixes, and the noise
   attempts.

@@ -67,3 +67,21 @@ the clock and dips the supply with no clear. In these models the sequencer kept 
 a 2 us dip at every level down to 0 V at tt, ss, ff, ff_cold and three crossings, so simulation
 can't place that voltage. The dip therefore tests the hazard where it is sharpest, with every
 flip-flop still holding its state.
+
+## Model bench
+
+The model bench came after the run above, so it was run on its own at the same corners with
+`signoff sim benches/crossings.toml model -j 6` on the same netlists (the crossings target now
+includes it). Its block runs and its ramp simulate the OTA extracted, and no mismatch was drawn.
+
+| Figure | tt | ss_cold_rc_low | ff_hot_low_rc_high | ss_hot | ff_cold_low | ss_hot_high | Limit |
+|---|---|---|---|---|---|---|---|
+| error_mv | 0.023 | 0.024 | 0.025 | 0.016 | 0.030 | 0.019 | 1 |
+| gain_db | 71.83 | 72.52 | 68.91 | 69.90 | 71.64 | 71.04 | 60 min |
+| beta | 0.901 | 0.888 | 0.911 | 0.912 | 0.887 | 0.913 | printed |
+| bandwidth_mhz | 75.4 | 95.3 | 58.3 | 60.7 | 91.0 | 62.3 | printed |
+| slew_v_per_us | 41.3 | 48.1 | 32.9 | 36.5 | 42.4 | 40.2 | printed |
+| cm_offset_mv | 0.28 | 5.94 | -4.55 | 6.43 | -5.37 | 6.45 | printed |
+| sndr_db | 69.8 | 70.3 | 69.2 | 69.0 | 70.6 | 69.0 | 62 min at tt |
+
+The model agreed with the transistors within 0.030 mV at every crossing, and nothing broke.

@@ -74,8 +74,32 @@ schematic unless an entry says otherwise.
   the SPICE writer. Unnamed nets are named from their bit number and open outputs get their own
   nets.
 - **X after reset in RTL simulation.** A testbench that declares en as 0 at time zero gives no
-  falling edge, so the asynchronous clear never fires. Testbenches drive en low from an initial
-  block.
+  falling edge, so the asynchronous clear never fires. Driving en low from an initial block at time
+  zero is not enough either: the clear then falls before the flip-flops' processes wait for it, and
+  in Icarus clk_en and cm_rst stayed X for the whole run. Every testbench holds en unknown for the
+  first nanosecond and then drives it low.
+- **Flow removed the bias buffer.** The stock flow's resizer deleted the kit buffer that drives
+  bias_en and left the port buffer alone on it. `flow/keep_cells.tcl` marks the clock gate, the
+  buffer and the clear gate don't-touch after synthesis.
+- **OpenSTA crash on the fanout count.** Counting fanout violations in the timing script crashed
+  OpenSTA (signal 11) until the fanout limit had been asked for first. The script asks for each
+  limit before it counts.
+
+## Model
+
+- **Model testbench ran without end.** The first stimulus set each level a quarter period before
+  its hold from the last read point, which is later, so the delay was negative and Icarus waited
+  on it for ever. Each level is now set in the middle of its own sampling phase, as on the
+  transistor bench, and the bench has a fixed stop.
+- **Feedback factor read at 0.74.** The first model bench took the feedback factor as the loop gain
+  over the OTA's gain at 100 Hz, which gave 0.72 to 0.79 against 0.91 expected from the 2 pF
+  sampling capacitor and the 136 fF of the input pair's gate. The ratio climbs to 0.90 above about
+  100 kHz. The off top-plate switches (lvt devices with no drain-source voltage) conduct a few
+  megohms, and with 2 pF that shunt matters only below about 30 kHz, far slower than a 100 ns hold.
+  The bench now reads the ratio at 1 MHz, where only the capacitors count, and gets 0.89 to 0.91.
+- **Holds started off zero with a slow slew.** The model let the outputs return to zero in sampling
+  at the OTA's slew rate, so at 5 V/us a hold started 2 mV off zero. In the macro the output short
+  is a switch, so the model now shorts the outputs with a 1 ns time constant of their own.
 
 ## Power-on clear
 
@@ -179,6 +203,13 @@ bench.
   the first hold after ready 12.6 mV off 0.9 V with no mismatch, against 6.5 mV at the locked ss
   corner, so its worst mismatch sample may pass the 15 mV that the locked corners keep. It has not
   been run over mismatch.
+
+- **Slew under its budget.** The model bench's step run gives a differential slew rate of 25 V/us
+  at ss and 41 V/us at tt, with the OTA extracted, against the 70 V/us (35 V/us a side) that the
+  plan budgets at ss. The 600 fF differential hold load added for noise counts twice in the
+  differential mode, so each output drives about 3 pF in place of 1.65 pF. The step still settles
+  in about 30 ns and the settling row keeps a worst of 2.4e-4 % against 0.1 %, so nothing was
+  changed.
 
 ## Noise attempts
 
