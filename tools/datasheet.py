@@ -57,7 +57,8 @@ def rows_of(config):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise DatasheetError(f"{path}: {error}") from None
     rows = []
-    for included in data.get("include", []):
+    included_files = data.get("include", [])
+    for included in [included_files] if isinstance(included_files, str) else included_files:
         rows += rows_of(included)
     return rows + data.get("spec", [])
 

@@ -61,6 +61,36 @@ capacitors from their extracted layout (capacitance only) and the other blocks f
 schematics. The noise figure is an estimate from .noise.
 
 <!-- rows -->
+| Row | Limit | tt | ss | ff | ff_cold | Worst | Margin | Source |
+|---|---|---|---|---|---|---|---|---|
+| settling | at most 0.1 % | 2.66e-05 | 2.39e-04 | 5.62e-06 | 2.09e-05 | 2.39e-04 | 0.09976 | transistors, OTA extracted |
+| ota_gain | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 69.18 | 9.178 | transistors, OTA extracted |
+| phase_margin_dm | at least 55 deg | 85.12 | 82.2 | 86.3 | 84.75 | 82.2 | 27.2 | transistors, OTA extracted |
+| phase_margin_cm | at least 45 deg | 94.95 | 94.34 | 97 | 94.71 | 94.34 | 49.34 | transistors, OTA extracted |
+| output_cm | at most 30 mV | 2.189 | 6.489 | 4.586 | 3.16 | 6.489 | 23.51 | transistors, OTA extracted |
+| supply_ripple | at most 0.5 mV | 0.06741 (3.21e-03) | 0.09514 (2.52e-03) |  |  | 0.09514 | 0.4049 | transistors, OTA extracted |
+| wake_ready | at most 2000 ns | 1395.5 | 1395.7 | 1395.4 | 1395.4 | 1395.7 | 604.3 | transistors, OTA extracted |
+| wake_first_sample | at most 2000 ns | 1485.0 | 1485.0 | 1485.0 | 1485.0 | 1485.0 | 515.0 | transistors, OTA extracted |
+| wake_first_error | at most 0.1 % | 2.52e-06 | 1.18e-05 | 2.03e-04 | 5.51e-05 | 2.03e-04 | 0.0998 | transistors, OTA extracted |
+| supply_active | at most 1 mA | 0.54 |  |  |  | 0.54 | 0.46 | transistors, OTA extracted |
+| supply_sleep | at most 2 uA |  |  | 0.06408 |  | 0.06408 | 1.936 | transistors, OTA extracted |
+| function_typical | at most 5 mV | 0.1701 |  |  |  | 0.1701 | 4.83 | transistors, OTA extracted |
+| function | at most 5 mV | 0.1701 | 0.1642 | 0.2667 | 0.1575 | 0.2667 | 4.733 | transistors, OTA extracted |
+| bias_startup | at most 600 ns | 180.7 | 256.2 | 129.3 | 180.8 | 256.2 | 343.8 | transistors, OTA extracted |
+| model_agreement | at most 1 mV | 0.02279 | 0.02131 | 0.03602 | 0.01833 | 0.03602 | 0.964 | model against transistors, OTA extracted |
+| logic_bench | at most 0 | 0 |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
+| logic_reset | at most 0 | 0 |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
+| flow_violations | at most 0 | 0 |  |  |  | 0 | 0 | routed layout, OpenSTA |
+| flow_setup_slack | at least 0 ns | 77 |  |  |  | 77 | 77 | routed layout, OpenSTA |
+| flow_hold_slack | at least 0 ns | 0.2034 |  |  |  | 0.2034 | 0.2034 | routed layout, OpenSTA |
+| sndr (stretch) | at least 62 dB | 69.8 |  |  |  | 69.8 | 7.795 | model |
+| noise (stretch) | at most 150 uV | 113.9 | 93.42 | 138.5 | 103.6 | 138.5 | 11.54 | .noise estimate, OTA extracted |
+| hold_error_mismatch | at most 5 mV | 2.889 (0.8464) | 2.87 (0.8553) |  |  | 2.889 | 2.111 | transistors, OTA extracted |
+| output_cm_mismatch | at most 30 mV | 9.207 (3.382) | 14.79 (4.455) | 11.93 (3.846) | 6.478 (1.287) | 14.79 | 15.21 | transistors, OTA extracted |
+| supply_dip_sequence | at least 7 edges | 7 | 7 | 7 | 7 | 7 | 0 | transistors, OTA extracted |
+| bias_ok_ripple | at least 90 % | 99.83 (1.63e-03) | 99.79 (2.43e-03) |  |  | 99.79 | 9.792 | transistors, OTA extracted |
+| model_gain | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 69.18 | 9.178 | loop block run, OTA extracted |
+| ota_gain (signoff/ota.toml) | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 69.18 | 9.178 | transistors, OTA extracted |
 <!-- /rows -->
 
 The project's own rows are the two mismatch rows, supply_dip_sequence, bias_ok_ripple and

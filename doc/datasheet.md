@@ -67,8 +67,9 @@ once the supply returns.
 ## Results
 
 Every row below is from the sign-off runs of `.ci/run` on a clean clone of the commit that carries
-this datasheet, `signoff run signoff/dahsampler.toml` and `signoff run signoff/ota.toml`. The
-table between the markers is written from those runs' values by `tools/datasheet.py`. A blank cell
+this datasheet, `signoff run signoff/dahsampler.toml` and `signoff run signoff/ota.toml`. Both
+ended SIGNOFF PASS. The tables of rows, model parameters and flow figures are written from those
+runs' values by `tools/datasheet.py`, and the plots by `tools/plots.py`. A blank cell
 is a corner at which the row is not held. The margin is the distance to the limit in the row's
 unit, positive when the row is met. Rows with mismatch give the worst of their 8 fixed-seed
 samples and, in parentheses, the spread (sigma) of the 8 figures, which are magnitudes.
@@ -80,6 +81,36 @@ estimate from .noise, because ngspice has no periodic noise analysis. The two st
 and sndr, are met at every corner where they are held.
 
 <!-- rows -->
+| Row | Limit | tt | ss | ff | ff_cold | Worst | Margin | Source |
+|---|---|---|---|---|---|---|---|---|
+| settling | at most 0.1 % | 2.66e-05 | 2.39e-04 | 5.62e-06 | 2.09e-05 | 2.39e-04 | 0.09976 | transistors, OTA extracted |
+| ota_gain | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 69.18 | 9.178 | transistors, OTA extracted |
+| phase_margin_dm | at least 55 deg | 85.12 | 82.2 | 86.3 | 84.75 | 82.2 | 27.2 | transistors, OTA extracted |
+| phase_margin_cm | at least 45 deg | 94.95 | 94.34 | 97 | 94.71 | 94.34 | 49.34 | transistors, OTA extracted |
+| output_cm | at most 30 mV | 2.189 | 6.489 | 4.586 | 3.16 | 6.489 | 23.51 | transistors, OTA extracted |
+| supply_ripple | at most 0.5 mV | 0.06741 (3.21e-03) | 0.09514 (2.52e-03) |  |  | 0.09514 | 0.4049 | transistors, OTA extracted |
+| wake_ready | at most 2000 ns | 1395.5 | 1395.7 | 1395.4 | 1395.4 | 1395.7 | 604.3 | transistors, OTA extracted |
+| wake_first_sample | at most 2000 ns | 1485.0 | 1485.0 | 1485.0 | 1485.0 | 1485.0 | 515.0 | transistors, OTA extracted |
+| wake_first_error | at most 0.1 % | 2.52e-06 | 1.18e-05 | 2.03e-04 | 5.51e-05 | 2.03e-04 | 0.0998 | transistors, OTA extracted |
+| supply_active | at most 1 mA | 0.54 |  |  |  | 0.54 | 0.46 | transistors, OTA extracted |
+| supply_sleep | at most 2 uA |  |  | 0.06408 |  | 0.06408 | 1.936 | transistors, OTA extracted |
+| function_typical | at most 5 mV | 0.1701 |  |  |  | 0.1701 | 4.83 | transistors, OTA extracted |
+| function | at most 5 mV | 0.1701 | 0.1642 | 0.2667 | 0.1575 | 0.2667 | 4.733 | transistors, OTA extracted |
+| bias_startup | at most 600 ns | 180.7 | 256.2 | 129.3 | 180.8 | 256.2 | 343.8 | transistors, OTA extracted |
+| model_agreement | at most 1 mV | 0.02279 | 0.02131 | 0.03602 | 0.01833 | 0.03602 | 0.964 | model against transistors, OTA extracted |
+| logic_bench | at most 0 | 0 |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
+| logic_reset | at most 0 | 0 |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
+| flow_violations | at most 0 | 0 |  |  |  | 0 | 0 | routed layout, OpenSTA |
+| flow_setup_slack | at least 0 ns | 77 |  |  |  | 77 | 77 | routed layout, OpenSTA |
+| flow_hold_slack | at least 0 ns | 0.2034 |  |  |  | 0.2034 | 0.2034 | routed layout, OpenSTA |
+| sndr (stretch) | at least 62 dB | 69.8 |  |  |  | 69.8 | 7.795 | model |
+| noise (stretch) | at most 150 uV | 113.9 | 93.42 | 138.5 | 103.6 | 138.5 | 11.54 | .noise estimate, OTA extracted |
+| hold_error_mismatch | at most 5 mV | 2.889 (0.8464) | 2.87 (0.8553) |  |  | 2.889 | 2.111 | transistors, OTA extracted |
+| output_cm_mismatch | at most 30 mV | 9.207 (3.382) | 14.79 (4.455) | 11.93 (3.846) | 6.478 (1.287) | 14.79 | 15.21 | transistors, OTA extracted |
+| supply_dip_sequence | at least 7 edges | 7 | 7 | 7 | 7 | 7 | 0 | transistors, OTA extracted |
+| bias_ok_ripple | at least 90 % | 99.83 (1.63e-03) | 99.79 (2.43e-03) |  |  | 99.79 | 9.792 | transistors, OTA extracted |
+| model_gain | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 69.18 | 9.178 | loop block run, OTA extracted |
+| ota_gain (signoff/ota.toml) | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 69.18 | 9.178 | transistors, OTA extracted |
 <!-- /rows -->
 
 The corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, high R and C), ff (1.9 V, 105 C, low R and C)
@@ -106,6 +137,16 @@ hold the same 20 levels from -0.5 to +0.5 V, and the worst difference of the hel
 output at the read point is model_agreement.
 
 <!-- model -->
+| Parameter | Unit | tt | ss | ff | ff_cold |
+|---|---|---|---|---|---|
+| gain A0 | dB | 71.83 | 71.93 | 69.18 | 72.09 |
+| gain at 0.5 V differential | dB | 70.51 | 71.02 | 65.44 | 71.38 |
+| feedback factor β |  | 0.9013 | 0.9109 | 0.8892 | 0.888 |
+| loop unity-gain frequency | MHz | 75.44 | 55.24 | 104.7 | 94.5 |
+| differential slew rate | V/us | 41.25 | 25.13 | 70.76 | 46.48 |
+| differential output offset | mV | -1.56e-04 | -4.67e-03 | -4.34e-04 | -7.46e-05 |
+| output common-mode offset | mV | 0.284 | 0.9596 | 3.424 | -4.28 |
+| input-referred noise | uV rms | 113.9 | 93.42 | 138.5 | 103.6 |
 <!-- /model -->
 
 The slew is the 25 % to 75 % rate of a 0.5 V differential step at the output, and the bandwidth
@@ -121,12 +162,26 @@ transistor benches, and taken through the stock OpenROAD flow by `scripts/flow_s
 at each corner alone.
 
 <!-- flow -->
+| Figure | Value |
+|---|---|
+| Standard cells after synthesis | 25 |
+| Cell area | 321.6 um2 |
+| Die area | 1944.4 um2 |
+| Routing, DRC and antenna violations | 0 |
+| Worst setup slack, slow and fast, 5 % derate | 76.995 ns |
+| Worst hold slack, slow and fast, 5 % derate | 0.203 ns |
 <!-- /flow -->
+
+The violations are the detailed router's remaining DRC count, the antenna check of the final
+database, and the slew, capacitance and fanout counts at both corners. The kit's KLayout DRC deck
+has not been run on the routed GDS. The worst setup path is clk_en, launched on the falling edge
+and due 20 ns before the next rising edge, and the worst hold path is the synchroniser's second
+stage at the fast corner.
 
 ## Plots
 
-The plots are rendered by `tools/plots.py` from the run folders of the sign-off run named above,
-at tt.
+The plots are rendered by `tools/plots.py` from the tt run folders of the sign-off run named
+above. The layout is rendered from the GDS by `layout/render.py`.
 
 ![1 V differential step and its settling tail](plot_step.png)
 
