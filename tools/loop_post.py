@@ -55,11 +55,9 @@ def gain_db(table):
     return 20 * math.log10(gain)
 
 
-def phase_margin_deg(table):
-    frequency, loop = table["frequency"], table["t"]
+def unity_crossing(frequency, loop):
+    """Index of the point before the first fall of |loop| through 1, and log10 of its frequency."""
     magnitude = np.abs(loop)
-    if loop[0].real <= 0:
-        raise MeasureError("loop gain is not positive at the lowest frequency (probe sign)")
     if magnitude[0] <= 1:
         raise MeasureError("loop gain starts below 1")
     falling = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
@@ -70,13 +68,21 @@ def phase_margin_deg(table):
     index = falling[0]
     x = np.log10(frequency[index:index + 2])
     y = np.log10(magnitude[index:index + 2])
-    crossing = x[0] - y[0] * (x[1] - x[0]) / (y[1] - y[0])
+    return index, x[0] - y[0] * (x[1] - x[0]) / (y[1] - y[0])
+
+
+def phase_margin_deg(table):
+    frequency, loop = table["frequency"], table["t"]
+    if loop[0].real <= 0:
+        raise MeasureError("loop gain is not positive at the lowest frequency (probe sign)")
+    index, crossing = unity_crossing(frequency, loop)
     phase = np.degrees(np.unwrap(np.angle(loop)))
-    return 180 + np.interp(crossing, x, phase[index:index + 2])
+    return 180 + np.interp(crossing, np.log10(frequency[index:index + 2]), phase[index:index + 2])
 
 
-def read_ac(name, column):
-    table = waves.read(waves.run_file(name), (column,))
+def read_ac(path, column):
+    name = os.path.basename(path)
+    table = waves.read(path, (column,))
     if "frequency" not in table:
         raise MeasureError(f"{name}: first column is not frequency")
     if not np.iscomplexobj(table[column]):
@@ -86,15 +92,15 @@ def read_ac(name, column):
 
 def measure():
     check_op(read_op(waves.run_file("loop_op.txt")))
-    figures = {"gain_db": gain_db(read_ac("loop_gain.txt", "a"))}
+    figures = {"gain_db": gain_db(read_ac(waves.run_file("loop_gain.txt"), "a"))}
     for name, figure in (("loop_dm.txt", "pm_dm_deg"), ("loop_cm.txt", "pm_cm_deg")):
-        table = read_ac(name, "t")
+        table = read_ac(waves.run_file(name), "t")
         try:
             figures[figure] = phase_margin_deg(table)
         except MeasureError as error:
             raise MeasureError(f"{name}: {error}") from None
     if os.path.exists(waves.run_file("loop_gain_swing.txt")):
-        figures["gain_swing_db"] = gain_db(read_ac("loop_gain_swing.txt", "a"))
+        figures["gain_swing_db"] = gain_db(read_ac(waves.run_file("loop_gain_swing.txt"), "a"))
     return figures
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+import loop_post
 import waves
 from waves import MeasureError
 
@@ -108,16 +109,7 @@ def feedback_factor(frequency, loop, gain):
 
 
 def unity_mhz(frequency, loop):
-    magnitude = np.abs(loop)
-    if magnitude[0] <= 1:
-        raise MeasureError("loop gain starts below 1")
-    falling = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
-    if falling.size == 0:
-        raise MeasureError("loop gain never falls through 1")
-    index = falling[0]
-    x = np.log10(frequency[index:index + 2])
-    y = np.log10(magnitude[index:index + 2])
-    return 10 ** (x[0] - y[0] * (x[1] - x[0]) / (y[1] - y[0])) / 1e6
+    return 10 ** loop_post.unity_crossing(frequency, loop)[1] / 1e6
 
 
 # STEP: OFFSETS AND SLEW
@@ -273,13 +265,12 @@ def measure():
 
     # Gain, feedback factor and bandwidth from the hold loop
     block("loop", "loop.sp")
-    post = subprocess.run([sys.executable, str(ROOT / "tools/loop_post.py")], capture_output=True, text=True,
-                          env=dict(os.environ, SIGNOFF_DIR=str(folder / "loop")))
-    if post.returncode != 0:
-        raise MeasureError(f"loop: {post.stderr.strip()}")
-    figures = {"gain_db": printed(post.stdout, "gain_db"), "gain_swing_db": printed(post.stdout, "gain_swing_db")}
-    loop = waves.read(folder / "loop/loop_dm.txt", ("t",))
-    gain = waves.read(folder / "loop/loop_gain.txt", ("a",))
+    loop_folder = folder / "loop"
+    loop_post.check_op(loop_post.read_op(loop_folder / "loop_op.txt"))
+    loop = loop_post.read_ac(loop_folder / "loop_dm.txt", "t")
+    gain = loop_post.read_ac(loop_folder / "loop_gain.txt", "a")
+    figures = {"gain_db": loop_post.gain_db(gain),
+               "gain_swing_db": loop_post.gain_db(loop_post.read_ac(loop_folder / "loop_gain_swing.txt", "a"))}
     if not np.array_equal(loop["frequency"], gain["frequency"]):
         raise MeasureError("loop_dm.txt and loop_gain.txt have different frequencies")
     figures["beta"] = feedback_factor(loop["frequency"], loop["t"], gain["a"])
