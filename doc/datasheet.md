@@ -97,7 +97,7 @@ and sndr, are met at every corner where they are held.
 | function_typical | at most 5 mV | 0.1701 |  |  |  | 0.1701 | 4.83 | transistors, OTA extracted |
 | function | at most 5 mV | 0.1701 | 0.1642 | 0.2667 | 0.1575 | 0.2667 | 4.733 | transistors, OTA extracted |
 | bias_startup | at most 600 ns | 180.7 | 256.2 | 129.3 | 180.8 | 256.2 | 343.8 | transistors, OTA extracted |
-| model_agreement | at most 1 mV | 0.02279 | 0.02131 | 0.03602 | 0.01833 | 0.03602 | 0.964 | model against transistors, OTA extracted |
+| model_agreement | at most 1 mV | 0.02279 | 0.02131 | 0.03601 | 0.01833 | 0.03601 | 0.964 | model against transistors, OTA extracted |
 | logic_bench | at most 0 | 0 |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
 | flow_violations | at most 0 | 0 |  |  |  | 0 | 0 | routed layout, OpenSTA |
