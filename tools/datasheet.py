@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import hashlib
+import itertools
 import json
 import math
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -12,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc/datasheet.md"
 README = ROOT / "README.md"
 CONFIGS = ("signoff/dahsampler.toml", "signoff/ota.toml")
-CORNERS = ("tt", "ss", "ff", "ff_cold")
+SIGNED = ("PASS", "OPEN")
 MODEL_PARAMETERS = [
     ("gain_db", "gain A0", "dB"),
     ("gain_swing_db", "gain at 0.5 V differential", "dB"),
@@ -22,7 +25,17 @@ MODEL_PARAMETERS = [
     ("offset_mv", "differential output offset", "mV"),
     ("cm_offset_mv", "output common-mode offset", "mV"),
     ("noise_uv", "input-referred noise", "uV rms"),
+    ("error_25ns_mv", "model against transistors, read at 25 ns", "mV"),
+    ("error_40ns_mv", "model against transistors, read at 40 ns", "mV"),
+    ("error_60ns_mv", "model against transistors, read at 60 ns", "mV"),
+    ("error_mv", "model against transistors, read at 90 ns", "mV"),
 ]
+READ_POINTS = [(25, "error_25ns_mv"), (40, "error_40ns_mv"), (60, "error_60ns_mv"), (90, "error_mv")]
+AGREEMENT = "model.error_mv"
+BROWNOUT = "brownout.bad_holds"
+
+# Counts that add up over a row's conditions
+SUMMED = {BROWNOUT}
 
 # Where each bench's figures come from
 SOURCES = {
@@ -32,6 +45,7 @@ SOURCES = {
     "psrr": "transistors, OTA extracted",
     "loop": "transistors, OTA extracted",
     "startup": "transistors, OTA extracted",
+    "brownout": "transistors, OTA extracted",
     "noise": ".noise estimate, OTA extracted",
     "logic": "RTL and kit cell models in Icarus",
     "flow": "routed layout, OpenSTA",
@@ -47,23 +61,115 @@ class DatasheetError(RuntimeError):
     pass
 
 
-# INPUTS
+# CONFIGURATIONS
 
-def rows_of(config):
-    """Every [[spec]] row of a configuration and the files it includes, in order."""
+def files_of(config):
+    """A configuration and every file it includes, in order."""
     path = ROOT / config
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise DatasheetError(f"{path}: {error}") from None
-    rows = []
-    included_files = data.get("include", [])
-    for included in [included_files] if isinstance(included_files, str) else included_files:
-        rows += rows_of(included)
-    return rows + data.get("spec", [])
+    included = data.get("include", [])
+    files = [(config, data)]
+    for name in [included] if isinstance(included, str) else included:
+        files += files_of(name)
+    return files
+
+
+def entries_of(config, key):
+    """Every [[key]] entry of a configuration and its included files, included ones first."""
+    files = files_of(config)
+    return [entry for _, data in files[1:] for entry in data.get(key, [])] + files[0][1].get(key, [])
+
+
+def rows_of(config):
+    return entries_of(config, "spec")
+
+
+def corners_of(config):
+    corners = [corner["name"] for corner in entries_of(config, "corner")]
+    if not corners:
+        raise DatasheetError(f"{config}: no [[corner]] entry")
+    return corners
+
+
+def row_with(config, figure):
+    found = [row for row in rows_of(config) if row.get("figure") == figure]
+    if len(found) != 1:
+        raise DatasheetError(f"{config}: {len(found)} rows with figure {figure}, and one is needed")
+    return found[0]
+
+
+def conditions_of(row):
+    """Each combination of the row's at conditions, named and ordered as signoff names its runs."""
+    at = [(name.lower(), values if isinstance(values, list) else [values]) for name, values in sorted(row.get("at", {}).items())]
+    return [tuple(zip([name for name, _ in at], map(str, combination))) for combination in itertools.product(*[values for _, values in at])]
+
+
+def run_folder(corner, conditions):
+    return re.sub(r"[^\w.+-]", "_", " ".join([corner, *(f"{name}={value}" for name, value in conditions)]))
+
+
+# RUNS
+
+def report_of(run, config):
+    name = Path(config).stem
+    path = run / name / "report.json"
+    try:
+        report = json.loads(path.read_text())
+        verdict = report["verdict"]
+        open_items = sum("pending" in item for result in report["checks"].values() for item in result["items"])
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise DatasheetError(f"{path}: unreadable report ({error!r})") from None
+    if report.get("name") != name:
+        raise DatasheetError(f"{path}: a run of {report.get('name')}, not of {config}")
+    if verdict not in SIGNED:
+        raise DatasheetError(f"{path}: SIGNOFF {verdict}, and only a PASS or OPEN run is written")
+    if (verdict == "OPEN") != bool(open_items):
+        raise DatasheetError(f"{path}: SIGNOFF {verdict} with {open_items} open items")
+    return report
+
+
+def open_rows(report):
+    """Rows of the spec check that the run left open on the pending list."""
+    return {item["name"].split("/")[0] for item in report["checks"].get("spec", {}).get("items", []) if "pending" in item}
+
+
+def git(*arguments):
+    try:
+        return subprocess.run(["git", "-C", str(ROOT), *arguments], capture_output=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise DatasheetError(f"git {' '.join(arguments)}: {error}") from None
+
+
+def commit_of(run, reports):
+    # report.json records no commit, so HEAD at write time is named, and only if the runs were made
+    # on it. HEAD must be older than each run, and every tracked file that a report hashes, and
+    # every configuration file read here again, must be as HEAD holds it.
+    head = git("rev-parse", "HEAD").decode().strip()
+    committed = int(git("show", "-s", "--format=%ct", head).decode().strip())
+    tracked = set(git("ls-tree", "-r", "-z", "--name-only", head).decode().split("\0"))
+    for config, report in reports.items():
+        path = run / Path(config).stem / "report.json"
+        if path.stat().st_mtime < committed:
+            raise DatasheetError(f"{path}: the run is older than HEAD ({head[:12]})")
+        inputs = report.get("inputs")
+        if not isinstance(inputs, dict):
+            raise DatasheetError(f"{path}: no hashes of the run's inputs")
+        if not tracked & set(inputs):
+            raise DatasheetError(f"{path}: no input of the run is tracked, so nothing ties it to a commit")
+        for name, digest in inputs.items():
+            if name in tracked and hashlib.sha256(git("cat-file", "blob", f"{head}:{name}")).hexdigest() != digest:
+                raise DatasheetError(f"{path}: {name} differs from HEAD ({head[:12]})")
+        for name, _ in files_of(config):
+            if name not in tracked or (ROOT / name).read_bytes() != git("cat-file", "blob", f"{head}:{name}"):
+                raise DatasheetError(f"{name} differs from HEAD ({head[:12]})")
+    return head
 
 
 def values_of(run, name):
+    """{row: {corner: {conditions: [values]}}} from the run's values.csv."""
     path = run / name / "spec/values.csv"
     try:
         with open(path, newline="") as handle:
@@ -72,23 +178,16 @@ def values_of(run, name):
         raise DatasheetError(f"{path}: {error.strerror}") from None
     values = {}
     for line in table:
-        match = re.fullmatch(r"(\w+)(?: sample (\d+))?", line.get("where") or "")
+        match = re.fullmatch(r"(\w+)((?: \w+=\S+)*)(?: sample (\d+))?", line.get("where") or "")
         try:
             value = float(line["value"])
         except (TypeError, ValueError):
             raise DatasheetError(f"{path}: no number for {line.get('row')} at {line.get('where')}") from None
         if not match or not math.isfinite(value):
             raise DatasheetError(f"{path}: unreadable line for {line.get('row')}")
-        values.setdefault(line["row"], {}).setdefault(match[1], []).append(value)
+        conditions = tuple(re.findall(r" (\w+)=(\S+)", match[2]))
+        values.setdefault(line["row"], {}).setdefault(match[1], {}).setdefault(conditions, []).append(value)
     return values
-
-
-def verdict_of(run, name):
-    path = run / name / "report.json"
-    try:
-        return json.loads(path.read_text())["verdict"]
-    except (OSError, ValueError, KeyError) as error:
-        raise DatasheetError(f"{path}: {error}") from None
 
 
 def printed_figures(path):
@@ -96,7 +195,15 @@ def printed_figures(path):
         text = path.read_text()
     except OSError as error:
         raise DatasheetError(f"{path}: {error.strerror}") from None
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise DatasheetError(f"{path}: {name} is {value}") from None
+        if not math.isfinite(figures[name]):
+            raise DatasheetError(f"{path}: {name} is {value}")
+    return figures
 
 
 # TABLES
@@ -124,10 +231,22 @@ def worst_and_margin(row, values):
     return worst, worst - row["min"]
 
 
+def corner_values(row, corner, found):
+    """One corner's values: a count summed over the row's conditions, or else every value."""
+    wanted = conditions_of(row)
+    if sorted(found) != sorted(wanted):
+        raise DatasheetError(f"{row['name']} at {corner}: runs at {sorted(found)}, where the row asks for {wanted}")
+    if row["figure"] not in SUMMED:
+        return [value for conditions in wanted for value in found[conditions]]
+    if row.get("samples") or any(len(found[conditions]) != 1 for conditions in wanted):
+        raise DatasheetError(f"{row['name']} at {corner}: a count needs one value a run")
+    return [sum(found[conditions][0] for conditions in wanted)]
+
+
 def corner_cell(row, samples):
-    if not row.get("samples"):
-        return number(samples[0])
     worst, _ = worst_and_margin(row, samples)
+    if not row.get("samples"):
+        return number(worst)
     mean = sum(samples) / len(samples)
     sigma = math.sqrt(sum((value - mean) ** 2 for value in samples) / (len(samples) - 1))
     return f"{number(worst)} ({number(sigma)})"
@@ -140,55 +259,134 @@ def source_of(row):
     return SOURCES[bench]
 
 
-def rows_table(run):
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Worst | Margin | Source |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
-    for config in CONFIGS:
+def row_corners(row, corners):
+    """The corners at which the row must have values. A mismatch row with no corners of its own runs at one."""
+    return row.get("corners") or ([] if row.get("samples") else corners)
+
+
+def rows_table(run, configs, pending):
+    columns = list(dict.fromkeys(corner for config in configs for corner in corners_of(config)))
+    lines = ["| Row | Limit | " + " | ".join(columns) + " | Worst | Margin | Source |",
+             "|---|---|" + "---|" * len(columns) + "---|---|---|"]
+    for config in configs:
         name = Path(config).stem
+        corners = corners_of(config)
         values = values_of(run, name)
+        if unknown := sorted(set(values) - {row["name"] for row in rows_of(config)}):
+            raise DatasheetError(f"{name}: values of rows that {config} does not have: {', '.join(unknown)}")
         for row in rows_of(config):
+            label = row["name"] + (" (stretch)" if row.get("stretch") else "")
+            if config != configs[0]:
+                label += f" ({config})"
             found = values.get(row["name"])
+            if not found and row["name"] in pending[config]:
+                cells = [f"{label}, pending", limit_text(row), *[""] * (len(columns) + 2), source_of(row)]
+                lines.append("| " + " | ".join(cells) + " |")
+                continue
             if not found:
                 raise DatasheetError(f"{name}: no value of row {row['name']}")
-            cells = [corner_cell(row, found[corner]) if corner in found else "" for corner in CORNERS]
-            worst, margin = worst_and_margin(row, [value for samples in found.values() for value in samples])
-            label = row["name"] + (" (stretch)" if row.get("stretch") else "")
-            if config != CONFIGS[0]:
-                label += f" ({config})"
+            if unknown := [corner for corner in found if corner not in corners]:
+                raise DatasheetError(f"{name}: row {row['name']} at unknown corners {', '.join(unknown)}")
+            if missing := [corner for corner in row_corners(row, corners) if corner not in found]:
+                raise DatasheetError(f"{name}: row {row['name']} has no value at {', '.join(missing)}")
+            by_corner = {corner: corner_values(row, corner, found[corner]) for corner in found}
+            cells = [corner_cell(row, by_corner[corner]) if corner in by_corner else "" for corner in columns]
+            worst, margin = worst_and_margin(row, [value for samples in by_corner.values() for value in samples])
             if margin < 0:
                 label += ", missed"
+            if row["name"] in pending[config]:
+                label += ", pending"
             lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cells)
                          + f" | {number(worst)} | {number(margin)} | {source_of(row)} |")
     return "\n".join(lines)
 
 
-def model_table(run):
-    figures = {corner: printed_figures(run / f"dahsampler/spec/model/{corner}/command.log") for corner in CORNERS}
-    lines = ["| Parameter | Unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
-    for key, label, unit in MODEL_PARAMETERS:
-        missing = [corner for corner in CORNERS if key not in figures[corner]]
-        if missing:
+def model_figures(run, corners):
+    figures = {corner: printed_figures(run / f"dahsampler/spec/model/{corner}/command.log") for corner in corners}
+    for key, _, _ in MODEL_PARAMETERS:
+        if missing := [corner for corner in corners if key not in figures[corner]]:
             raise DatasheetError(f"model: no {key} at {', '.join(missing)}")
-        lines.append(f"| {label} | {unit} | " + " | ".join(number(figures[corner][key]) for corner in CORNERS) + " |")
+    return figures
+
+
+def model_table(figures, corners):
+    lines = ["| Parameter | Unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for key, label, unit in MODEL_PARAMETERS:
+        lines.append(f"| {label} | {unit} | " + " | ".join(number(figures[corner][key]) for corner in corners) + " |")
     return "\n".join(lines)
+
+
+def read_point_sentence(figures, corners, limit):
+    """The earliest read point from which the model agrees within limit at every corner, later points included."""
+    earliest = None
+    for delay, key in reversed(READ_POINTS):
+        if any(abs(figures[corner][key]) > limit for corner in corners):
+            break
+        earliest = delay
+    if earliest is None:
+        return f"The model is not within {limit:g} mV of the transistors at every corner at any read point, 90 ns included."
+    return f"The model is within {limit:g} mV of the transistors at every corner from the {earliest} ns read point on."
+
+
+def brownout_table(run, config, values, pending):
+    row = row_with(config, BROWNOUT)
+    bench, _ = row["figure"].split(".")
+    corners = row_corners(row, corners_of(config))
+    trips, floors = [], []
+    for corner in corners:
+        if row["name"] in pending and row["name"] not in values:
+            trips.append("pending")
+            floors.append("pending")
+            continue
+        tripped, valid = [], []
+        for conditions in conditions_of(row):
+            path = run / Path(config).stem / "spec" / bench / run_folder(corner, conditions) / "post.log"
+            figures = printed_figures(path)
+            if "valid_v" not in figures:
+                raise DatasheetError(f"{path}: no valid_v")
+            counted = values.get(row["name"], {}).get(corner, {}).get(conditions)
+            if counted != [figures.get("bad_holds")]:
+                raise DatasheetError(f"{path}: bad_holds is {figures.get('bad_holds')}, and values.csv has {counted}")
+            valid.append(figures["valid_v"])
+            if "trip_v" in figures:
+                tripped.append(figures["trip_v"])
+        trips.append(number(max(tripped)) if tripped else "none")
+        floors.append(number(min(valid)))
+    return "\n".join([
+        "| Figure | Unit | " + " | ".join(corners) + " |",
+        "|---|---|" + "---|" * len(corners),
+        "| supply at which bias_ok falls | V | " + " | ".join(trips) + " |",
+        "| lowest supply of a valid hold with ready high | V | " + " | ".join(floors) + " |",
+    ])
 
 
 def flow_table(run):
     base = run / "dahsampler/spec/flow/tt/logs/sky130hd/sequencer/base"
     try:
         floorplan = json.loads((base / "2_1_floorplan.json").read_text())
-    except (OSError, ValueError) as error:
-        raise DatasheetError(f"{base}: {error}") from None
-    figures = printed_figures(run / "dahsampler/spec/flow/tt/command.log")
+        cells = floorplan["floorplan__design__instance__count__stdcell"]
+        cell_area = floorplan["floorplan__design__instance__area__stdcell"]
+        die_area = floorplan["floorplan__design__die__area"]
+    except (OSError, ValueError, KeyError) as error:
+        raise DatasheetError(f"{base}: {error!r}") from None
+    path = run / "dahsampler/spec/flow/tt/command.log"
+    figures = printed_figures(path)
+    if missing := [key for key in ("violations", "setup_slack_ns", "hold_slack_ns") if key not in figures]:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
     entries = [
-        ("Standard cells after synthesis", f"{floorplan['floorplan__design__instance__count__stdcell']}"),
-        ("Cell area", f"{floorplan['floorplan__design__instance__area__stdcell']:.1f} um2"),
-        ("Die area", f"{floorplan['floorplan__design__die__area']:.1f} um2"),
+        ("Standard cells after synthesis", f"{cells}"),
+        ("Cell area", f"{cell_area:.1f} um2"),
+        ("Die area", f"{die_area:.1f} um2"),
         ("Routing, DRC and antenna violations", f"{figures['violations']:.0f}"),
         ("Worst setup slack, slow and fast, 5 % derate", f"{figures['setup_slack_ns']:.3f} ns"),
         ("Worst hold slack, slow and fast, 5 % derate", f"{figures['hold_slack_ns']:.3f} ns"),
     ]
     return "\n".join(["| Figure | Value |", "|---|---|"] + [f"| {label} | {value} |" for label, value in entries])
+
+
+def provenance(reports, commit):
+    runs = " and ".join(f"`signoff run {config}` (SIGNOFF {report['verdict']})" for config, report in reports.items())
+    return f"From {runs} on commit {commit[:12]}."
 
 
 # DATASHEET
@@ -206,14 +404,26 @@ def main(argv=None):
                         help="folder of the signoff runs (default build/signoff)")
     args = parser.parse_args(argv)
     run = Path(args.run)
+    macro = CONFIGS[0]
     try:
-        for name in ("dahsampler", "ota"):
-            print(f"{name}: SIGNOFF {verdict_of(run, name)}")
-        rows = rows_table(run)
+        reports = {config: report_of(run, config) for config in CONFIGS}
+        for config, report in reports.items():
+            print(f"{Path(config).stem}: SIGNOFF {report['verdict']}")
+        commit = commit_of(run, reports)
+        pending = {config: open_rows(report) for config, report in reports.items()}
+        line = provenance({macro: reports[macro]}, commit)
+        corners = corners_of(macro)
+
+        rows = rows_table(run, CONFIGS, pending) + "\n\n" + provenance(reports, commit)
+        figures = model_figures(run, corners)
+        model = "\n\n".join([model_table(figures, corners), line,
+                             read_point_sentence(figures, corners, row_with(macro, AGREEMENT)["max"])])
+        brownout = brownout_table(run, macro, values_of(run, Path(macro).stem), pending[macro]) + "\n\n" + line
+        flow = flow_table(run) + "\n\n" + line
+
         text = DATASHEET.read_text()
-        text = fill(text, "rows", rows)
-        text = fill(text, "model", model_table(run))
-        text = fill(text, "flow", flow_table(run))
+        for section, table in (("rows", rows), ("model", model), ("brownout", brownout), ("flow", flow)):
+            text = fill(text, section, table)
         readme = fill(README.read_text(), "rows", rows, README)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -64,6 +64,17 @@ after en. en low clears the sequencer at once and powers every block down. A sup
 the bias drops bias_ok, which clears the sequencer as en does, and the whole sequence runs again
 once the supply returns.
 
+## Brown-out
+
+ready high means that the hold being read is valid, and this must stay true when the supply dips
+below its range with en high. bias_ok must therefore fall and clear the sequencer before the OTA
+loses the headroom to settle within 0.1 %, so ready returns only after a whole wake sequence. The
+table gives, over the dip levels of the brownout bench, the highest supply at which bias_ok fell
+and the lowest supply at which a hold read with ready high was still valid.
+
+<!-- brownout -->
+<!-- /brownout -->
+
 ## Results
 
 Every row below is from the sign-off runs of `.ci/run` on a clean clone of the commit that carries
