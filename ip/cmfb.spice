@@ -37,13 +37,13 @@ xshnp refresh_n_out ph1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1
 xshnc refresh_n_ctrl ph1 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.35 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as xshpc
 
 * RESET
-xrstpn outp cm_rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.4 kohm at ss with xrstpp; the replica leaves little current to carry
-xrstpp outp cm_rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ small, so its release kicks the outputs little
-xrstnn outn cm_rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xrstpn
-xrstnp outn cm_rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xrstpp
+xrstpn outp cm_rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.6 kohm at ss with xrstpp; the OTA's imbalance current through it sets the residue that reset leaves on Cc
+xrstpp outp cm_rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1.5 times the nfet, as before the resize
+xrstnn outn cm_rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xrstpn
+xrstnp outn cm_rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as xrstpp
 xrstc ctrl cm_rst vbref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; lvt settles ctrl from 0 V well within the reset
 xrstin cm_rstb cm_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xrstip cm_rstb cm_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 1 ns edge at ss into both reset pfets; l=0.2 leaks 0.5 nA, not 66 nA, at ff and 105 C
+xrstip cm_rstb cm_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ l=0.2 leaks 0.5 nA, not 66 nA, at ff and 105 C
 cw_cm_rstb cm_rstb vss 3f $ wire
 
 * POWER-DOWN
