@@ -92,7 +92,8 @@ wrdata loop_cm.txt t
 
 * GAIN AT 0.25 V A SIDE
 * A secant search on the top-plate offset puts the outputs 0.5 V apart, then the gain is read
-* again. It is printed but judges no row.
+* again. It is printed but judges no row. The split reached is printed and written beside the
+* gain, because the post script and the model bench refuse a gain read away from 0.5 V.
 alterparam acm=0
 alterparam adm=0
 set offset_a = 0
@@ -116,7 +117,9 @@ alterparam offset=$offset_b
 alterparam adm=0.5
 reset
 op
-echo "outputs for the swing gain: $&v(outp) $&v(outn)"
+let split = v(outp) - v(outn)
+echo "swing_split_v = $&split"
+echo "swing_split_v = $&split" > loop_swing_split.txt
 ac dec 20 100 10G
 let a = (v(outp) - v(outn)) / (v(topp) - v(topn))
 wrdata loop_gain_swing.txt a

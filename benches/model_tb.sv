@@ -12,12 +12,12 @@ module model_tb #(
     parameter real CM_OFFSET_MV = 0.0,
     parameter real NOISE_UV = 0.0,
     parameter int  SEED = 1,
-    parameter real FIRST_HOLD_NS = 2500.0,  // rising clock edge of the first recorded hold
-    parameter real READ_NS = 90.0
+    parameter real FIRST_HOLD_NS = 2500.0   // rising clock edge of the first recorded hold
 );
 
     localparam real PERIOD_NS = 200.0;
     localparam int  MAX_LEVELS = 4096;
+    localparam int  READS = 4;
 
     real  vdd = VDD;
     real  vss = 0.0;
@@ -32,6 +32,8 @@ module model_tb #(
     logic ready;
 
     real    levels[MAX_LEVELS];
+    real    reads_ns[READS];  // read points after the rising clock edge, in increasing order
+    real    held[READS];
     integer count;
     integer levels_file;
     integer held_file;
@@ -100,21 +102,35 @@ module model_tb #(
     end
 
     // STIMULUS AND RECORD
-    // Each level is set in the middle of the sampling phase that takes it.
+    // Each level is set in the middle of the sampling phase that takes it, and the held output is
+    // recorded at every read point of its hold. The header names each column by its read point.
     initial begin
         if (!$value$plusargs("held=%s", held_path))
             $fatal(1, "no +held= file");
+        reads_ns[0] = 25.0;
+        reads_ns[1] = 40.0;
+        reads_ns[2] = 60.0;
+        reads_ns[3] = 90.0;
         #0;
         inp = 0.9 + levels[0] / 2.0;
         inn = 0.9 - levels[0] / 2.0;
         held_file = $fopen(held_path, "w");
-        $fwrite(held_file, "sample level held ready\n");
+        $fwrite(held_file, "sample level");
+        for (int r = 0; r < READS; r++)
+            $fwrite(held_file, " held_%0dns", $rtoi(reads_ns[r]));
+        $fwrite(held_file, " ready\n");
         for (int k = 0; k < count; k++) begin
             #(FIRST_HOLD_NS + k * PERIOD_NS - PERIOD_NS / 4 - $realtime);
             inp = 0.9 + levels[k] / 2.0;
             inn = 0.9 - levels[k] / 2.0;
-            #(FIRST_HOLD_NS + k * PERIOD_NS + READ_NS - $realtime);
-            $fwrite(held_file, "%0d %.9f %.9f %b\n", k, levels[k], outp - outn, ready);
+            for (int r = 0; r < READS; r++) begin
+                #(FIRST_HOLD_NS + k * PERIOD_NS + reads_ns[r] - $realtime);
+                held[r] = outp - outn;
+            end
+            $fwrite(held_file, "%0d %.9f", k, levels[k]);
+            for (int r = 0; r < READS; r++)
+                $fwrite(held_file, " %.9f", held[r]);
+            $fwrite(held_file, " %b\n", ready);
         end
         $fclose(held_file);
         $finish;

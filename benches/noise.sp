@@ -49,7 +49,7 @@ bcharge charge 0 v=v(botp)-v(topp)-v(botn)+v(topn)
 
 .control
 set num_threads=1
-save all
+save outp outn topp topn vcmi onoise_spectrum onoise_total
 
 * SAMPLING PHASE
 op

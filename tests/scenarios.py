@@ -181,6 +181,8 @@ def write_startup_pair(folder, enable_shape=ENABLE_SHAPE, ramp_shape=RAMP_SHAPE)
 LOOP_FREQUENCY = np.logspace(0, 10, 501)
 OTA_GAIN = 2000.0
 OTA_POLE = 1e4
+SWING_GAIN = 1200.0
+SWING_SPLIT = 0.5
 DM_LOOP = (3000.0, 1e3, 2.5e6)   # dc gain and two poles
 CM_LOOP = (500.0, 1e4, 2e6)
 GOOD_OP = {"outp": 1.15, "outn": 0.65, "topp": 0.905, "topn": 0.897, "vcmi": 0.9}
@@ -207,17 +209,19 @@ def write_op(path, values):
     Path(path).write_text("".join(f"{name} = {value:.9e}\n" for name, value in values.items()))
 
 
-def write_loop(folder, dm=None, cm=None, gain=None, swing=None, op=GOOD_OP, frequency=LOOP_FREQUENCY):
+def write_loop(folder, dm=None, cm=None, gain=None, swing=None, op=GOOD_OP, frequency=LOOP_FREQUENCY,
+               split=SWING_SPLIT):
     folder = Path(folder)
     write_op(folder / "loop_op.txt", op)
     dm = two_pole(frequency, *DM_LOOP) if dm is None else dm
     cm = two_pole(frequency, *CM_LOOP) if cm is None else cm
     gain = ota_gain(frequency) if gain is None else gain
+    swing = ota_gain(frequency, SWING_GAIN) if swing is None else swing
     write_table(folder / "loop_dm.txt", {"frequency": frequency, "t": dm})
     write_table(folder / "loop_cm.txt", {"frequency": frequency, "t": cm})
     write_table(folder / "loop_gain.txt", {"frequency": frequency, "a": gain})
-    if swing is not None:
-        write_table(folder / "loop_gain_swing.txt", {"frequency": frequency, "a": swing})
+    write_table(folder / "loop_gain_swing.txt", {"frequency": frequency, "a": swing})
+    write_op(folder / "loop_swing_split.txt", {"swing_split_v": split})
 
 
 # RAMP BENCH
@@ -262,4 +266,57 @@ def write_ramp(folder, dip_level=0.9, first_edges=RAMP_SEQUENCE, sequence_edges=
     write_table(Path(folder) / "ramp.txt", {
         "time": t, "v(vdd)": vdd, "v(clk)": vdd * logic(t, RAMP_CLOCK, 1.0),
         "v(ready)": vdd * logic(t, ready, 1.0), "v(xdut.bias_ok)": vdd * logic(t, ok, 1.0),
+    })
+
+
+# BROWNOUT BENCH
+# The supply ramps from 0 to VDD by 0.5 us, falls to the dip level from 2.2 us to 3.2 us, stays there
+# to 5.2 us and ramps back by 6.2 us. Hold k starts at 100 ns + k x 200 ns and is read 90 ns later.
+# ready rises just after the edge of hold 8, and hold 10 (read at 2.19 us) is the last before the
+# supply leaves its range (2.35 us for a dip to 1.2 V). Holds 16 to 25 are read at the dip's bottom
+# and 31 to 38 after the return. When bias_ok falls at the trip, ready falls with it, and ready comes
+# back 7 rising edges after bias_ok's return (hold 34).
+BROWNOUT_CLOCK = clock_holds(100 * NS, 39)
+BROWNOUT_OK = 400 * NS
+BROWNOUT_READY = BROWNOUT_CLOCK[8][0] + 0.3 * NS
+BROWNOUT_REFERENCE = 10
+BROWNOUT_TRIP = 2900 * NS
+BROWNOUT_OK_BACK = 5650 * NS
+BROWNOUT_HELD = 0.5
+BROWNOUT_STOP = 8 * US
+
+
+def brownout_supply(t, dip_level):
+    return np.interp(t, [0, 0.5 * US, 2.2 * US, 3.2 * US, 5.2 * US, 6.2 * US, t[-1]],
+                     [0, VDD, VDD, dip_level, dip_level, VDD, VDD])
+
+
+def brownout_read(index):
+    return BROWNOUT_CLOCK[index][0] + 90 * NS
+
+
+def write_brownout(folder, dip_level=1.2, errors=None, trip=None, ready_first=BROWNOUT_READY, ready_returns=True,
+                   stop=BROWNOUT_STOP):
+    """errors: hold index to its error in % of BROWNOUT_HELD. trip: instant bias_ok and ready fall, or None."""
+    t = grid(stop)
+    vdd = brownout_supply(t, dip_level)
+    holds = BROWNOUT_CLOCK
+    errors = {8: 0.3, 9: -0.05} | (errors or {})
+    targets = [BROWNOUT_HELD * (1 + errors.get(index, 0.0) / 100) if index >= 8 else -0.2 for index in range(len(holds))]
+    vd = settling(t, holds, targets, [3 * NS] * len(holds))
+
+    ok, ready = [(BROWNOUT_OK, None)], []
+    if ready_first is not None:
+        ready.append((ready_first, None))
+    if trip is not None:
+        back = next(start for start, _ in holds if start > BROWNOUT_OK_BACK)
+        ok = [(BROWNOUT_OK, trip), (BROWNOUT_OK_BACK, None)]
+        ready = [(rise, trip + 2 * NS) for rise, _ in ready if rise < trip]
+        if ready_returns:
+            ready.append((back + 6 * 200 * NS + 0.3 * NS, None))
+
+    # Every logic level follows the supply of its instant, as on the dipping rail.
+    write_table(Path(folder) / "brownout.txt", {
+        "time": t, "v(vdd)": vdd, "v(clk)": vdd * logic(t, holds, 1.0), "v(ready)": vdd * logic(t, ready, 1.0),
+        "v(xdut.bias_ok)": vdd * logic(t, ok, 1.0), "v(outp)": VCM + vd / 2, "v(outn)": VCM - vd / 2,
     })

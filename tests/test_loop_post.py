@@ -6,8 +6,9 @@ import pytest
 
 import loop_post
 from records import CASES, assert_refused, measured, run_post
-from scenarios import (CM_LOOP, DM_LOOP, GOOD_OP, LOOP_FREQUENCY, OTA_GAIN, ota_gain, two_pole, two_pole_margin,
-                       write_loop)
+from scenarios import (CM_LOOP, DM_LOOP, GOOD_OP, LOOP_FREQUENCY, OTA_GAIN, SWING_GAIN, ota_gain, two_pole,
+                       two_pole_margin, write_loop)
+from waves import MeasureError
 
 PM_TOLERANCE = 0.02  # degrees, from interpolating 50 points a decade
 
@@ -17,12 +18,13 @@ def test_harness_run_gives_gain_and_margins(tmp_path):
     found = measured(run_post("loop_post.py", tmp_path))
     assert found == {
         "gain_db": pytest.approx(20 * math.log10(OTA_GAIN), abs=1e-4),
+        "gain_swing_db": pytest.approx(20 * math.log10(SWING_GAIN), abs=1e-4),
         "pm_dm_deg": pytest.approx(two_pole_margin(*DM_LOOP), abs=PM_TOLERANCE),
         "pm_cm_deg": pytest.approx(two_pole_margin(*CM_LOOP), abs=PM_TOLERANCE),
     }
 
 
-def test_swing_gain_is_printed_when_its_file_is_there(tmp_path):
+def test_swing_gain_comes_from_its_own_file(tmp_path):
     write_loop(tmp_path, swing=ota_gain(LOOP_FREQUENCY, gain=700.0))
     found = measured(run_post("loop_post.py", tmp_path))
     assert found["gain_swing_db"] == pytest.approx(20 * math.log10(700.0), abs=1e-4)
@@ -110,4 +112,44 @@ def test_operating_point_limits(name, limit):
 def test_garbled_operating_point_is_refused(tmp_path, text):
     write_loop(tmp_path)
     (tmp_path / "loop_op.txt").write_text(text)
+    assert_refused(run_post("loop_post.py", tmp_path))
+
+
+# SWING GAIN
+
+def test_short_split_is_refused(tmp_path):
+    write_loop(tmp_path, split=0.2)
+    done = run_post("loop_post.py", tmp_path)
+    assert_refused(done)
+    assert "swing gain refused" in done.stderr
+
+
+@pytest.mark.parametrize("split", [0.496, 0.5, 0.504])
+def test_split_within_5_mv_of_half_a_volt_is_accepted(tmp_path, split):
+    write_loop(tmp_path, split=split)
+    assert loop_post.swing_split_v(tmp_path / "loop_swing_split.txt") == pytest.approx(split, abs=1e-12)
+    assert "gain_swing_db" in measured(run_post("loop_post.py", tmp_path))
+
+
+@pytest.mark.parametrize("split", [0.494, 0.506, 0.25, 1.0, -0.5])
+def test_split_off_half_a_volt_is_refused(tmp_path, split):
+    write_loop(tmp_path, split=split)
+    with pytest.raises(MeasureError):
+        loop_post.swing_split_v(tmp_path / "loop_swing_split.txt")
+    assert_refused(run_post("loop_post.py", tmp_path))
+
+
+@pytest.mark.parametrize("name", ["loop_gain_swing.txt", "loop_swing_split.txt"])
+def test_missing_swing_file_is_refused(tmp_path, name):
+    write_loop(tmp_path)
+    (tmp_path / name).unlink()
+    assert_refused(run_post("loop_post.py", tmp_path))
+
+
+@pytest.mark.parametrize("text", ["", "swing_split_v = 0.5x\n", "swing_split_v = nan\n", "swing_split_v 0.5\n",
+                                  "split_v = 0.5\n"],
+                         ids=["empty", "non_numeric", "nan", "no_equals", "other_name"])
+def test_garbled_split_is_refused(tmp_path, text):
+    write_loop(tmp_path)
+    (tmp_path / "loop_swing_split.txt").write_text(text)
     assert_refused(run_post("loop_post.py", tmp_path))

@@ -7,6 +7,7 @@ import pytest
 import model_bench
 import waves
 from records import CASES, NS, US, VCM, clock_holds, grid, logic, write_table
+from scenarios import SWING_GAIN, write_loop
 from waves import MeasureError
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -57,6 +58,27 @@ def test_loop_that_never_crosses_one_is_refused(dc, unity):
     frequency, loop, _ = one_pole_loop(dc=dc, unity=unity)
     with pytest.raises(MeasureError):
         model_bench.unity_mhz(frequency, loop)
+
+
+def test_swing_gain_is_taken_at_half_a_volt(tmp_path):
+    write_loop(tmp_path, split=0.503)
+    assert model_bench.loop_parameters(tmp_path)["gain_swing_db"] == pytest.approx(20 * math.log10(SWING_GAIN),
+                                                                                   abs=1e-4)
+
+
+@pytest.mark.parametrize("split", [0.2, 0.494, 0.506])
+def test_swing_gain_off_half_a_volt_is_refused(tmp_path, split):
+    write_loop(tmp_path, split=split)
+    with pytest.raises(MeasureError, match="swing gain refused"):
+        model_bench.loop_parameters(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["loop_gain_swing.txt", "loop_swing_split.txt"])
+def test_swing_gain_without_its_files_is_refused(tmp_path, name):
+    write_loop(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(MeasureError):
+        model_bench.loop_parameters(tmp_path)
 
 
 # STEP
@@ -156,7 +178,26 @@ def ramp_table(levels, ready_at=1.7 * US, gain=0.999, stop=6.45 * US):
 def test_transistor_held_values_at_the_read_point():
     levels = np.linspace(-0.5, 0.5, 20)
     held = model_bench.transistor_held(ramp_table(levels), 0.9, 20)
-    assert held == pytest.approx(0.999 * levels, abs=1e-9)
+    assert sorted(held) == [25, 40, 60, 90]
+    for values in held.values():
+        assert values == pytest.approx(0.999 * levels, abs=1e-9)
+
+
+def test_each_read_point_takes_its_own_instant():
+    # The output rises linearly through each hold, reaching its level 100 ns in, so a read d ns in
+    # gives d / 100 of the level.
+    levels = np.linspace(-0.5, 0.5, 20)
+    table = ramp_table(levels)
+    t = table["time"]
+    vd = np.zeros_like(t)
+    for index, level in enumerate(levels):
+        start = model_bench.FIRST_HOLD + index * model_bench.PERIOD
+        inside = (t >= start) & (t < start + 100 * NS)
+        vd[inside] = level * (t[inside] - start) / (100 * NS)
+    table["v(outp)"], table["v(outn)"] = VCM + vd / 2, VCM - vd / 2
+    held = model_bench.transistor_held(table, 0.9, 20)
+    for delay in (25, 40, 60, 90):
+        assert held[delay] == pytest.approx(delay / 100 * levels, abs=1e-9)
 
 
 def test_late_ready_is_refused():
@@ -182,12 +223,37 @@ def test_unequal_sample_counts_are_refused():
         model_bench.error_mv([0.0, 0.1], [0.0])
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_agreement_is_the_worst_difference_at_each_read_point(order):
+    # Model minus transistors, in mV: the worst sample moves and the worst figure differs by read point.
+    gaps = {25: [4.0, -12.0, 3.0], 40: [0.5, 0.2, -0.8], 60: [0.05, 0.3, 0.1], 90: [-0.02, 0.01, 0.015]}
+    transistor = {delay: np.array([0.1, -0.2, 0.3])[::order] for delay in gaps}
+    model = {delay: transistor[delay] + np.array(gap)[::order] * 1e-3 for delay, gap in gaps.items()}
+    expected = {"error_mv": 0.02, "error_25ns_mv": 12.0, "error_40ns_mv": 0.8, "error_60ns_mv": 0.3}
+    assert model_bench.agreement_mv(transistor, model) == pytest.approx(expected, rel=1e-6)
+    assert model_bench.agreement_mv(model, transistor) == pytest.approx(expected, rel=1e-6)
+
+
+def test_agreement_without_a_read_point_is_refused():
+    transistor = {delay: np.zeros(3) for delay in (25, 40, 60, 90)}
+    model = {delay: np.zeros(3) for delay in (25, 60, 90)}
+    with pytest.raises(MeasureError):
+        model_bench.agreement_mv(transistor, model)
+
+
 def test_model_record_is_read():
     held = model_bench.read_model_held(CASES / "model_held_ok.txt", 3)
-    assert held == pytest.approx([-0.499698029, 0.0, 0.499698029])
+    assert held == {
+        25: pytest.approx([-0.499125, 0.00025, 0.499125]),
+        40: pytest.approx([-0.49964, 0.00004, 0.49964]),
+        60: pytest.approx([-0.49969, 0.000006, 0.49969]),
+        90: pytest.approx([-0.499698029, 0.0, 0.499698029]),
+    }
 
 
-@pytest.mark.parametrize("name", ["model_held_garbled.txt", "model_held_short.txt", "model_held_not_ready.txt"])
+@pytest.mark.parametrize("name", ["model_held_garbled.txt", "model_held_short.txt", "model_held_not_ready.txt",
+                                  "model_held_no_column.txt", "model_held_ragged.txt", "model_held_nan.txt",
+                                  "model_held_four_columns.txt"])
 def test_spoilt_model_record_is_refused(name):
     with pytest.raises(MeasureError):
         model_bench.read_model_held(CASES / name, 3)
@@ -266,8 +332,12 @@ BASE = {"VDD": 1.8, "GAIN_DB": 60.0, "GAIN_SWING_DB": 60.0, "BETA": 0.5, "BANDWI
 LEVELS = [-0.5, 0.0, 0.25, 0.5]
 
 
-def model_held(tmp_path, **changes):
+def model_reads(tmp_path, **changes):
     return model_bench.model_run(tmp_path, "case", LEVELS, dict(BASE, **changes), PDK_ROOT)
+
+
+def model_held(tmp_path, **changes):
+    return model_reads(tmp_path, **changes)[model_bench.READ_NS]
 
 
 def test_model_holds_with_its_finite_gain(tmp_path):
@@ -297,3 +367,12 @@ def test_model_settles_with_its_time_constant(tmp_path):
     held = model_held(tmp_path, GAIN_DB=120.0, GAIN_SWING_DB=120.0, OFFSET_MV=0.0,
                       BANDWIDTH_MHZ=1e3 / (2 * math.pi * 30))
     assert held[3] == pytest.approx(0.5 * (1 - math.exp(-3)), rel=5e-3)
+
+
+def test_model_is_read_at_each_read_point(tmp_path):
+    # With a 30 ns time constant, a read d ns into the hold gives 1 - exp(-d / 30) of the level.
+    reads = model_reads(tmp_path, GAIN_DB=120.0, GAIN_SWING_DB=120.0, OFFSET_MV=0.0,
+                        BANDWIDTH_MHZ=1e3 / (2 * math.pi * 30))
+    for delay in (25, 40, 60, 90):
+        assert reads[delay][3] == pytest.approx(0.5 * (1 - math.exp(-delay / 30)), rel=5e-3)
+        assert reads[delay][0] == pytest.approx(-0.5 * (1 - math.exp(-delay / 30)), rel=5e-3)

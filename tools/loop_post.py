@@ -13,13 +13,15 @@ from waves import MeasureError
 VOCM = 0.9
 OP_TOLERANCE = 30e-3
 OP_NAMES = ("outp", "outn", "topp", "topn", "vcmi")
+SWING_SPLIT = 0.5       # differential output at which the swing gain is read
+SPLIT_TOLERANCE = 5e-3
 
 
 class OperatingPointError(MeasureError):
     pass
 
 
-def read_op(path):
+def read_values(path, names):
     values = {}
     try:
         with open(path) as handle:
@@ -31,10 +33,14 @@ def read_op(path):
         if not match or not waves.is_number(match[2]) or not math.isfinite(float(match[2])):
             raise MeasureError(f"{path}: not a 'name = number' line: {line}")
         values[match[1]] = float(match[2])
-    missing = [name for name in OP_NAMES if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise MeasureError(f"{path}: missing {', '.join(missing)}")
     return values
+
+
+def read_op(path):
+    return read_values(path, OP_NAMES)
 
 
 def check_op(op):
@@ -46,6 +52,19 @@ def check_op(op):
         if abs(op[side] - op["vcmi"]) > OP_TOLERANCE:
             raise OperatingPointError(f"operating point refused: {side} at {op[side]:.4f} V, "
                                       f"more than {OP_TOLERANCE * 1e3:g} mV from vcmi at {op['vcmi']:.4f} V")
+
+
+def swing_split_v(path):
+    split = read_values(path, ("swing_split_v",))["swing_split_v"]
+    if abs(split - SWING_SPLIT) > SPLIT_TOLERANCE:
+        raise MeasureError(f"swing gain refused: the search split the outputs {split:.4f} V apart, "
+                           f"not {SWING_SPLIT} V within {SPLIT_TOLERANCE * 1e3:g} mV")
+    return split
+
+
+def swing_gain_db(gain_path, split_path):
+    swing_split_v(split_path)
+    return gain_db(read_ac(gain_path, "a"))
 
 
 def gain_db(table):
@@ -99,8 +118,8 @@ def measure():
             figures[figure] = phase_margin_deg(table)
         except MeasureError as error:
             raise MeasureError(f"{name}: {error}") from None
-    if os.path.exists(waves.run_file("loop_gain_swing.txt")):
-        figures["gain_swing_db"] = gain_db(read_ac(waves.run_file("loop_gain_swing.txt"), "a"))
+    figures["gain_swing_db"] = swing_gain_db(waves.run_file("loop_gain_swing.txt"),
+                                             waves.run_file("loop_swing_split.txt"))
     return figures
 
 

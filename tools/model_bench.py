@@ -22,6 +22,9 @@ VCM = 0.9
 PERIOD = 200e-9
 FIRST_HOLD = 2.5e-6     # rising clock edge of the first compared hold
 RAMP_LEVELS = np.linspace(-0.5, 0.5, 20)
+READ_NS = 90            # read point of the transistor rows, as waves.READ_DELAY
+READS_NS = (25, 40, 60, READ_NS)
+AGREEMENT = {READ_NS: "error_mv", 25: "error_25ns_mv", 40: "error_40ns_mv", 60: "error_60ns_mv"}
 STEP_FROM = 1.25e-6     # holds of the step deck after the common-mode reset
 BETA_AT = 1e6           # frequency at which the feedback factor is read
 END_MARGIN = 2e-9
@@ -112,6 +115,20 @@ def unity_mhz(frequency, loop):
     return 10 ** loop_post.unity_crossing(frequency, loop)[1] / 1e6
 
 
+def loop_parameters(folder):
+    loop_post.check_op(loop_post.read_op(folder / "loop_op.txt"))
+    loop = loop_post.read_ac(folder / "loop_dm.txt", "t")
+    gain = loop_post.read_ac(folder / "loop_gain.txt", "a")
+    figures = {"gain_db": loop_post.gain_db(gain),
+               "gain_swing_db": loop_post.swing_gain_db(folder / "loop_gain_swing.txt",
+                                                        folder / "loop_swing_split.txt")}
+    if not np.array_equal(loop["frequency"], gain["frequency"]):
+        raise MeasureError("loop_dm.txt and loop_gain.txt have different frequencies")
+    figures["beta"] = feedback_factor(loop["frequency"], loop["t"], gain["a"])
+    figures["bandwidth_mhz"] = unity_mhz(loop["frequency"], loop["t"])
+    return figures
+
+
 # STEP: OFFSETS AND SLEW
 
 def step_parameters(table, level):
@@ -157,46 +174,67 @@ def ramp_source(levels):
 
 
 def transistor_held(table, level, count):
+    """Differential output of each compared hold at every read point, by read point in ns."""
     t, clk = table["time"], table["v(clk)"]
     vd = table["v(outp)"] - table["v(outn)"]
     ready = waves.first_crossing(t, table["v(ready)"], level, "v(ready)")
     if ready > FIRST_HOLD:
         raise MeasureError(f"ready at {ready * 1e9:.1f} ns, after the first compared hold")
     holds = waves.holds(t, clk, level)
-    held = []
+    held = {delay: [] for delay in READS_NS}
     for index in range(count):
         nominal = FIRST_HOLD + index * PERIOD
         near = [hold for hold in holds if abs(hold[0] - nominal) < PERIOD / 4]
         if len(near) != 1:
             raise MeasureError(f"no single hold near {nominal * 1e9:.0f} ns")
-        held.append(waves.value_at(t, vd, waves.read_time(*near[0])))
-    return np.array(held)
+        start, end = near[0]
+        for delay in READS_NS:
+            when = start + delay * 1e-9
+            if when > end:
+                raise MeasureError(f"hold at {start * 1e9:.1f} ns ends before its {delay} ns read point")
+            held[delay].append(waves.value_at(t, vd, when))
+    return {delay: np.array(values) for delay, values in held.items()}
 
 
 def read_model_held(path, count):
+    """The model testbench's table, by read point in ns."""
     try:
         lines = Path(path).read_text().split("\n")
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
+    header = ["sample", "level", *(f"held_{delay}ns" for delay in READS_NS), "ready"]
+    if lines[0].split() != header:
+        raise MeasureError(f"{path}: header is not '{' '.join(header)}'")
     rows = [line.split() for line in lines[1:] if line.strip()]
-    if lines[0].split() != ["sample", "level", "held", "ready"]:
-        raise MeasureError(f"{path}: no header line")
     if len(rows) != count:
         raise MeasureError(f"{path}: {len(rows)} samples, {count} expected")
-    held = []
+    held = {delay: [] for delay in READS_NS}
     for number, row in enumerate(rows):
-        if len(row) != 4 or row[0] != str(number) or not all(waves.is_number(value) for value in row[1:3]):
+        values = row[1:-1]
+        if (len(row) != len(header) or row[0] != str(number)
+                or not all(waves.is_number(value) and math.isfinite(float(value)) for value in values)):
             raise MeasureError(f"{path}: garbled sample {number}")
-        if row[3] != "1":
-            raise MeasureError(f"{path}: ready is {row[3]} at sample {number}")
-        held.append(float(row[2]))
-    return np.array(held)
+        if row[-1] != "1":
+            raise MeasureError(f"{path}: ready is {row[-1]} at sample {number}")
+        for delay, value in zip(READS_NS, values[1:]):
+            held[delay].append(float(value))
+    return {delay: np.array(values) for delay, values in held.items()}
 
 
 def error_mv(transistor, model):
     if len(transistor) != len(model) or len(model) == 0:
         raise MeasureError(f"{len(transistor)} transistor samples against {len(model)} of the model")
     return 1000 * float(np.max(np.abs(np.asarray(model) - np.asarray(transistor))))
+
+
+def agreement_mv(transistor, model):
+    """Worst model error over the samples at each read point."""
+    figures = {}
+    for delay, name in AGREEMENT.items():
+        if delay not in transistor or delay not in model:
+            raise MeasureError(f"no {delay} ns read point on both sides")
+        figures[name] = error_mv(transistor[delay], model[delay])
+    return figures
 
 
 # SNDR OF THE MODEL
@@ -265,16 +303,7 @@ def measure():
 
     # Gain, feedback factor and bandwidth from the hold loop
     block("loop", "loop.sp")
-    loop_folder = folder / "loop"
-    loop_post.check_op(loop_post.read_op(loop_folder / "loop_op.txt"))
-    loop = loop_post.read_ac(loop_folder / "loop_dm.txt", "t")
-    gain = loop_post.read_ac(loop_folder / "loop_gain.txt", "a")
-    figures = {"gain_db": loop_post.gain_db(gain),
-               "gain_swing_db": loop_post.gain_db(loop_post.read_ac(loop_folder / "loop_gain_swing.txt", "a"))}
-    if not np.array_equal(loop["frequency"], gain["frequency"]):
-        raise MeasureError("loop_dm.txt and loop_gain.txt have different frequencies")
-    figures["beta"] = feedback_factor(loop["frequency"], loop["t"], gain["a"])
-    figures["bandwidth_mhz"] = unity_mhz(loop["frequency"], loop["t"])
+    figures = loop_parameters(folder / "loop")
 
     # Offsets and slew from the core
     block("step", "model_step.sp")
@@ -301,15 +330,20 @@ def measure():
         "CM_OFFSET_MV": figures["cm_offset_mv"],
     }
     model = model_run(folder / "model", "ramp", RAMP_LEVELS, parameters, pdk_root)
-    figures["error_mv"] = error_mv(transistor, model)
+    figures.update(agreement_mv(transistor, model))
     with open(folder / "comparison.txt", "w") as handle:
         handle.write("level transistor model\n")
-        for row in zip(RAMP_LEVELS, transistor, model):
+        for row in zip(RAMP_LEVELS, transistor[READ_NS], model[READ_NS]):
+            handle.write(" ".join(f"{value:.9f}" for value in row) + "\n")
+    with open(folder / "comparison_reads.txt", "w") as handle:
+        handle.write("level " + " ".join(f"transistor_{delay}ns model_{delay}ns" for delay in READS_NS) + "\n")
+        for index, level in enumerate(RAMP_LEVELS):
+            row = [level] + [side[delay][index] for delay in READS_NS for side in (transistor, model)]
             handle.write(" ".join(f"{value:.9f}" for value in row) + "\n")
 
     # SNDR with the noise drawn per sample and the gain's compression
     parameters.update(NOISE_UV=figures["noise_uv"], SEED=1)
-    held = model_run(folder / "model", "sine", sine_levels(), parameters, pdk_root)
+    held = model_run(folder / "model", "sine", sine_levels(), parameters, pdk_root)[READ_NS]
     figures["sndr_db"] = sndr_db(held)
     np.savetxt(folder / "sine_held.txt", held, fmt="%.9f", header="held", comments="")
     return figures
