@@ -12,7 +12,7 @@ MODEL := build/model/model_tb.vvp
 
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer layout layout-png sim wake loop psrr startup noise ramp retention extract crossings model logic logic-bench flow plots test pytest signoff clean
+.PHONY: all sequencer layout layout-png sim wake loop psrr startup noise ramp brownout retention extract crossings model logic logic-bench flow plots test pytest signoff clean
 
 all: sequencer layout
 
@@ -39,6 +39,9 @@ sim: $(BUILT)
 wake loop psrr startup noise ramp retention: $(BUILT)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
 
+brownout: $(BUILT)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP) --at dip=1.6,1.5,1.4,1.3,1.2
+
 # Extraction of the drawn OTA, then the whole macro again on it
 extract: $(BUILT)
 	signoff extract signoff/ota.toml ota
@@ -62,9 +65,10 @@ logic-bench:
 
 logic: sequencer logic-bench flow
 
-# Corners the ranges allow beyond the locked four, run outside CI and recorded in doc/crossings.md
+# Corners the ranges allow beyond the locked five, run outside CI and recorded in doc/crossings.md
 crossings: $(BUILT)
 	signoff sim benches/crossings.toml startup loop sim wake wake_twice ramp model -j 4 --out build/crossings
+	signoff sim benches/crossings.toml brownout --at dip=1.6,1.5,1.4,1.3,1.2 -j 4 --out build/crossings_brownout
 
 # Datasheet plots in doc/, from the last sign-off run at tt
 plots:

@@ -33,7 +33,7 @@ vinp inp 0 0.9
 vinn inn 0 0.9
 
 * BLOCKS
-xbias vdd 0 bias_en vbn vbp vcasn vcasp vbref bias_ok bias
+xbias vdd 0 bias_en vcm vbn vbp vcasn vcasp vbref bias_ok bias
 xota vdd 0 topp topn botp botn outp outn ctrl vbn vbp vcasn vcasp ota
 xcmfb vdd 0 outp_c outn_c ctrl vcm vbref ph1 ph1b ph2 ph2b cm_rst bias_en cmfb
 xsha vdd 0 inp inn vcmi topp topn botp botn outp_s outn_s ph1 ph1b ph1e ph1eb ph2 ph2b sha

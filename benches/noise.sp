@@ -32,7 +32,7 @@ rinp sinp inp 500
 rinn sinn inn 500
 
 * BLOCKS
-xbias vdd 0 bias_en vbn vbp vcasn vcasp vbref bias_ok bias
+xbias vdd 0 bias_en vcm vbn vbp vcasn vcasp vbref bias_ok bias
 xota vdd 0 topp topn botp botn outp outn ctrl vbn vbp vcasn vcasp ota
 xcmfb vdd 0 outp outn ctrl vcm vbref ph1 ph1b ph2 ph2b cm_rst bias_en cmfb
 xsha vdd 0 inp inn vcmi topp topn botp botn outp outn ph1 ph1b ph1e ph1eb ph2 ph2b sha

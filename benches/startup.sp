@@ -14,6 +14,10 @@ dahsampler bias start-up from power-down and from a supply ramp, and bias_ok on 
 .include ../ip/bias.spice
 .include ../ip/ota.spice
 
+* The trapezoidal rule rang on the supply current by 1.5 % at ss once the headroom replica was
+* added, with every node steady, so this deck integrates with gear as the macro decks do.
+.options method=gear
+
 * SUPPLIES
 vbiasdd vdd_bias 0 pwl(0 {ramp_mode ? 0 : vdd} {t_ramp} {ramp_mode ? 0 : vdd} {t_range} {ramp_mode ? 1.7 : vdd} {t_range + (vdd - 1.7) / ramp_rate + 1p} {vdd} {t_fall} {vdd} {t_fall + (vdd - 0.6) / fall_rate} {fall_mode ? 0.6 : vdd})
 votadd vdd_ota 0 pwl(0 {ramp_mode ? 0 : vdd} {t_ramp} {ramp_mode ? 0 : vdd} {t_range} {ramp_mode ? 1.7 : vdd} {t_range + (vdd - 1.7) / ramp_rate + 1p} {vdd} {t_fall} {vdd} {t_fall + (vdd - 0.6) / fall_rate} {fall_mode ? 0.6 : vdd})
@@ -25,8 +29,12 @@ xeninv en_sel 0 0 vdd_bias vdd_bias bias_en sky130_fd_sc_hd__inv_1
 ren en_b en_sel 1
 cen en_sel 0 10f
 
+* HEADROOM REFERENCE
+vvcm vcm_src 0 0.9
+rvcm vcm_src vcm 200
+
 * DEVICE UNDER TEST
-xdut vdd_bias 0 bias_en vbn vbp vcasn vcasp vbref bias_ok bias
+xdut vdd_bias 0 bias_en vcm vbn vbp vcasn vcasp vbref bias_ok bias
 vtopp topp 0 0.9
 vtopn topn 0 0.9
 xota vdd_ota 0 topp topn botp botn outp outn vbref vbn vbp vcasn vcasp ota

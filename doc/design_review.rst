@@ -4,7 +4,9 @@ Design review findings
 The plan was reviewed before design work by reading and hand arithmetic, with no simulation.
 Each finding was folded into the plan. A second set of cases came from a later reading of the
 plan and the specification (S1 and S2). The first landing was then read as a netlist and run
-outside CI (R11 to R16), and the changed plan was read once more (R17 to R21). The table gives
+outside CI (R11 to R16), and the changed plan was read once more (R17 to R21). The landing of the
+whole specification was read and run outside CI with the OTA extracted (R22 to R27), and the plan
+beyond the specification was read (R30 and R31 here, the rest with the parts they cover). The table gives
 the failing case, its severity, the fix, and the test or run that covers it. "Not yet covered"
 means the covering part is not built.
 
@@ -187,3 +189,66 @@ means the covering part is not built.
      - The ota cell's layout key is in ``benches/dahsampler_benches.toml``, which both
        configurations include, and every simulation target in the Makefile depends on the GDS.
      - ``make crossings``, recorded in ``doc/crossings.md``
+   * - R22
+     - With en high and a 2 us supply dip after ready, ready stayed high over invalid holds: at tt a
+       dip to 1.3 V left eleven holds 0.46 % off, and at ff and 105 C holds were 0.14 % off at
+       1.55 V while bias_ok fell only near 1.2 V.
+     - major
+     - bias_ok also needs room_ok from a headroom replica in the bias block (R30), so the
+       sequencer is cleared before the OTA's top output runs out of headroom. A brownout bench
+       dips the supply to 1.6, 1.5, 1.4, 1.3 and 1.2 V, one run a level.
+     - project row ``brownout_bad_holds`` at every corner; the trip and the lowest valid supply in
+       the datasheet's brown-out table
+   * - R23
+     - Over ten mismatch samples at ss, 1.7 V, -40 C with low resistors and capacitors, the output
+       common mode reached 21.5 mV, against the 15 mV budget.
+     - major
+     - ss_rc_low is a locked corner. The reset switches are four times wider, because the OTA's
+       imbalance current through them in reset left most of the residue on Cc.
+     - ``output_cm`` and ``output_cm_mismatch`` at ss_rc_low; ``hold_error_mismatch`` there too
+   * - R24
+     - The results tables named no run, one cell had been carried by hand from a later run, and
+       the writer wrote whatever the verdict.
+     - major
+     - ``tools/datasheet.py`` writes under each table the command, the commit and the verdict from
+       report.json, refuses FAIL, ERROR, PARTIAL and a run on another tree, and marks pending rows
+       of an OPEN run. Tables and plots come from the final commit's sign-off run.
+     - ``tests/test_datasheet.py``
+   * - R25
+     - The loop bench's search for the 0.5 V output split was never checked, so a search that
+       stopped short would publish its gain as the swing gain and set the model's compression.
+     - minor
+     - The deck prints ``swing_split_v`` and writes it beside the swing table. ``loop_post.py`` and
+       the model bench refuse a split outside 0.5 ± 0.005 V and a missing swing file.
+     - ``tests/test_loop_post.py`` (a 0.2 V split among others), ``tests/test_model_bench.py``
+   * - R26
+     - The noise deck saved every node.
+     - minor
+     - It saves the outputs, the top plates, vcmi and the noise vectors it reads.
+     - reading ``benches/noise.sp``; ``total_uv`` unchanged at tt
+   * - R27
+     - The model agreement was read 90 ns into the hold, where the transistors have settled, so a
+       model with no bandwidth or slew would pass it.
+     - minor
+     - The model bench also prints ``error_25ns_mv``, ``error_40ns_mv`` and ``error_60ns_mv``, and
+       the datasheet states from which read point the model holds 1 mV. No new row.
+     - model bench figures; ``tests/test_model_bench.py`` read-point tests
+   * - R30
+     - A threshold sense trips lowest where holds fail first. It spans 1.20 V (ff hot) to 1.36 V
+       (ss cold), while at ff and 105 C a 1.15 V output is already 0.1 % low at 1.62 V, so no such
+       threshold fits under 1.65 V at every corner.
+     - major
+     - A quarter-scale copy of one OTA half (source, fold current and cascode on the OTA's bias
+       lines) is loaded just under its cascode current, so its drain settles one headroom under
+       the supply. A comparator on vcm trips when that drain falls under about 1.6 times vcm, with
+       a divider of matched units and about 15 mV of hysteresis. All of it is cut off by bias_en,
+       and it does not touch the start-up branch.
+     - ``brownout_bad_holds``; ``bias_ok_ripple``; ``supply_sleep``; ``supply_dip_sequence``;
+       ``bias_startup``
+   * - R31
+     - A 31 us brownout deck would take about 25 minutes at ss, and doubling every row at gain two
+       would add about 380 core-minutes to CI.
+     - major
+     - One brownout deck a dip level, 8 us each as the ramp bench. The gain-two rows are not built
+       yet.
+     - CI time in the README

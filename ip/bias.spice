@@ -1,4 +1,4 @@
-.subckt bias vdd vss bias_en vbn vbp vcasn vcasp vbref bias_ok
+.subckt bias vdd vss bias_en vcm vbn vbp vcasn vcasp vbref bias_ok
 
 * CONSTANT-GM CORE
 xmn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
@@ -49,10 +49,50 @@ xmse inject bias_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xhp headroom pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ weak copy of xmp2
 xhn headroom ng pg vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ trips at a supply of 1.2 to 1.36 V
 xhs headroom start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ beats xhp while the injector pulls pg down
-xbip headroom_b headroom vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L = 0.5 for sleep leakage
-xbin headroom_b headroom vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xbip
-xbop bias_ok headroom_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the clear gate and its wire
-xbon bias_ok headroom_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xbip
+xbop bias_ok not_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the clear gate and its wire
+xbon bias_ok not_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L = 0.5 for sleep leakage
+
+* OUTPUT HEADROOM REPLICA
+* A quarter of one OTA half, so the source, the fold current and the cascode run at the OTA's own
+* densities from the same bias lines. top is loaded a little under the cascode's current, so it
+* settles where the stack can no longer carry it, one headroom under the supply at every corner.
+xhs hfold vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=4 ad=8.7 as=13.05 pd=1.16 ps=31.74          $ a quarter of xm3
+xhft hfoldc vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16          $ a quarter of one input's share of the tail
+xhf hfoldc vcasn hfold vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58         $ keeps xhft's drain near the OTA tail's
+xhc top vcasp hfold vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 nf=2 ad=1.81 as=3.63 pd=0.58 ps=13.66    $ a quarter of xm5
+xhl top vbn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.61 as=0.61 pd=4.78 ps=4.78                 $ with the divider, about 0.9 of xhc's current
+
+* HEADROOM COMPARATOR
+* bias_ok falls once top falls under 1.61 times vcm (1.45 V). At ff and 105 C the supply is then
+* about 1.65 V, above the 1.62 V where a 1.15 V output first holds 0.1 % low, and at the other
+* corners 1.57 to 1.61 V, under the ripple row's 1.675 V. The divider is three units over five,
+* less 9 % of a unit for the comparator's delay on a fast fall. xhyst shorts xrdh while headroom
+* is short, which raises the return threshold by about 15 mV, so the clear can't chatter on a
+* slow supply.
+xrd1 top rd1 vss sky130_fd_pr__res_high_po w=0.35 l=80                                                $ 74 kohm a unit
+xrd2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrd3 rd2 tap vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrd4 tap rd4 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrd5 rd4 rd5 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrd6 rd5 rd6 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrd7 rd6 rd7 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrd8 rd7 rdh vss sky130_fd_pr__res_high_po w=0.35 l=62.4
+xrdh rdh vss vss sky130_fd_pr__res_high_po w=0.35 l=10.4
+xhyst rdh not_ok vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcp1 cmp_o tap ctail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ lvt leaves the tail room at ss and -40 C
+xcp2 cmp_d vcm ctail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xct ctail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ about 4 uA, for a fast trip on a falling supply
+xcl1 cmp_o cmp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ lvt keeps the mirror working down to the core's own trip
+xcl2 cmp_d cmp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xco room_ok cmp_o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcs room_ok vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ twice xco's balanced current, so a tie reads short
+
+* BIAS OK GATE
+* bias_ok needs both the running core (headroom) and the output headroom (room_ok).
+xgp1 not_ok headroom vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgp2 not_ok room_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgn1 not_ok headroom gate_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xgn2 gate_mid room_ok vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * POWER-DOWN
 xip bias_enb bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -65,6 +105,8 @@ xpd5 vcasp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xpd6 vcasn bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpd7 vbref bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpd8 headroom bias_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ headroom floats otherwise
+xpd9 top bias_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42       $ each wake starts short of headroom
+xpd10 room_ok bias_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WIRE LOADS
 cw_ng ng vss 2f
@@ -75,7 +117,12 @@ cw_reps reps vss 1f
 cw_reptail reptail vss 1f
 cw_start start vss 1f
 cw_headroom headroom vss 1f
-cw_headroom_b headroom_b vss 1f
+cw_not_ok not_ok vss 1f
+cw_hfold hfold vss 1f
+cw_top top vss 2f
+cw_tap tap vss 2f
+cw_cmp_o cmp_o vss 1f
+cw_room_ok room_ok vss 1f
 cw_bias_ok bias_ok vss 3f
 cw_vbn vbn vss 10f
 cw_vbp vbp vss 10f

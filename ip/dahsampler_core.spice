@@ -1,6 +1,6 @@
 .subckt dahsampler_core vdd vss inp inn outp outn vcm vcmi clk bias_en clk_en cm_rst bias_ok
 
-xbias vdd vss bias_en vbn vbp vcasn vcasp vbref bias_ok bias
+xbias vdd vss bias_en vcm vbn vbp vcasn vcasp vbref bias_ok bias
 xota vdd vss topp topn botp botn outp outn ctrl vbn vbp vcasn vcasp ota
 xcmfb vdd vss outp outn ctrl vcm vbref ph1 ph1b ph2 ph2b cm_rst bias_en cmfb
 xsha vdd vss inp inn vcmi topp topn botp botn outp outn ph1 ph1b ph1e ph1eb ph2 ph2b sha
