@@ -36,12 +36,14 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 .control
 set num_threads=1
 save clk en ready outp outn vdd
-tran 0.2n 6.3u 0 0.5n
+tran 0.2n 6.5u 0 0.5n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran ready_first trig v(en) val=$&half rise=1 targ v(ready) val=$&half rise=1
 meas tran ready_second trig v(en) val=$&half rise=2 targ v(ready) val=$&half rise=2
+meas tran ready_second_at when v(ready)=$&half rise=2
 let held = v(outp) - v(outn)
-meas tran held_second find held at=5790n
+let read_at = ready_second_at + 90e-9
+meas tran held_second find held at=$&read_at
 let ready_first_ns = ready_first * 1e9
 let ready_second_ns = ready_second * 1e9
 echo "ready_first_ns = $&ready_first_ns"

@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "benches/crossings.toml"
+DOCUMENT = ROOT / "doc/crossings.md"
+SOURCES = ("ip", "benches", "layout", "rtl", "scripts", "signoff")
+DIP_LEVELS = ("1.6", "1.5", "1.4", "1.3", "1.2")
+
+# Bench, figure, decimals, limit as written
+FIGURES = [
+    ("startup", "start_ns", 1, "600"),
+    ("startup", "stop_v", 3, "printed"),
+    ("loop", "gain_db", 2, "60 min"),
+    ("loop", "pm_dm_deg", 1, "55 min"),
+    ("loop", "pm_cm_deg", 1, "45 min"),
+    ("loop", "gain_swing_db", 2, "printed"),
+    ("sim", "settle_pct", None, "0.1"),
+    ("sim", "hold_error_mv", 3, "5"),
+    ("sim", "vocm_err_mv", 2, "30"),
+    ("sim", "idd_ma", 3, "1 at tt"),
+    ("wake", "sleep_ua", 3, "2 at ff"),
+    ("wake", "ready_ns", 1, "2000"),
+    ("wake", "first_ns", 0, "2000"),
+    ("wake", "first_error_pct", None, "0.1"),
+    ("wake_twice", "ready_first_ns", 1, "2000"),
+    ("wake_twice", "ready_second_ns", 1, "2000"),
+    ("wake_twice", "held_second_v", 4, "printed"),
+    ("ramp", "sequence_edges", 0, "7 min"),
+    ("ramp", "clear_v", 3, "printed"),
+    ("model", "error_mv", 3, "1"),
+    ("model", "error_25ns_mv", 3, "printed"),
+    ("model", "error_40ns_mv", 3, "printed"),
+    ("model", "gain_db", 2, "60 min"),
+    ("model", "cm_offset_mv", 2, "printed"),
+    ("model", "sndr_db", 1, "62 min at tt"),
+]
+BROWNOUT = [
+    ("bad_holds", "sum", 0, "0"),
+    ("trip_v", "max", 3, "printed"),
+    ("valid_v", "min", 3, "printed"),
+]
+
+
+class TableError(RuntimeError):
+    pass
+
+
+def corners():
+    try:
+        data = tomllib.loads(CONFIG.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{CONFIG}: {error}") from None
+    names = [corner["name"] for corner in data.get("corner", [])]
+    if not names:
+        raise TableError(f"{CONFIG}: no corners")
+    return names
+
+
+def printed(folder):
+    """Figures a run printed as 'name = number', from its post script or else its own log."""
+    for name in ("post.log", "command.log", "run.log"):
+        path = folder / name
+        if path.exists():
+            figures = {}
+            for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", path.read_text(errors="replace"), re.MULTILINE):
+                try:
+                    figures[key] = float(value)
+                except ValueError:
+                    raise TableError(f"{path}: {key} = {value} is not a number") from None
+                if not math.isfinite(figures[key]):
+                    raise TableError(f"{path}: {key} is not finite")
+            return figures
+    raise TableError(f"{folder}: no log with figures")
+
+
+def cell(value, decimals):
+    if decimals is None:
+        return f"{value:.1e}"
+    return f"{value:.{decimals}f}"
+
+
+def figures_table(run, names):
+    lines = ["| Figure | " + " | ".join(names) + " | Limit |", "|---|" + "---|" * len(names) + "---|"]
+    for bench, figure, decimals, limit in FIGURES:
+        cells = []
+        for corner in names:
+            found = printed(run / "spec" / bench / corner)
+            if figure not in found:
+                raise TableError(f"{bench} at {corner}: no {figure}")
+            cells.append(cell(found[figure], decimals))
+        lines.append(f"| {bench} {figure} | " + " | ".join(cells) + f" | {limit} |")
+    return "\n".join(lines)
+
+
+def brownout_table(run, names):
+    lines = ["| Figure | " + " | ".join(names) + " | Limit |", "|---|" + "---|" * len(names) + "---|"]
+    runs = {corner: [printed(run / "spec/brownout" / f"{corner}_dip_{level}") for level in DIP_LEVELS]
+            for corner in names}
+    for figure, pick, decimals, limit in BROWNOUT:
+        cells = []
+        for corner in names:
+            values = [found[figure] for found in runs[corner] if figure in found]
+            if figure == "bad_holds" and len(values) != len(DIP_LEVELS):
+                raise TableError(f"brownout at {corner}: bad_holds at {len(values)} of {len(DIP_LEVELS)} levels")
+            if not values:
+                cells.append("none")
+                continue
+            cells.append(cell({"sum": sum, "max": max, "min": min}[pick](values), decimals))
+        lines.append(f"| brownout {figure} ({pick} over the levels) | " + " | ".join(cells) + f" | {limit} |")
+    return "\n".join(lines)
+
+
+def commit():
+    """HEAD, refused while a source of the runs differs from it."""
+    try:
+        head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "HEAD"], capture_output=True, check=True,
+                              text=True).stdout.strip()
+        changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--", *SOURCES],
+                                 capture_output=True, check=True, text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise TableError(f"git: {error}") from None
+    if changed:
+        raise TableError(f"sources differ from HEAD:\n{changed}")
+    return head
+
+
+def fill(text, section, table):
+    pattern = re.compile(rf"(<!-- {section} -->\n)(?:.*?\n)?(<!-- /{section} -->)", re.DOTALL)
+    if not pattern.search(text):
+        raise TableError(f"no {section} markers")
+    return pattern.sub(lambda match: match[1] + table + "\n" + match[2], text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the crossing tables of doc/crossings.md from make crossings.")
+    parser.add_argument("--run", default=str(ROOT / "build/crossings"))
+    parser.add_argument("--brownout", default=str(ROOT / "build/crossings_brownout"))
+    args = parser.parse_args(argv)
+    try:
+        names = corners()
+        head = commit()
+        source = f"From `make crossings` on commit {head[:12]}."
+        text = DOCUMENT.read_text()
+        text = fill(text, "crossings", figures_table(Path(args.run), names) + "\n\n" + source)
+        text = fill(text, "crossings_brownout", brownout_table(Path(args.brownout), names) + "\n\n" + source)
+    except TableError as error:
+        print(f"crossings_table: {error}", file=sys.stderr)
+        return 1
+    DOCUMENT.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

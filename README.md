@@ -28,7 +28,7 @@ and every bench simulates it from its extracted layout.
 
 | Block | File | Content |
 |---|---|---|
-| bias | `ip/bias.spice` | constant-gm core on res_high_po, start-up branch cut off by bias_en, bias_ok from a supply-headroom sense, cascode bias, a copy of an OTA half as the sink replica for vbref, rails pulled in power-down |
+| bias | `ip/bias.spice` | constant-gm core on res_high_po, start-up branch cut off by bias_en, bias_ok from a supply-headroom sense and from a replica of the OTA output stage compared with vcm, cascode bias, a copy of an OTA half as the sink replica for vbref, rails pulled in power-down |
 | ota | `ip/ota.spice`, drawn by `layout/ota.py` | folded cascode with an nfet_01v8_lvt pair, PMOS sources and cascodes, NMOS cascodes and sinks driven by ctrl, the two 2 pF sampling capacitors and a 600 fF differential hold load |
 | cmfb | `ip/cmfb.spice` | sense capacitors Cc (600 fF) and refresh capacitors Cr (150 fF), lvt switches, reset and power-down switches, 600 fF decoupling on vbref |
 | sha | `ip/sha.spice` | input, top-plate, flip and output-short transmission gates |
@@ -51,14 +51,15 @@ sequencer. Clock low is the sampling phase (ph1) and clock high the hold phase (
 
 ## Results
 
-The table below is from the sign-off runs of `.ci/run` on a clean clone of this commit,
-`signoff run signoff/dahsampler.toml` and `signoff run signoff/ota.toml`. It is written from
-their values by `tools/datasheet.py`, which writes the same table into `doc/datasheet.md`. A blank
-cell is a corner at which the row is not held, and the margin is the distance to the limit in the
-row's unit. Rows with mismatch give the worst of their 8 fixed-seed samples and, in parentheses,
-the spread (standard deviation) of the 8 figures. Every transistor bench simulates the OTA and its
-capacitors from their extracted layout (capacitance only) and the other blocks from their
-schematics. The noise figure is an estimate from .noise.
+The table below is written by `tools/datasheet.py` from the sign-off runs `signoff run
+signoff/dahsampler.toml` and `signoff run signoff/ota.toml`, and the line under it names the runs,
+their commit and their verdicts. The same table is in `doc/datasheet.md`. A blank cell is a corner
+at which the row is not held, and the margin is the distance to the limit in the row's unit. Rows
+with mismatch give the worst of their 8 fixed-seed samples and, in parentheses, the spread
+(standard deviation) of the 8 figures. brownout_bad_holds is the sum over its five dip levels.
+Every transistor bench simulates the OTA and its capacitors from their extracted layout
+(capacitance only) and the other blocks from their schematics. The noise figure is an estimate
+from .noise.
 
 <!-- rows -->
 | Row | Limit | tt | ss | ff | ff_cold | Worst | Margin | Source |
@@ -125,8 +126,8 @@ make model logic               # the model against the transistors, then the seq
 make test                      # measurement tests, then signoff run on every configuration
 ```
 
-`make loop`, `make psrr`, `make startup`, `make noise` and `make ramp` run the other benches the
-same way, and `make layout-png` renders the layout picture. CORNER and TEMP default to tt and 27.
+`make loop`, `make psrr`, `make startup`, `make noise`, `make ramp` and `make brownout` (at its five
+dip levels) run the other benches the same way, and `make layout-png` renders the layout picture. CORNER and TEMP default to tt and 27.
 Every simulation target builds the GDS first, because the benches simulate the drawn OTA.
 
 `make model` compiles the real-number model and runs its bench at CORNER: block runs on
@@ -138,9 +139,9 @@ model and its reset test in Icarus, and takes it through the stock OpenROAD flow
 
 ## Documents
 
-- `doc/datasheet.md`: pins, operating conditions, the wake sequence, every row at every corner, the
-  model's parameters, the routed sequencer and the main plots.
+- `doc/datasheet.md`: pins, operating conditions, the wake sequence, the brown-out window, every row
+  at every corner, the model's parameters, the routed sequencer and the main plots.
 - `doc/design_review.rst`: findings of the design review and what covers each.
 - `doc/design_notes.md`: design failures met so far, with their causes and fixes, and the noise
   attempts.
-- `doc/crossings.md`: runs at the corners that the ranges allow beyond the locked four.
+- `doc/crossings.md`: runs at the corners that the ranges allow beyond the locked five.

@@ -66,24 +66,30 @@ once the supply returns.
 
 ## Brown-out
 
-ready high means that the hold being read is valid, and this must stay true when the supply dips
-below its range with en high. bias_ok must therefore fall and clear the sequencer before the OTA
-loses the headroom to settle within 0.1 %, so ready returns only after a whole wake sequence. The
-table gives, over the dip levels of the brownout bench, the highest supply at which bias_ok fell
-and the lowest supply at which a hold read with ready high was still valid.
+ready high means that the hold being read is valid, also when the supply dips below its range with
+en high. The bias block holds a quarter-scale copy of the OTA's output stage on the OTA's own bias
+lines and compares its headroom with vcm through a resistor ratio. bias_ok falls, with about 15 mV
+of hysteresis, at a supply a little above the one at which a 1.15 V output would first hold 0.1 %
+low, and clears the sequencer, so ready falls and returns only after a whole wake sequence once the
+supply is back. The brownout bench holds a full-scale input and dips the supply to 1.6, 1.5, 1.4,
+1.3 and 1.2 V for 2 us, with a 1 us fall and a 1 us return. The table gives, per corner over those
+runs, the highest supply at which bias_ok fell and the lowest supply at which a hold read with
+ready high was within 0.1 % of the last hold before the dip.
 
 <!-- brownout -->
 <!-- /brownout -->
 
 ## Results
 
-Every row below is from the sign-off runs of `.ci/run` on a clean clone of the commit that carries
-this datasheet, `signoff run signoff/dahsampler.toml` and `signoff run signoff/ota.toml`. Both
-ended SIGNOFF PASS. The tables of rows, model parameters and flow figures are written from those
-runs' values by `tools/datasheet.py`, and the plots by `tools/plots.py`. A blank cell
-is a corner at which the row is not held. The margin is the distance to the limit in the row's
-unit, positive when the row is met. Rows with mismatch give the worst of their 8 fixed-seed
-samples and, in parentheses, the spread (sigma) of the 8 figures, which are magnitudes.
+Every row below is from the sign-off runs `signoff run signoff/dahsampler.toml` and `signoff run
+signoff/ota.toml`, and the line under each table names the runs, the commit they ran on and their
+verdicts. The tables of rows, model parameters, brown-out figures and flow figures are written
+from those runs by `tools/datasheet.py`, which refuses a failed run and marks the rows that an open
+run leaves pending, and the plots by `tools/plots.py`. A blank cell is a corner at which the row is
+not held. The margin is the distance to the limit in the row's unit, positive when the row is met.
+Rows with mismatch give the worst of their 8 fixed-seed samples and, in parentheses, the spread
+(sigma) of the 8 figures, which are magnitudes. brownout_bad_holds is the sum over its five dip
+levels.
 
 Every transistor bench simulates the OTA and its capacitors from their extracted layout
 (capacitance only), and the bias, the CMFB, the switches, the clock generator and the sequencer
@@ -124,11 +130,9 @@ and sndr, are met at every corner where they are held.
 | ota_gain (signoff/ota.toml) | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 69.18 | 9.178 | transistors, OTA extracted |
 <!-- /rows -->
 
-The corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, high R and C), ff (1.9 V, 105 C, low R and C)
-and ff_cold (1.9 V, -40 C, low R and C). Runs at five more crossings of supply, temperature and
-passives are recorded in `doc/crossings.md`. None broke, and the output common mode kept its least
-margin at ss with low R and C and -40 C (12.6 mV of 30 with no mismatch), where no mismatch run has
-been made.
+The corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, high R and C), ff (1.9 V, 105 C, low R and C),
+ff_cold (1.9 V, -40 C, low R and C) and ss_rc_low (1.7 V, -40 C, low R and C). Runs at five more
+crossings of supply, temperature and passives are recorded in `doc/crossings.md`.
 
 ## Model
 
@@ -145,7 +149,9 @@ runs on transistors, with the OTA extracted: the loop bench gives the gain, the 
 and the loop's unity-gain frequency, a run of the analog core with its enables from the bench gives
 the offsets and the slew, and the noise bench gives the noise. The whole macro and the model then
 hold the same 20 levels from -0.5 to +0.5 V, and the worst difference of the held differential
-output at the read point is model_agreement.
+output at the read point is model_agreement. The bench also compares the two 25, 40 and 60 ns
+into each hold, where the transistors are still settling, and the sentence under the table gives
+the earliest read point from which the model holds 1 mV.
 
 <!-- model -->
 | Parameter | Unit | tt | ss | ff | ff_cold |

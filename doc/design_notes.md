@@ -29,6 +29,17 @@ schematic unless an entry says otherwise.
   runs with the OTA extracted (`signoff sim ... sim --samples 8`), the worst of 8 samples went from
   15.0 mV at ff_cold with a half-sized replica and the old sinks to 6.4 mV, and the last two steps
   took ff from 15.1 to 12.6 mV (whole replica) and ss from 15.4 to 14.8 mV (Cc of 600 fF).
+- **Output common mode after reset at ss_rc_low.** Over 8 fixed-seed samples the first hold after
+  ready sat up to 21.5 mV off 0.9 V at ss_rc_low, and 12.6 mV with no mismatch (design run
+  `signoff sim ... sim --corner ss_rc_low --samples 8`). During reset the OTA's imbalance current
+  at ctrl = vbref, 7.2 uA there, flowed through the reset switches and the 200 ohm vcm source and
+  held the outputs 7.8 mV above vcm, and Cc kept that error after release. The reset multiplied
+  the replica's error by about 1 + gm R, with the sinks' gm and the switches' resistance. With the
+  reset switches four times wider (back to their first size) the worst of 8 samples was 13.1 mV
+  at ss_rc_low, 10.5 mV at ff, 7.3 mV at ss, 7.0 mV at tt and 6.6 mV at ff_cold, against 21.5,
+  11.9, 14.8, 9.2 and 6.5 mV before (design run `signoff sim ... sim --corner
+  tt,ss,ff,ff_cold,ss_rc_low --samples 8`). What remains is the replica's own mismatch, about
+  2.5 mV sigma, which reaches the output one for one.
 - **Replica input copy too high at ff.** With an lvt input copy, gated by vcasn, the replica's tail
   node sat 0.1 to 0.15 V above the OTA's tail at ff, and the output common mode moved +7.8 mV
   there in an operating-point run. A standard-threshold copy of W = 15 um holds it at 0.21 to
@@ -150,6 +161,47 @@ bench.
   dahsampler_core, whose bias_ok is a port, so ngspice found no such vector and every run failed.
   The deck now saves the bench's own net.
 
+## Brown-out
+
+bias_ok needs two things now: the core running (the headroom sense of the power-on clear) and
+room_ok, from a quarter-scale replica of one OTA half whose drain is compared with vcm. The design
+runs below were scratch decks built from the sign-off sim deck, run with the sign-off's ngspice
+start-up file, with the OTA extracted and the other blocks on their schematics. The supply fell at
+0.1 V/us after ready with a full-scale input, so each hold was read at a known supply.
+
+- **Ready over bad holds in a dip.** On the landed circuit a 1.15 V output first held 0.1 % low at
+  1.62 V at ff (105 C), 1.53 V at ff with 105 C, 1.7 V and high resistors and capacitors, and
+  1.465 V at tt. At ff_cold and ss_rc_low every hold stayed within 0.08 % down to 1.35 V. bias_ok
+  fell only at 1.2 to 1.36 V, so ready stayed high over the bad holds. The gain falls once the
+  PMOS cascode leaves saturation, which the hot corners reach first because their overdrives are
+  largest.
+- **Replica trips where its source leaves saturation.** The replica's drain is loaded a little
+  under its cascode current, so it settles where the stack can no longer carry that current. That
+  is 0.17 to 0.21 V under the supply over the corners, because the source device is the one that
+  runs out, while the OTA loses gain when its cascode leaves saturation, 0.3 to 0.47 V under. With
+  the comparator level at 1.2 V (a divider of one over three) bias_ok fell at 1.38 V (ff with
+  1.7 V and high resistors and capacitors) to 1.46 V (ss_rc_low), under the failure at ff and tt. The level was raised to 1.44 V, three units
+  over five, which put the trip at 1.60 V (tt) and 1.64 V (ff) on the slow fall.
+- **Chatter near the trip.** Without hysteresis bias_ok fell at 1.599 V at ff_cold, came back for
+  9 ns and fell again. A switch now shorts an eighth of the divider's bottom unit while headroom
+  is short, which raises the return threshold by about 15 mV.
+- **Late trip on a fast fall.** In the brownout bench at ff a dip to 1.2 V falls at 0.7 V/us, and
+  with a 2 uA comparator bias_ok fell at 1.616 V, against 1.641 V on the slow fall. The last hold
+  read with ready high was 0.085 % off. We doubled the comparator's currents and took 9 % of a unit
+  off the divider's bottom, which raises the level to 1.45 V. The same bench then gave a trip at
+  1.632 to 1.645 V and a worst hold of 0.049 % at ff (`signoff sim ... brownout --corner
+  tt,ss,ff,ff_cold,ss_rc_low`, five levels, 0 bad holds at every corner).
+- **Startup bench rang.** With the replica added, the startup bench's supply current alternated by
+  1.5 % from one time point to the next at ss while every node held to a few microvolts, so the
+  post script found no settled current. It was the trapezoidal rule, and the deck now integrates
+  with gear as the macro decks do.
+
+The trip spans only 1.57 to 1.65 V over the corners while the failure spans under 1.35 to 1.62 V,
+so the replica follows the failure much less than the failure moves. It suffices because the
+level comes from vcm through a ratio of matched units, and the comparator's offset is a few
+millivolts. At ff with 105 C the trip keeps about 20 mV from the failure on a slow fall and from
+the ripple row's lowest supply (1.675 V) at 1.7 V.
+
 ## Benches
 
 - **Loop gain read negative at the first point.** The 1 GH top-plate inductors resonate with the
@@ -199,11 +251,6 @@ bench.
   2.9 mV at tt and ss in the last sign-off run, but design runs with other device lists, and so
   other draws, reached 4.4 mV at ss against 5 mV. A larger pair is not the cure, because its
   capacitance lowers the feedback factor.
-- **Output common mode at ss with low resistors and capacitors.** The crossing ss_cold_rc_low puts
-  the first hold after ready 12.6 mV off 0.9 V with no mismatch, against 6.5 mV at the locked ss
-  corner, so its worst mismatch sample may pass the 15 mV that the locked corners keep. It has not
-  been run over mismatch.
-
 - **Slew under its budget.** The model bench's step run gives a differential slew rate of 25 V/us
   at ss and 41 V/us at tt, with the OTA extracted, against the 70 V/us (35 V/us a side) that the
   plan budgets at ss. The 600 fF differential hold load added for noise counts twice in the
