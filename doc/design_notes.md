@@ -191,6 +191,13 @@ start-up file, with the OTA extracted and the other blocks on their schematics. 
   off the divider's bottom, which raises the level to 1.45 V. The same bench then gave a trip at
   1.632 to 1.645 V and a worst hold of 0.049 % at ff (`signoff sim ... brownout --corner
   tt,ss,ff,ff_cold,ss_rc_low`, five levels, 0 bad holds at every corner).
+- **Wake one clock later.** bias_ok now waits for the replica's drain to pass the return
+  threshold, so it rises 120 to 300 ns after en, once the bias has settled, where the old sense
+  rose earlier. At every locked corner but ff it came after the rising edge at 1.5 us in the wake
+  bench, so ready rose one clock later, 1595.7 ns at worst against the 2000 ns row. The wake deck
+  ended 90 ns short of the reference hold eight holds after the first valid one, so its record is
+  200 ns longer, and `wake_twice` reads its second first hold 90 ns after ready in place of a
+  fixed instant.
 - **Startup bench rang.** With the replica added, the startup bench's supply current alternated by
   1.5 % from one time point to the next at ss while every node held to a few microvolts, so the
   post script found no settled current. It was the trapezoidal rule, and the deck now integrates
