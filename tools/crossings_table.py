@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "benches/crossings.toml"
 DOCUMENT = ROOT / "doc/crossings.md"
-SOURCES = ("ip", "benches", "layout", "rtl", "scripts", "signoff")
+SOURCES = ("ip", "benches", "layout", "rtl", "scripts", "signoff", "tools")
 DIP_LEVELS = ("1.6", "1.5", "1.4", "1.3", "1.2")
 
 # Bench, figure, decimals, limit as written
