@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 import waves
+import brownout_post
 from loop_post import phase_margin_deg
 from model_bench import SNDR_CYCLES, SNDR_SAMPLES, error_mv, sndr_db, unity_mhz
 from sim_post import END_MARGIN, LONG_HOLD
@@ -20,6 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
 SIGNOFF_RUN = ROOT / "build/signoff/dahsampler/spec"
 CORNER = "tt"
+BROWNOUT_RUN = "ff_dip_1.5"  # the corner where holds fail first, through a dip well under the trip
 
 SIZE = (6, 3.5)  # inches
 DPI = 100
@@ -280,6 +282,47 @@ def plot_sndr(data):
     save(figure, "plot_sndr.png", data["source"])
 
 
+# BROWN-OUT
+
+def load_brownout(folder):
+    path = table_path(folder, "brownout.txt")
+    table = waves.read(path, brownout_post.COLUMNS)
+    t, vdd = table["time"], table["v(vdd)"]
+    first, down, _ = brownout_post.dip(t, vdd)
+    holds = [(start, end) for start, end in waves.holds(t, brownout_post.high(table, "v(clk)"), 0.0) if start > first]
+    reads = np.array([waves.read_time(start, end) for start, end in holds])
+    vd = table["v(outp)"] - table["v(outn)"]
+    ready = waves.value_at(t, brownout_post.high(table, "v(ready)"), reads) > 0
+    before = np.flatnonzero(ready & (reads < down))
+    if before.size == 0:
+        raise MeasureError(f"{path}: no hold read with ready high before the dip")
+    reference = waves.value_at(t, vd, reads[before[-1]])
+    error = 100 * (waves.value_at(t, vd, reads) - reference) / reference
+    return {"source": folder, "t": t, "vdd": vdd, "ok": table["v(xdut.bias_ok)"], "ready": table["v(ready)"],
+            "reads": reads, "error": error, "valid": ready}
+
+
+def plot_brownout(data):
+    t = data["t"] * 1e6
+    reads, error, valid = data["reads"] * 1e6, data["error"], data["valid"]
+    figure, (levels, holds) = plt.subplots(2, 1, figsize=SIZE, sharex=True, layout="constrained")
+    levels.set_title("Supply dip to 1.5 V with en high, ff and 105 C")
+    levels.plot(t, data["vdd"], label="vdd")
+    levels.plot(t, data["ok"], label="bias_ok")
+    levels.plot(t, data["ready"], label="ready")
+    levels.set_ylabel("voltage (V)")
+    levels.legend(loc="center", ncol=3)
+
+    holds.plot(reads[valid], np.abs(error[valid]), "o", markersize=3, label="ready high")
+    holds.plot(reads[~valid], np.abs(error[~valid]), "x", markersize=3, color="0.6", label="ready low")
+    holds.axhline(brownout_post.LIMIT_PCT, color="C3", linestyle=":", label="0.1 %")
+    holds.set_yscale("log")
+    holds.set_ylabel("held error (%)")
+    holds.set_xlabel("time (us)")
+    holds.legend(loc="lower center", ncol=3)
+    save(figure, "plot_brownout.png", data["source"])
+
+
 # MAIN
 
 BENCHES = {
@@ -287,7 +330,9 @@ BENCHES = {
     "loop": (load_loop, (plot_loop,)),
     "wake": (load_wake, (plot_wake,)),
     "model": (load_model, (plot_model_ramp, plot_sndr)),
+    "brownout": (load_brownout, (plot_brownout,)),
 }
+RUNS = {"brownout": BROWNOUT_RUN}
 
 
 def main(argv=None):
@@ -306,7 +351,7 @@ def main(argv=None):
             print(f"{program}: no sign-off run in {shown(SIGNOFF_RUN)}; run 'signoff run signoff/dahsampler.toml' "
                   "or give the run folders", file=sys.stderr)
             return 1
-        folders = {name: SIGNOFF_RUN / name / CORNER for name in BENCHES}
+        folders = {name: SIGNOFF_RUN / name / RUNS.get(name, CORNER) for name in BENCHES}
 
     # Every table is read before the first plot is drawn, so a failed run leaves no partial set.
     try:

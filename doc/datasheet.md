@@ -79,6 +79,8 @@ ready high was within 0.1 % of the last hold before the dip.
 <!-- brownout -->
 <!-- /brownout -->
 
+![Supply dip to 1.5 V at ff: supply, bias_ok, ready and the error of each hold](plot_brownout.png)
+
 ## Results
 
 Every row below is from the sign-off runs `signoff run signoff/dahsampler.toml` and `signoff run
