@@ -201,6 +201,9 @@ def checkout(configs):
     return files
 
 
+README_MARKERS = "<!-- rows -->\n<!-- /rows -->\n<!-- brownout -->\n<!-- /brownout -->\n"
+
+
 @pytest.fixture
 def sheet(tmp_path, monkeypatch):
     """The datasheet and README as copies in tmp_path, with markers and nothing between them."""
@@ -208,7 +211,7 @@ def sheet(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "DATASHEET", tmp_path / "datasheet.md")
     monkeypatch.setattr(datasheet, "README", tmp_path / "README.md")
     datasheet.DATASHEET.write_text(text)
-    datasheet.README.write_text("<!-- rows -->\n<!-- /rows -->\n")
+    datasheet.README.write_text(README_MARKERS)
     return text
 
 
@@ -228,7 +231,9 @@ def test_pass_run_names_its_commands_commit_and_verdict(tmp_path, monkeypatch, s
     assert re.search(r"\| model against transistors, read at 90 ns \|.*\|\n\n" + re.escape(macro) + "\n\n", text)
     assert re.search(r"\| lowest supply of a valid hold with ready high \|.*\|\n\n" + re.escape(macro) + "\n<!-- /brownout -->", text)
     assert re.search(r"\| Worst hold slack.*\|\n\n" + re.escape(macro) + "\n<!-- /flow -->", text)
-    assert both in datasheet.README.read_text()
+    readme = datasheet.README.read_text()
+    assert both in readme
+    assert re.search(r"\| lowest supply of a valid hold with ready high \|.*\|\n\n" + re.escape(macro) + "\n<!-- /brownout -->", readme)
 
 
 def test_line_names_each_configuration():
@@ -248,7 +253,7 @@ def test_unsigned_run_is_refused_and_nothing_written(tmp_path, monkeypatch, shee
         datasheet.report_of(run, configs[1])
     assert datasheet.main([str(run)]) == 1
     assert datasheet.DATASHEET.read_text() == sheet
-    assert datasheet.README.read_text() == "<!-- rows -->\n<!-- /rows -->\n"
+    assert datasheet.README.read_text() == README_MARKERS
 
 
 @pytest.mark.parametrize("text", ["", '{"name": "ota", "verdict": "PA', '{"name": "ota", "checks": {}}', "[1, 2]",

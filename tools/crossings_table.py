@@ -7,6 +7,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from datasheet import DatasheetError, fill
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "benches/crossings.toml"
 DOCUMENT = ROOT / "doc/crossings.md"
@@ -117,40 +119,46 @@ def brownout_table(run, names):
     return "\n".join(lines)
 
 
-def commit():
-    """HEAD, refused while a source of the runs differs from it."""
+def git(*arguments):
     try:
-        head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "HEAD"], capture_output=True, check=True,
+        return subprocess.run(["git", "-C", str(ROOT), *arguments], capture_output=True, check=True,
                               text=True).stdout.strip()
-        changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--", *SOURCES],
-                                 capture_output=True, check=True, text=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
-        raise TableError(f"git: {error}") from None
+        raise TableError(f"git {' '.join(arguments)}: {error}") from None
+
+
+def provenance(run_commit):
+    """The line under each table. The runs may be older than HEAD only where no circuit, bench or
+    configuration changed since, and the working tree must hold HEAD's sources."""
+    head = git("rev-parse", "HEAD")
+    run_commit = git("rev-parse", run_commit)
+    changed = git("status", "--porcelain", "--", *SOURCES)
     if changed:
         raise TableError(f"sources differ from HEAD:\n{changed}")
-    return head
-
-
-def fill(text, section, table):
-    pattern = re.compile(rf"(<!-- {section} -->\n)(?:.*?\n)?(<!-- /{section} -->)", re.DOTALL)
-    if not pattern.search(text):
-        raise TableError(f"no {section} markers")
-    return pattern.sub(lambda match: match[1] + table + "\n" + match[2], text)
+    if run_commit == head:
+        return f"From `make crossings` on commit {head[:12]}."
+    circuits = [name for name in SOURCES if name != "tools"]
+    moved = git("diff", "--name-only", run_commit, head, "--", *circuits)
+    if moved:
+        raise TableError(f"changed since {run_commit[:12]}:\n{moved}")
+    return (f"From `make crossings` on commit {run_commit[:12]}. Its circuits, benches and configurations "
+            f"are the same at {head[:12]}.")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the crossing tables of doc/crossings.md from make crossings.")
     parser.add_argument("--run", default=str(ROOT / "build/crossings"))
     parser.add_argument("--brownout", default=str(ROOT / "build/crossings_brownout"))
+    parser.add_argument("--commit", default="HEAD", help="commit that make crossings ran on (default HEAD)")
     args = parser.parse_args(argv)
     try:
         names = corners()
-        head = commit()
-        source = f"From `make crossings` on commit {head[:12]}."
+        source = provenance(args.commit)
         text = DOCUMENT.read_text()
-        text = fill(text, "crossings", figures_table(Path(args.run), names) + "\n\n" + source)
-        text = fill(text, "crossings_brownout", brownout_table(Path(args.brownout), names) + "\n\n" + source)
-    except TableError as error:
+        text = fill(text, "crossings", figures_table(Path(args.run), names) + "\n\n" + source, DOCUMENT)
+        text = fill(text, "crossings_brownout", brownout_table(Path(args.brownout), names) + "\n\n" + source,
+                    DOCUMENT)
+    except (TableError, DatasheetError) as error:
         print(f"crossings_table: {error}", file=sys.stderr)
         return 1
     DOCUMENT.write_text(text)

@@ -424,7 +424,7 @@ def main(argv=None):
         text = DATASHEET.read_text()
         for section, table in (("rows", rows), ("model", model), ("brownout", brownout), ("flow", flow)):
             text = fill(text, section, table)
-        readme = fill(README.read_text(), "rows", rows, README)
+        readme = fill(fill(README.read_text(), "rows", rows, README), "brownout", brownout, README)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -62,48 +62,66 @@ Every transistor bench simulates the OTA and its capacitors from their extracted
 from .noise.
 
 <!-- rows -->
-| Row | Limit | tt | ss | ff | ff_cold | Worst | Margin | Source |
-|---|---|---|---|---|---|---|---|---|
-| settling | at most 0.1 % | 2.66e-05 | 2.39e-04 | 5.62e-06 | 2.09e-05 | 2.39e-04 | 0.09976 | transistors, OTA extracted |
-| ota_gain | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 69.18 | 9.178 | transistors, OTA extracted |
-| phase_margin_dm | at least 55 deg | 85.12 | 82.2 | 86.3 | 84.75 | 82.2 | 27.2 | transistors, OTA extracted |
-| phase_margin_cm | at least 45 deg | 94.95 | 94.34 | 97 | 94.71 | 94.34 | 49.34 | transistors, OTA extracted |
-| output_cm | at most 30 mV | 2.189 | 6.489 | 4.586 | 3.16 | 6.489 | 23.51 | transistors, OTA extracted |
-| supply_ripple | at most 0.5 mV | 0.06741 (3.21e-03) | 0.09514 (2.52e-03) |  |  | 0.09514 | 0.4049 | transistors, OTA extracted |
-| wake_ready | at most 2000 ns | 1395.5 | 1395.7 | 1395.4 | 1395.4 | 1395.7 | 604.3 | transistors, OTA extracted |
-| wake_first_sample | at most 2000 ns | 1485.0 | 1485.0 | 1485.0 | 1485.0 | 1485.0 | 515.0 | transistors, OTA extracted |
-| wake_first_error | at most 0.1 % | 2.52e-06 | 1.18e-05 | 2.03e-04 | 5.51e-05 | 2.03e-04 | 0.0998 | transistors, OTA extracted |
-| supply_active | at most 1 mA | 0.54 |  |  |  | 0.54 | 0.46 | transistors, OTA extracted |
-| supply_sleep | at most 2 uA |  |  | 0.06408 |  | 0.06408 | 1.936 | transistors, OTA extracted |
-| function_typical | at most 5 mV | 0.1701 |  |  |  | 0.1701 | 4.83 | transistors, OTA extracted |
-| function | at most 5 mV | 0.1701 | 0.1642 | 0.2667 | 0.1575 | 0.2667 | 4.733 | transistors, OTA extracted |
-| bias_startup | at most 600 ns | 180.7 | 256.2 | 129.3 | 180.8 | 256.2 | 343.8 | transistors, OTA extracted |
-| model_agreement | at most 1 mV | 0.02279 | 0.02131 | 0.03601 | 0.01833 | 0.03601 | 0.964 | model against transistors, OTA extracted |
-| logic_bench | at most 0 | 0 |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
-| logic_reset | at most 0 | 0 |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
-| flow_violations | at most 0 | 0 |  |  |  | 0 | 0 | routed layout, OpenSTA |
-| flow_setup_slack | at least 0 ns | 77 |  |  |  | 77 | 77 | routed layout, OpenSTA |
-| flow_hold_slack | at least 0 ns | 0.2034 |  |  |  | 0.2034 | 0.2034 | routed layout, OpenSTA |
-| sndr (stretch) | at least 62 dB | 69.8 |  |  |  | 69.8 | 7.795 | model |
-| noise (stretch) | at most 150 uV | 113.9 | 93.42 | 138.5 | 103.6 | 138.5 | 11.54 | .noise estimate, OTA extracted |
-| hold_error_mismatch | at most 5 mV | 2.889 (0.8464) | 2.87 (0.8553) |  |  | 2.889 | 2.111 | transistors, OTA extracted |
-| output_cm_mismatch | at most 30 mV | 9.207 (3.382) | 14.79 (4.455) | 11.93 (3.846) | 6.478 (1.287) | 14.79 | 15.21 | transistors, OTA extracted |
-| supply_dip_sequence | at least 7 edges | 7 | 7 | 7 | 7 | 7 | 0 | transistors, OTA extracted |
-| bias_ok_ripple | at least 90 % | 99.83 (1.63e-03) | 99.79 (2.43e-03) |  |  | 99.79 | 9.792 | transistors, OTA extracted |
-| model_gain | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 69.18 | 9.178 | loop block run, OTA extracted |
-| ota_gain (signoff/ota.toml) | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 69.18 | 9.178 | transistors, OTA extracted |
+| Row | Limit | tt | ss | ff | ff_cold | ss_rc_low | Worst | Margin | Source |
+|---|---|---|---|---|---|---|---|---|---|
+| settling | at most 0.1 % | 2.44e-05 | 2.25e-04 | 1.02e-05 | 2.15e-05 | 3.84e-05 | 2.25e-04 | 0.09977 | transistors, OTA extracted |
+| ota_gain | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 72.52 | 69.18 | 9.178 | transistors, OTA extracted |
+| phase_margin_dm | at least 55 deg | 85.14 | 82.23 | 86.31 | 84.77 | 80.24 | 80.24 | 25.24 | transistors, OTA extracted |
+| phase_margin_cm | at least 45 deg | 95.33 | 94.73 | 97.35 | 95.03 | 96.73 | 94.73 | 49.73 | transistors, OTA extracted |
+| output_cm | at most 30 mV | 0.7549 | 0.9571 | 3.944 | 3.642 | 6.206 | 6.206 | 23.79 | transistors, OTA extracted |
+| supply_ripple | at most 0.5 mV | 0.07339 (4.87e-03) | 0.0953 (5.62e-03) |  |  |  | 0.0953 | 0.4047 | transistors, OTA extracted |
+| wake_ready | at most 2000 ns | 1595.5 | 1595.7 | 1395.4 | 1595.4 | 1595.7 | 1595.7 | 404.3 | transistors, OTA extracted |
+| wake_first_sample | at most 2000 ns | 1685.0 | 1685.0 | 1485.0 | 1685.0 | 1685.0 | 1685.0 | 315.0 | transistors, OTA extracted |
+| wake_first_error | at most 0.1 % | 3.38e-06 | 3.34e-05 | 1.44e-04 | 5.44e-06 | 9.71e-06 | 1.44e-04 | 0.09986 | transistors, OTA extracted |
+| supply_active | at most 1 mA | 0.5791 |  |  |  |  | 0.5791 | 0.4209 | transistors, OTA extracted |
+| supply_sleep | at most 2 uA |  |  | 0.07647 |  |  | 0.07647 | 1.924 | transistors, OTA extracted |
+| function_typical | at most 5 mV | 0.1694 |  |  |  |  | 0.1694 | 4.831 | transistors, OTA extracted |
+| function | at most 5 mV | 0.1694 | 0.1636 | 0.2681 | 0.156 | 0.1693 | 0.2681 | 4.732 | transistors, OTA extracted |
+| bias_startup | at most 600 ns | 188.7 | 275.9 | 136.9 | 186.1 | 201.8 | 275.9 | 324.1 | transistors, OTA extracted |
+| model_agreement | at most 1 mV | 0.02275 | 0.02111 | 0.03735 | 0.0183 | 0.02604 | 0.03735 | 0.9626 | model against transistors, OTA extracted |
+| logic_bench | at most 0 | 0 |  |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
+| logic_reset | at most 0 | 0 |  |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
+| flow_violations | at most 0 | 0 |  |  |  |  | 0 | 0 | routed layout, OpenSTA |
+| flow_setup_slack | at least 0 ns | 77 |  |  |  |  | 77 | 77 | routed layout, OpenSTA |
+| flow_hold_slack | at least 0 ns | 0.2034 |  |  |  |  | 0.2034 | 0.2034 | routed layout, OpenSTA |
+| sndr (stretch) | at least 62 dB | 69.81 |  |  |  |  | 69.81 | 7.811 | model |
+| noise (stretch) | at most 150 uV | 113.7 | 93.26 | 138.2 | 103.4 | 106.9 | 138.2 | 11.79 | .noise estimate, OTA extracted |
+| hold_error_mismatch | at most 5 mV | 2.172 (0.5788) | 2.186 (0.5866) |  |  | 2.177 (0.5825) | 2.186 | 2.814 | transistors, OTA extracted |
+| output_cm_mismatch | at most 30 mV | 5.194 (1.64) | 5.348 (1.728) | 8.078 (3.013) | 9.679 (3.474) | 10.8 (3.869) | 10.8 | 19.2 | transistors, OTA extracted |
+| supply_dip_sequence | at least 7 edges | 7 | 7 | 7 | 7 | 7 | 7 | 0 | transistors, OTA extracted |
+| bias_ok_ripple | at least 90 % | 99.83 (2.16e-03) | 99.79 (3.36e-03) |  |  |  | 99.79 | 9.791 | transistors, OTA extracted |
+| brownout_bad_holds | at most 0 holds | 0 | 0 | 0 | 0 | 0 | 0 | 0 | transistors, OTA extracted |
+| model_gain | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 72.52 | 69.18 | 9.178 | loop block run, OTA extracted |
+| ota_gain (signoff/ota.toml) | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 |  | 69.18 | 9.178 | transistors, OTA extracted |
+
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) and `signoff run signoff/ota.toml` (SIGNOFF PASS) on commit 6e73cbd29f53.
 <!-- /rows -->
 
-The project's own rows are the two mismatch rows, supply_dip_sequence, bias_ok_ripple and
-model_gain, which holds the gain that the model derives to the specification's 60 dB. All six
-planted faults of the two configurations were caught in the same runs: the OTA's cascodes at
+In a brown-out with en high, bias_ok falls before the OTA's top output runs out of headroom, so
+ready falls with it and returns only after a whole wake. The brownout bench dips the supply to
+1.6, 1.5, 1.4, 1.3 and 1.2 V for 2 us. The table gives, per corner over those dips, the highest
+supply at which bias_ok fell and the lowest supply at which a hold read with ready high was within
+0.1 % of the last hold before the dip.
+
+<!-- brownout -->
+| Figure | Unit | tt | ss | ff | ff_cold | ss_rc_low |
+|---|---|---|---|---|---|---|
+| supply at which bias_ok falls | V | 1.608 | 1.578 | 1.645 | 1.611 | 1.606 |
+| lowest supply of a valid hold with ready high | V | 1.605 | 1.582 | 1.663 | 1.605 | 1.605 |
+
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 6e73cbd29f53.
+<!-- /brownout -->
+
+The project's own rows are the two mismatch rows, supply_dip_sequence, bias_ok_ripple,
+brownout_bad_holds and model_gain, which holds the gain that the model derives to the
+specification's 60 dB. All six planted faults of the two configurations were caught in the same runs: the OTA's cascodes at
 0.15 um (failing ota_gain and model_gain), the flip switches on the wrong phase, bias_ok left out of
 the sequencer's clear, cm_rst released after ready, and one input-pair finger wired to the wrong
 side in the layout (LVS).
 
-The supply current is held at tt only. A design run of the same sim bench at ff (1.9 V, 105 C,
-`signoff sim signoff/dahsampler.toml sim --corner ff`, OTA extracted) drew 0.86 mA, because the
-constant-gm bias runs the OTA and its replica hardest there.
+The supply current is held at tt only. The sim bench of the same sign-off run drew 0.92 mA at ff
+(1.9 V, 105 C, `build/signoff/dahsampler/spec/sim/ff`, OTA extracted), because the constant-gm bias
+runs the OTA and its replicas hardest there.
 
 The drawn OTA has its own configuration, `signoff/ota.toml`: no DRC error in the kit's KLayout
 deck or in Magic's rules, an LVS match of its 15 devices, and the gain row met at every corner with
@@ -129,6 +147,11 @@ make test                      # measurement tests, then signoff run on every co
 `make loop`, `make psrr`, `make startup`, `make noise`, `make ramp` and `make brownout` (at its five
 dip levels) run the other benches the same way, and `make layout-png` renders the layout picture. CORNER and TEMP default to tt and 27.
 Every simulation target builds the GDS first, because the benches simulate the drawn OTA.
+
+The two sign-off runs take about 220 core-minutes: `signoff run signoff/dahsampler.toml` on the
+commit named under the results table used 216.7 minutes of CPU, 2427 s for its rows and 781 s for
+its planted faults at `-j 5`, and `signoff/ota.toml` takes under a minute. By that count CI needs
+about half an hour on 8 cores, well inside its 120-minute limit.
 
 `make model` compiles the real-number model and runs its bench at CORNER: block runs on
 transistors give the model its parameters, and the model and the whole macro then hold the same

@@ -77,6 +77,12 @@ runs, the highest supply at which bias_ok fell and the lowest supply at which a 
 ready high was within 0.1 % of the last hold before the dip.
 
 <!-- brownout -->
+| Figure | Unit | tt | ss | ff | ff_cold | ss_rc_low |
+|---|---|---|---|---|---|---|
+| supply at which bias_ok falls | V | 1.608 | 1.578 | 1.645 | 1.611 | 1.606 |
+| lowest supply of a valid hold with ready high | V | 1.605 | 1.582 | 1.663 | 1.605 | 1.605 |
+
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 6e73cbd29f53.
 <!-- /brownout -->
 
 ![Supply dip to 1.5 V at ff: supply, bias_ok, ready and the error of each hold](plot_brownout.png)
@@ -100,36 +106,39 @@ estimate from .noise, because ngspice has no periodic noise analysis. The two st
 and sndr, are met at every corner where they are held.
 
 <!-- rows -->
-| Row | Limit | tt | ss | ff | ff_cold | Worst | Margin | Source |
-|---|---|---|---|---|---|---|---|---|
-| settling | at most 0.1 % | 2.66e-05 | 2.39e-04 | 5.62e-06 | 2.09e-05 | 2.39e-04 | 0.09976 | transistors, OTA extracted |
-| ota_gain | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 69.18 | 9.178 | transistors, OTA extracted |
-| phase_margin_dm | at least 55 deg | 85.12 | 82.2 | 86.3 | 84.75 | 82.2 | 27.2 | transistors, OTA extracted |
-| phase_margin_cm | at least 45 deg | 94.95 | 94.34 | 97 | 94.71 | 94.34 | 49.34 | transistors, OTA extracted |
-| output_cm | at most 30 mV | 2.189 | 6.489 | 4.586 | 3.16 | 6.489 | 23.51 | transistors, OTA extracted |
-| supply_ripple | at most 0.5 mV | 0.06741 (3.21e-03) | 0.09514 (2.52e-03) |  |  | 0.09514 | 0.4049 | transistors, OTA extracted |
-| wake_ready | at most 2000 ns | 1395.5 | 1395.7 | 1395.4 | 1395.4 | 1395.7 | 604.3 | transistors, OTA extracted |
-| wake_first_sample | at most 2000 ns | 1485.0 | 1485.0 | 1485.0 | 1485.0 | 1485.0 | 515.0 | transistors, OTA extracted |
-| wake_first_error | at most 0.1 % | 2.52e-06 | 1.18e-05 | 2.03e-04 | 5.51e-05 | 2.03e-04 | 0.0998 | transistors, OTA extracted |
-| supply_active | at most 1 mA | 0.54 |  |  |  | 0.54 | 0.46 | transistors, OTA extracted |
-| supply_sleep | at most 2 uA |  |  | 0.06408 |  | 0.06408 | 1.936 | transistors, OTA extracted |
-| function_typical | at most 5 mV | 0.1701 |  |  |  | 0.1701 | 4.83 | transistors, OTA extracted |
-| function | at most 5 mV | 0.1701 | 0.1642 | 0.2667 | 0.1575 | 0.2667 | 4.733 | transistors, OTA extracted |
-| bias_startup | at most 600 ns | 180.7 | 256.2 | 129.3 | 180.8 | 256.2 | 343.8 | transistors, OTA extracted |
-| model_agreement | at most 1 mV | 0.02279 | 0.02131 | 0.03601 | 0.01833 | 0.03601 | 0.964 | model against transistors, OTA extracted |
-| logic_bench | at most 0 | 0 |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
-| logic_reset | at most 0 | 0 |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
-| flow_violations | at most 0 | 0 |  |  |  | 0 | 0 | routed layout, OpenSTA |
-| flow_setup_slack | at least 0 ns | 77 |  |  |  | 77 | 77 | routed layout, OpenSTA |
-| flow_hold_slack | at least 0 ns | 0.2034 |  |  |  | 0.2034 | 0.2034 | routed layout, OpenSTA |
-| sndr (stretch) | at least 62 dB | 69.8 |  |  |  | 69.8 | 7.795 | model |
-| noise (stretch) | at most 150 uV | 113.9 | 93.42 | 138.5 | 103.6 | 138.5 | 11.54 | .noise estimate, OTA extracted |
-| hold_error_mismatch | at most 5 mV | 2.889 (0.8464) | 2.87 (0.8553) |  |  | 2.889 | 2.111 | transistors, OTA extracted |
-| output_cm_mismatch | at most 30 mV | 9.207 (3.382) | 14.79 (4.455) | 11.93 (3.846) | 6.478 (1.287) | 14.79 | 15.21 | transistors, OTA extracted |
-| supply_dip_sequence | at least 7 edges | 7 | 7 | 7 | 7 | 7 | 0 | transistors, OTA extracted |
-| bias_ok_ripple | at least 90 % | 99.83 (1.63e-03) | 99.79 (2.43e-03) |  |  | 99.79 | 9.792 | transistors, OTA extracted |
-| model_gain | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 69.18 | 9.178 | loop block run, OTA extracted |
-| ota_gain (signoff/ota.toml) | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 69.18 | 9.178 | transistors, OTA extracted |
+| Row | Limit | tt | ss | ff | ff_cold | ss_rc_low | Worst | Margin | Source |
+|---|---|---|---|---|---|---|---|---|---|
+| settling | at most 0.1 % | 2.44e-05 | 2.25e-04 | 1.02e-05 | 2.15e-05 | 3.84e-05 | 2.25e-04 | 0.09977 | transistors, OTA extracted |
+| ota_gain | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 72.52 | 69.18 | 9.178 | transistors, OTA extracted |
+| phase_margin_dm | at least 55 deg | 85.14 | 82.23 | 86.31 | 84.77 | 80.24 | 80.24 | 25.24 | transistors, OTA extracted |
+| phase_margin_cm | at least 45 deg | 95.33 | 94.73 | 97.35 | 95.03 | 96.73 | 94.73 | 49.73 | transistors, OTA extracted |
+| output_cm | at most 30 mV | 0.7549 | 0.9571 | 3.944 | 3.642 | 6.206 | 6.206 | 23.79 | transistors, OTA extracted |
+| supply_ripple | at most 0.5 mV | 0.07339 (4.87e-03) | 0.0953 (5.62e-03) |  |  |  | 0.0953 | 0.4047 | transistors, OTA extracted |
+| wake_ready | at most 2000 ns | 1595.5 | 1595.7 | 1395.4 | 1595.4 | 1595.7 | 1595.7 | 404.3 | transistors, OTA extracted |
+| wake_first_sample | at most 2000 ns | 1685.0 | 1685.0 | 1485.0 | 1685.0 | 1685.0 | 1685.0 | 315.0 | transistors, OTA extracted |
+| wake_first_error | at most 0.1 % | 3.38e-06 | 3.34e-05 | 1.44e-04 | 5.44e-06 | 9.71e-06 | 1.44e-04 | 0.09986 | transistors, OTA extracted |
+| supply_active | at most 1 mA | 0.5791 |  |  |  |  | 0.5791 | 0.4209 | transistors, OTA extracted |
+| supply_sleep | at most 2 uA |  |  | 0.07647 |  |  | 0.07647 | 1.924 | transistors, OTA extracted |
+| function_typical | at most 5 mV | 0.1694 |  |  |  |  | 0.1694 | 4.831 | transistors, OTA extracted |
+| function | at most 5 mV | 0.1694 | 0.1636 | 0.2681 | 0.156 | 0.1693 | 0.2681 | 4.732 | transistors, OTA extracted |
+| bias_startup | at most 600 ns | 188.7 | 275.9 | 136.9 | 186.1 | 201.8 | 275.9 | 324.1 | transistors, OTA extracted |
+| model_agreement | at most 1 mV | 0.02275 | 0.02111 | 0.03735 | 0.0183 | 0.02604 | 0.03735 | 0.9626 | model against transistors, OTA extracted |
+| logic_bench | at most 0 | 0 |  |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
+| logic_reset | at most 0 | 0 |  |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
+| flow_violations | at most 0 | 0 |  |  |  |  | 0 | 0 | routed layout, OpenSTA |
+| flow_setup_slack | at least 0 ns | 77 |  |  |  |  | 77 | 77 | routed layout, OpenSTA |
+| flow_hold_slack | at least 0 ns | 0.2034 |  |  |  |  | 0.2034 | 0.2034 | routed layout, OpenSTA |
+| sndr (stretch) | at least 62 dB | 69.81 |  |  |  |  | 69.81 | 7.811 | model |
+| noise (stretch) | at most 150 uV | 113.7 | 93.26 | 138.2 | 103.4 | 106.9 | 138.2 | 11.79 | .noise estimate, OTA extracted |
+| hold_error_mismatch | at most 5 mV | 2.172 (0.5788) | 2.186 (0.5866) |  |  | 2.177 (0.5825) | 2.186 | 2.814 | transistors, OTA extracted |
+| output_cm_mismatch | at most 30 mV | 5.194 (1.64) | 5.348 (1.728) | 8.078 (3.013) | 9.679 (3.474) | 10.8 (3.869) | 10.8 | 19.2 | transistors, OTA extracted |
+| supply_dip_sequence | at least 7 edges | 7 | 7 | 7 | 7 | 7 | 7 | 0 | transistors, OTA extracted |
+| bias_ok_ripple | at least 90 % | 99.83 (2.16e-03) | 99.79 (3.36e-03) |  |  |  | 99.79 | 9.791 | transistors, OTA extracted |
+| brownout_bad_holds | at most 0 holds | 0 | 0 | 0 | 0 | 0 | 0 | 0 | transistors, OTA extracted |
+| model_gain | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 72.52 | 69.18 | 9.178 | loop block run, OTA extracted |
+| ota_gain (signoff/ota.toml) | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 |  | 69.18 | 9.178 | transistors, OTA extracted |
+
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) and `signoff run signoff/ota.toml` (SIGNOFF PASS) on commit 6e73cbd29f53.
 <!-- /rows -->
 
 The corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, high R and C), ff (1.9 V, 105 C, low R and C),
@@ -156,16 +165,24 @@ into each hold, where the transistors are still settling, and the sentence under
 the earliest read point from which the model holds 1 mV.
 
 <!-- model -->
-| Parameter | Unit | tt | ss | ff | ff_cold |
-|---|---|---|---|---|---|
-| gain A0 | dB | 71.83 | 71.93 | 69.18 | 72.09 |
-| gain at 0.5 V differential | dB | 70.51 | 71.02 | 65.44 | 71.38 |
-| feedback factor β |  | 0.9013 | 0.9109 | 0.8892 | 0.888 |
-| loop unity-gain frequency | MHz | 75.44 | 55.24 | 104.7 | 94.5 |
-| differential slew rate | V/us | 41.25 | 25.13 | 70.76 | 46.48 |
-| differential output offset | mV | -1.56e-04 | -4.67e-03 | -4.34e-04 | -7.46e-05 |
-| output common-mode offset | mV | 0.284 | 0.9596 | 3.424 | -4.28 |
-| input-referred noise | uV rms | 113.9 | 93.42 | 138.5 | 103.6 |
+| Parameter | Unit | tt | ss | ff | ff_cold | ss_rc_low |
+|---|---|---|---|---|---|---|
+| gain A0 | dB | 71.83 | 71.93 | 69.18 | 72.09 | 72.52 |
+| gain at 0.5 V differential | dB | 70.51 | 71.02 | 65.44 | 71.38 | 71.09 |
+| feedback factor β |  | 0.9013 | 0.9109 | 0.8893 | 0.888 | 0.8884 |
+| loop unity-gain frequency | MHz | 75.08 | 55 | 104.2 | 94.06 | 94.74 |
+| differential slew rate | V/us | 40.89 | 24.83 | 70.32 | 46.2 | 47.71 |
+| differential output offset | mV | -1.47e-04 | -4.64e-03 | -3.89e-04 | -7.96e-05 | -5.23e-04 |
+| output common-mode offset | mV | 0.08117 | 0.3502 | 2.715 | -4.224 | 3.906 |
+| input-referred noise | uV rms | 113.7 | 93.26 | 138.2 | 103.4 | 106.9 |
+| model against transistors, read at 25 ns | mV | 0.3372 | 17.05 | 0.03855 | 0.09196 | 0.2283 |
+| model against transistors, read at 40 ns | mV | 0.02387 | 0.06302 | 0.03645 | 0.01951 | 0.03018 |
+| model against transistors, read at 60 ns | mV | 0.02283 | 0.02459 | 0.03709 | 0.01841 | 0.02679 |
+| model against transistors, read at 90 ns | mV | 0.02275 | 0.02111 | 0.03735 | 0.0183 | 0.02604 |
+
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 6e73cbd29f53.
+
+The model is within 1 mV of the transistors at every corner from the 40 ns read point on.
 <!-- /model -->
 
 The slew is the 25 % to 75 % rate of a 0.5 V differential step at the output, and the bandwidth
@@ -189,6 +206,8 @@ at each corner alone.
 | Routing, DRC and antenna violations | 0 |
 | Worst setup slack, slow and fast, 5 % derate | 76.995 ns |
 | Worst hold slack, slow and fast, 5 % derate | 0.203 ns |
+
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 6e73cbd29f53.
 <!-- /flow -->
 
 The violations are the detailed router's remaining DRC count, the antenna check of the final

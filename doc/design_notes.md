@@ -39,7 +39,8 @@ schematic unless an entry says otherwise.
   at ss_rc_low, 10.5 mV at ff, 7.3 mV at ss, 7.0 mV at tt and 6.6 mV at ff_cold, against 21.5,
   11.9, 14.8, 9.2 and 6.5 mV before (design run `signoff sim ... sim --corner
   tt,ss,ff,ff_cold,ss_rc_low --samples 8`). What remains is the replica's own mismatch, about
-  2.5 mV sigma, which reaches the output one for one.
+  2.5 mV sigma, which reaches the output one for one. The headroom replica added devices after
+  that run, so the sign-off run draws other samples, and its worst is in the results table.
 - **Replica input copy too high at ff.** With an lvt input copy, gated by vcasn, the replica's tail
   node sat 0.1 to 0.15 V above the OTA's tail at ff, and the output common mode moved +7.8 mV
   there in an operating-point run. A standard-threshold copy of W = 15 um holds it at 0.21 to
