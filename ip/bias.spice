@@ -56,11 +56,11 @@ xbon bias_ok not_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12
 * A quarter of one OTA half, so the source, the fold current and the cascode run at the OTA's own
 * densities from the same bias lines. top is loaded a little under the cascode's current, so it
 * settles where the stack can no longer carry it, one headroom under the supply at every corner.
-xhs hfold vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=4 ad=8.7 as=13.05 pd=1.16 ps=31.74          $ a quarter of xm3
-xhft hfoldc vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16          $ a quarter of one input's share of the tail
-xhf hfoldc vcasn hfold vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58         $ keeps xhft's drain near the OTA tail's
-xhc top vcasp hfold vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 nf=2 ad=1.81 as=3.63 pd=0.58 ps=13.66    $ a quarter of xm5
-xhl top vbn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.61 as=0.61 pd=4.78 ps=4.78                 $ with the divider, about 0.9 of xhc's current
+xos hfold vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=4 ad=8.7 as=13.05 pd=1.16 ps=31.74          $ a quarter of xm3
+xoft hfoldc vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16          $ a quarter of one input's share of the tail
+xof hfoldc vcasn hfold vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58         $ keeps xoft's drain near the OTA tail's
+xoc top vcasp hfold vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 nf=2 ad=1.81 as=3.63 pd=0.58 ps=13.66    $ a quarter of xm5
+xol top vbn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.61 as=0.61 pd=4.78 ps=4.78                 $ with the divider, about 0.9 of xoc's current
 
 * HEADROOM COMPARATOR
 * bias_ok falls once top falls under 1.61 times vcm (1.45 V). At ff and 105 C the supply is then

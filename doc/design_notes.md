@@ -199,6 +199,11 @@ start-up file, with the OTA extracted and the other blocks on their schematics. 
   ended 90 ns short of the reference hold eight holds after the first valid one, so its record is
   200 ns longer, and `wake_twice` reads its second first hold 90 ns after ready in place of a
   fixed instant.
+- **Two devices of one name.** The replica's source was first named xhs, as the start-up pull-down
+  of the headroom sense already was. ngspice ran both, because each expands to a device named after
+  its own model, but a layout or LVS of the block would not tell them apart. The replica's devices
+  are now xos, xoft, xof, xoc and xol. A sim run at tt with two mismatch samples gave the same
+  figures to every printed digit before and after the rename.
 - **Startup bench rang.** With the replica added, the startup bench's supply current alternated by
   1.5 % from one time point to the next at ss while every node held to a few microvolts, so the
   post script found no settled current. It was the trapezoidal rule, and the deck now integrates
