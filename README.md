@@ -148,10 +148,9 @@ make test                      # measurement tests, then signoff run on every co
 dip levels) run the other benches the same way, and `make layout-png` renders the layout picture. CORNER and TEMP default to tt and 27.
 Every simulation target builds the GDS first, because the benches simulate the drawn OTA.
 
-The two sign-off runs take about 220 core-minutes: `signoff run signoff/dahsampler.toml` on the
-commit named under the results table used 216.7 minutes of CPU, 2427 s for its rows and 781 s for
-its planted faults at `-j 5`, and `signoff/ota.toml` takes under a minute. By that count CI needs
-about half an hour on 8 cores, well inside its 120-minute limit.
+The two sign-off runs take about 210 core-minutes. A clean-clone `.ci/run` of commit 53ad07b, whose
+circuits are those of the results table, took 38 minutes on 8 cores (1417 s for the rows of
+`signoff/dahsampler.toml` and 820 s for its planted faults), well inside CI's 120-minute limit.
 
 `make model` compiles the real-number model and runs its bench at CORNER: block runs on
 transistors give the model its parameters, and the model and the whole macro then hold the same
