@@ -2,6 +2,7 @@ import pytest
 
 import crossings_table
 from crossings_table import TableError
+from datasheet import DatasheetError
 
 
 def write_log(folder, text, name="post.log"):
@@ -18,7 +19,7 @@ def test_figures_come_from_the_post_log_before_the_run_log(tmp_path):
 @pytest.mark.parametrize("text", ["gain_db = 7x\n", "gain_db = nan\n"])
 def test_garbled_figure_is_refused(tmp_path, text):
     write_log(tmp_path, text)
-    with pytest.raises(TableError):
+    with pytest.raises(DatasheetError):
         crossings_table.printed(tmp_path)
 
 

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import re
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from datasheet import DatasheetError, fill
+from datasheet import DatasheetError, fill, printed_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "benches/crossings.toml"
@@ -68,17 +67,8 @@ def corners():
 def printed(folder):
     """Figures a run printed as 'name = number', from its post script or else its own log."""
     for name in ("post.log", "command.log", "run.log"):
-        path = folder / name
-        if path.exists():
-            figures = {}
-            for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", path.read_text(errors="replace"), re.MULTILINE):
-                try:
-                    figures[key] = float(value)
-                except ValueError:
-                    raise TableError(f"{path}: {key} = {value} is not a number") from None
-                if not math.isfinite(figures[key]):
-                    raise TableError(f"{path}: {key} is not finite")
-            return figures
+        if (folder / name).exists():
+            return printed_figures(folder / name)
     raise TableError(f"{folder}: no log with figures")
 
 
