@@ -47,7 +47,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save vdd clk ready xdut.bias_ok outp outn
-tran 0.2n 8u 0 0.5n
+tran 0.2n 8u 0 2n
 wrdata brownout.txt v(vdd) v(clk) v(ready) v(xdut.bias_ok) v(outp) v(outn)
 .endc
 .end

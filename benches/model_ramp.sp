@@ -41,7 +41,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save clk ready sinp sinn outp outn
-tran 0.2n 6.45u 0 0.5n
+tran 0.2n 6.45u 0 2n
 wrdata ramp.txt v(clk) v(ready) v(sinp) v(sinn) v(outp) v(outn)
 .endc
 .end

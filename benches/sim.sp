@@ -68,7 +68,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save clk ready sinp sinn outp outn vsupply#branch
-tran 0.2n 6.25u 0 0.5n
+tran 0.2n 6.25u 0 2n
 let idd = -i(vsupply)
 wrdata sim.txt v(clk) v(ready) v(sinp) v(sinn) v(outp) v(outn) idd
 .endc

@@ -39,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save clk en ready sinp sinn outp outn vsupply#branch
-tran 0.2n 4.8u 0 0.5n
+tran 0.2n 4.8u 0 2n
 let idd = -i(vsupply)
 wrdata wake.txt v(clk) v(en) v(ready) v(sinp) v(sinn) v(outp) v(outn) idd
 .endc
