@@ -12,7 +12,7 @@ MODEL := build/model/model_tb.vvp
 
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer layout layout-png sim wake loop psrr startup noise ramp brownout retention extract crossings model logic logic-bench flow plots test pytest signoff clean
+.PHONY: all sequencer layout layout-png sim wake match loop psrr startup noise ramp brownout retention extract crossings model logic logic-bench flow plots test pytest signoff clean
 
 all: sequencer layout
 
@@ -31,12 +31,9 @@ layout-png: doc/ota_layout.png
 doc/ota_layout.png: layout/render.py $(GDS)
 	python3 layout/render.py
 
-# Every bench simulates the drawn OTA from its extraction, so each waits for the GDS. The sim bench
-# runs without its mismatch samples here, because the sign-off draws them.
-sim: $(BUILT)
-	signoff sim $(CONFIG) sim --corner $(CORNER) --at temp=$(TEMP) --samples 0
-
-wake loop psrr startup noise ramp retention: $(BUILT)
+# Every bench simulates the drawn OTA from its extraction, so each waits for the GDS. The match
+# bench draws the mismatch samples of its rows.
+sim wake match loop psrr startup noise ramp retention: $(BUILT)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
 
 brownout: $(BUILT)
@@ -45,7 +42,7 @@ brownout: $(BUILT)
 # Extraction of the drawn OTA, then the whole macro again on it
 extract: $(BUILT)
 	signoff extract signoff/ota.toml ota
-	signoff sim $(CONFIG) sim --corner $(CORNER) --at temp=$(TEMP) --samples 0 --out build/extract
+	signoff sim $(CONFIG) sim --corner $(CORNER) --at temp=$(TEMP) --out build/extract
 
 # The model bench compiles the model again in each of its runs, with the parameters it derived
 $(MODEL): $(MODEL_SOURCES)

@@ -58,6 +58,38 @@ def sim_expected_idd_ma():
     return 1e3 * (SIM_IDLE + count * SIM_SPIKE / (last - first))
 
 
+# MATCH BENCH
+# Holds 0 to 3 come before ready, which is launched by the rising edge of hold 4; the input is at full scale
+# throughout, its sign changing every sample.
+MATCH_COUNT = 11
+MATCH_READY_HOLD = 4
+
+
+def match_holds(count=MATCH_COUNT):
+    return clock_holds(300 * NS, count)
+
+
+def write_match(folder, errors=None, cms=None, levels=None, count=MATCH_COUNT, swap_outputs=False):
+    holds = match_holds(count)
+    t = grid(holds[-1][1] + 60 * NS)
+    levels = levels or [0.5 if index % 2 else -0.5 for index in range(count)]
+    errors = {index: (0.05 if index < MATCH_READY_HOLD else 0.0) for index in range(count)} | (errors or {})
+    cms = {index: (0.1 if index < MATCH_READY_HOLD else 1e-3) for index in range(count)} | (cms or {})
+
+    vd = settling(t, holds, [levels[index] + errors[index] for index in range(count)], [3 * NS] * count)
+    vcm = per_hold(t, holds, [VCM + cms[index] for index in range(count)], VCM)
+    vin = sampled_input(t, holds, levels)
+    outp, outn = vcm + vd / 2, vcm - vd / 2
+    if swap_outputs:
+        outp, outn = outn, outp
+    ready_at = holds[MATCH_READY_HOLD][0] + 0.3 * NS
+
+    write_table(Path(folder) / "match.txt", {
+        "time": t, "v(clk)": logic(t, holds), "v(ready)": logic(t, [(ready_at, None)]),
+        "v(sinp)": VCM + vin / 2, "v(sinn)": VCM - vin / 2, "v(outp)": outp, "v(outn)": outn,
+    })
+
+
 # WAKE BENCH
 # Clock holds start at 100 ns and every 200 ns after. en rises at 1050 ns and ready just after the edge of
 # hold 7 (1500 ns), so hold 7 is the first valid one and its reference is hold 15 (3100 ns). Hold 6,

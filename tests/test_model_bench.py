@@ -325,6 +325,50 @@ def test_missing_or_garbled_printed_figure_is_refused(text):
         model_bench.printed(text, "total_uv")
 
 
+# LOOP-ONLY RUN
+
+def fake_blocks(monkeypatch, folder):
+    """Block runs that write a known loop and record their names, with no simulator."""
+    ran = []
+
+    def ngspice(block_folder, text):
+        ran.append(block_folder.name)
+        block_folder.mkdir(parents=True, exist_ok=True)
+        if block_folder.name == "loop":
+            write_loop(block_folder)
+        return ""
+
+    monkeypatch.setattr(model_bench, "ngspice", ngspice)
+    for name, value in (("SIGNOFF_DIR", str(folder)), ("SIGNOFF_HEADER", "h.spice"),
+                        ("SIGNOFF_NETLIST", "n.spice"), ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, value)
+    return ran
+
+
+def test_loop_only_derives_the_loop_parameters_from_the_loop_alone(tmp_path, monkeypatch):
+    ran = fake_blocks(monkeypatch, tmp_path)
+    figures = model_bench.measure(loop_only=True)
+    assert ran == ["loop"]
+    (tmp_path / "known").mkdir()
+    write_loop(tmp_path / "known")
+    assert figures == model_bench.loop_parameters(tmp_path / "known")
+    assert set(figures) == {"gain_db", "gain_swing_db", "beta", "bandwidth_mhz"}
+
+
+def test_whole_bench_goes_on_past_the_loop(tmp_path, monkeypatch):
+    ran = fake_blocks(monkeypatch, tmp_path)
+    with pytest.raises(MeasureError, match="step.txt"):
+        model_bench.measure()
+    assert ran == ["loop", "step"]
+
+
+def test_loop_only_without_its_loop_record_is_refused(tmp_path, monkeypatch):
+    fake_blocks(monkeypatch, tmp_path)
+    monkeypatch.setattr(model_bench, "ngspice", lambda block_folder, text: "")
+    with pytest.raises(MeasureError):
+        model_bench.measure(loop_only=True)
+
+
 # MODEL
 
 BASE = {"VDD": 1.8, "GAIN_DB": 60.0, "GAIN_SWING_DB": 60.0, "BETA": 0.5, "BANDWIDTH_MHZ": 100.0,

@@ -40,6 +40,7 @@ SUMMED = {BROWNOUT}
 # Where each bench's figures come from
 SOURCES = {
     "sim": "transistors, OTA extracted",
+    "match": "transistors, OTA extracted",
     "wake": "transistors, OTA extracted",
     "ramp": "transistors, OTA extracted",
     "psrr": "transistors, OTA extracted",
@@ -47,12 +48,12 @@ SOURCES = {
     "startup": "transistors, OTA extracted",
     "brownout": "transistors, OTA extracted",
     "noise": ".noise estimate, OTA extracted",
+    "model_loop": "loop block run, OTA extracted",
     "logic": "RTL and kit cell models in Icarus",
     "flow": "routed layout, OpenSTA",
 }
 MODEL_SOURCES = {
     "error_mv": "model against transistors, OTA extracted",
-    "gain_db": "loop block run, OTA extracted",
     "sndr_db": "model",
 }
 

@@ -291,7 +291,7 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def measure():
+def measure(loop_only=False):
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     level = waves.logic_level()
@@ -304,6 +304,8 @@ def measure():
     # Gain, feedback factor and bandwidth from the hold loop
     block("loop", "loop.sp")
     figures = loop_parameters(folder / "loop")
+    if loop_only:
+        return figures
 
     # Offsets and slew from the core
     block("step", "model_step.sp")
@@ -351,8 +353,10 @@ def measure():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Model parameters from block runs, model against the macro, model SNDR.")
-    parser.parse_args(argv)
-    return waves.report(measure)
+    parser.add_argument("--loop-only", action="store_true",
+                        help="derive the loop's parameters (gain, feedback factor, bandwidth) and stop")
+    args = parser.parse_args(argv)
+    return waves.report(lambda: measure(loop_only=args.loop_only))
 
 
 if __name__ == "__main__":

@@ -43,19 +43,27 @@ def idd_ma(t, idd, rises):
     return 1000 * current
 
 
-def measure(table, level):
-    t, clk = table["time"], table["v(clk)"]
-    vd = table["v(outp)"] - table["v(outn)"]
-    vin = table["v(sinp)"] - table["v(sinn)"]
-    vcm = (table["v(outp)"] + table["v(outn)"]) / 2
-    holds = waves.holds(t, clk, level)
-
-    # Holds after ready
-    ready = waves.first_crossing(t, table["v(ready)"], level, "v(ready)")
+def valid_holds(table, holds, level):
+    ready = waves.first_crossing(table["time"], table["v(ready)"], level, "v(ready)")
     first = waves.first_valid_hold(holds, ready)
     valid = [(start, end) for start, end in holds if start >= first]
     if not valid:
         raise MeasureError("no complete hold after ready")
+    return valid
+
+
+def outputs(table):
+    """Differential output, differential input and output common mode."""
+    return (table["v(outp)"] - table["v(outn)"], table["v(sinp)"] - table["v(sinn)"],
+            (table["v(outp)"] + table["v(outn)"]) / 2)
+
+
+def measure(table, level):
+    t, clk = table["time"], table["v(clk)"]
+    vd, vin, vcm = outputs(table)
+    holds = waves.holds(t, clk, level)
+    valid = valid_holds(table, holds, level)
+    first = valid[0][0]
     rises = waves.crossings(t, clk, level)
 
     return {
