@@ -9,8 +9,8 @@ from run_times import TimesError
 T0 = 1_800_000_000.0
 
 
-def run_folder(build, bench, run, start, seconds, decks=("tran 0.2n 6.25u 0 0.5n",), command=False):
-    folder = build / "spec" / bench / run
+def run_folder(build, bench, run, start, seconds, decks=("tran 0.2n 6.25u 0 0.5n",), command=False, fault=None):
+    folder = (build / "faults" / fault / "run" if fault else build) / "spec" / bench / run
     folder.mkdir(parents=True)
     files = []
     if command:
@@ -67,6 +67,16 @@ def test_command_with_no_deck_has_no_simulated_time(tmp_path):
     run_folder(tmp_path, "flow", "tt", T0, 60, command=True, decks=())
     (row,) = run_times.bench_times(tmp_path)
     assert row["simulated_us"] == 0 and row["seconds"] == pytest.approx(60)
+
+
+def test_fault_reruns_are_listed_by_bench_and_fault(tmp_path):
+    run_folder(tmp_path, "ramp", "tt", T0, 120)
+    run_folder(tmp_path, "ramp", "tt", T0, 250, fault="power_on_clear")
+    run_folder(tmp_path, "ramp", "ss", T0, 260, fault="power_on_clear")
+    rows = run_times.bench_times(tmp_path)
+    assert [(row["bench"], row["runs"]) for row in rows] == [("ramp, fault power_on_clear", 2), ("ramp", 1)]
+    assert rows[0]["seconds"] == pytest.approx(510)
+    assert rows[1]["share"] == pytest.approx(100 * 120 / 630)
 
 
 def test_time_units_are_read():

@@ -38,26 +38,35 @@ def span(folder):
     return max(times) - min(times)
 
 
+def bench_folders(build):
+    """(label, folder) of each bench of a run's rows, then of each planted fault's rerun."""
+    build = Path(build)
+    found = [(path.name, path) for path in sorted((build / "spec").glob("*")) if path.is_dir()]
+    for fault in sorted((build / "faults").glob("*")):
+        found += [(f"{path.name}, fault {fault.name}", path) for path in sorted((fault / "run/spec").glob("*"))
+                  if path.is_dir()]
+    return found
+
+
 def bench_times(build):
-    """Runs, simulated time a run and run time of each bench under build/spec, largest first."""
-    spec = Path(build) / "spec"
-    benches = sorted(path for path in spec.glob("*") if path.is_dir()) if spec.is_dir() else []
+    """Runs, simulated time a run and run time of each bench of a signoff run, largest first."""
+    benches = bench_folders(build)
     if not benches:
-        raise TimesError(f"{spec}: no bench folders")
+        raise TimesError(f"{Path(build) / 'spec'}: no bench folders")
     rows = []
-    for bench in benches:
+    for label, bench in benches:
         runs = sorted(path for path in bench.iterdir() if path.is_dir())
         if not runs:
             raise TimesError(f"{bench}: no runs")
         rows.append({
-            "bench": bench.name,
+            "bench": label,
             "runs": len(runs),
             "simulated_us": 1e6 * sum(simulated(run) for run in runs) / len(runs),
             "seconds": sum(span(run) for run in runs),
         })
     total = sum(row["seconds"] for row in rows)
     if total <= 0:
-        raise TimesError(f"{spec}: no run time")
+        raise TimesError(f"{build}: no run time")
     for row in rows:
         row["share"] = 100 * row["seconds"] / total
     return sorted(rows, key=lambda row: (-row["seconds"], row["bench"]))
