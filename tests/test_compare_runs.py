@@ -34,7 +34,12 @@ def test_each_row_and_corner_before_and_after(tmp_path):
     assert "| settling | 2.00e-05 | 2.40e-04 → 3.10e-04 |" in text
     assert "| brownout_bad_holds | 0 | 0 → 3 |" in text
     assert "| ota_gain | 71.8 | 71.9 |" in text
-    assert text.endswith("From two runs.\n")
+    assert text.endswith("| ota_gain | 71.8 | 71.9 |\n\nFrom two runs.\n")
+
+
+def test_values_that_print_alike_show_once(tmp_path):
+    (before, after), configs = two_runs(tmp_path, ["settling,tt,1595.71,%,layout"], ["settling,tt,1595.74,%,layout"])
+    assert "| settling | 1595.7 |" in compare_runs.table(before, after, configs, "")
 
 
 @pytest.mark.parametrize("order", [("1.0", "3.0"), ("3.0", "1.0")])

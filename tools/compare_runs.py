@@ -20,13 +20,11 @@ def worst_by_corner(run, config):
 
 
 def cell(before, after):
+    """One value where both print alike, else both."""
     if before is None and after is None:
         return ""
-    if before is None or after is None:
-        return f"{'none' if before is None else datasheet.number(before)} → {'none' if after is None else datasheet.number(after)}"
-    if before == after:
-        return datasheet.number(after)
-    return f"{datasheet.number(before)} → {datasheet.number(after)}"
+    before, after = ("none" if value is None else datasheet.number(value) for value in (before, after))
+    return after if before == after else f"{before} → {after}"
 
 
 def table(before_run, after_run, configs, caption):
@@ -44,7 +42,7 @@ def table(before_run, after_run, configs, caption):
             cells = [cell(before.get(name, {}).get(corner), after.get(name, {}).get(corner)) for corner in corners]
             lines.append(f"| {name} | " + " | ".join(cells) + " |")
         lines.append("")
-    return "\n".join(lines) + f"{caption}\n"
+    return "\n".join(lines) + f"\n{caption}\n"
 
 
 def main(argv=None):
