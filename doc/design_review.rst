@@ -6,7 +6,9 @@ Each finding was folded into the plan. A second set of cases came from a later r
 plan and the specification (S1 and S2). The first landing was then read as a netlist and run
 outside CI (R11 to R16), and the changed plan was read once more (R17 to R21). The landing of the
 whole specification was read and run outside CI with the OTA extracted (R22 to R27), and the plan
-beyond the specification was read (R30 and R31 here, the rest with the parts they cover). The table gives
+beyond the specification was read (R30 and R31 here, the rest with the parts they cover). The
+brown-out landing was read and run outside CI (R33 and R34 here, R40 and R41 with the parts they
+cover). The table gives
 the failing case, its severity, the fix, and the test or run that covers it. "Not yet covered"
 means the covering part is not built.
 
@@ -125,8 +127,9 @@ means the covering part is not built.
    * - R12
      - Only the ripple row saw mismatch, yet the offset reaches the held output one for one.
      - major
-     - Project rows ``hold_error_mismatch`` (tt, ss) and ``output_cm_mismatch`` (every corner) on the
-       sim bench over 8 fixed-seed samples.
+     - Project rows ``hold_error_mismatch`` (tt, ss and later ss_rc_low) and ``output_cm_mismatch``
+       (every corner) over 8 fixed-seed samples, first on the sim bench and since R33 on the match
+       bench.
      - the two project rows in ``signoff/dahsampler.toml``
    * - R13
      - A supply ramp or dip with en high leaves the sequencer in any state, and nothing clears it.
@@ -252,3 +255,26 @@ means the covering part is not built.
      - One brownout deck a dip level, 8 us each as the ramp bench. The gain-two rows are not built
        yet.
      - CI time in the README
+   * - R33
+     - The sign-off was over its time. A clean-clone CI of the brown-out landing took 40 minutes on
+       8 cores and 225 CPU minutes against the aim of 30 minutes, before the gain-of-two rows and
+       the drawn blocks add theirs. The sim bench's forty mismatch runs of its whole 6.25 us record
+       had 43 % of the rows' CPU, and the model's gain fault reran the whole model bench with its
+       transistor ramp at each corner.
+     - major
+     - Whole-macro transients capped at 2 ns in place of 0.5 ns. The two mismatch rows read the
+       match bench, whose stimulus is the sim deck's up to the first holds after the reset, then
+       full scale each way, 3.25 us in all. model_gain reads the model_loop bench, the model's
+       derivation from the loop block run alone. The ramp bench, which reads only logic edges,
+       runs at ngspice's default relative tolerance. No limit, corner, sample, level or fault
+       changed.
+     - clean-clone CI of 42564ef (37.3 minutes, 211 CPU minutes) and of 49d7b7b (20.3 minutes, 122
+       CPU minutes) on 8 cores, in the README; every row and corner of both runs in
+       ``doc/design_notes.md``, written by ``tools/compare_runs.py``
+   * - R34
+     - The drawn OTA's own configuration held ota_gain at four corners while the macro holds every
+       row at five.
+     - minor
+     - ss_rc_low is a locked corner of ``signoff/ota.limits.toml`` too.
+     - ``ota_gain`` in ``signoff/ota.toml`` at five corners, 72.52 dB at ss_rc_low in the
+       clean-clone CI of 49d7b7b

@@ -64,21 +64,21 @@ from .noise.
 <!-- rows -->
 | Row | Limit | tt | ss | ff | ff_cold | ss_rc_low | Worst | Margin | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| settling | at most 0.1 % | 2.44e-05 | 2.25e-04 | 1.02e-05 | 2.15e-05 | 3.84e-05 | 2.25e-04 | 0.09977 | transistors, OTA extracted |
+| settling | at most 0.1 % | 2.39e-05 | 2.22e-04 | 9.76e-06 | 2.10e-05 | 3.75e-05 | 2.22e-04 | 0.09978 | transistors, OTA extracted |
 | ota_gain | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 72.52 | 69.18 | 9.178 | transistors, OTA extracted |
 | phase_margin_dm | at least 55 deg | 85.14 | 82.23 | 86.31 | 84.77 | 80.24 | 80.24 | 25.24 | transistors, OTA extracted |
 | phase_margin_cm | at least 45 deg | 95.33 | 94.73 | 97.35 | 95.03 | 96.73 | 94.73 | 49.73 | transistors, OTA extracted |
-| output_cm | at most 30 mV | 0.7549 | 0.9571 | 3.944 | 3.642 | 6.206 | 6.206 | 23.79 | transistors, OTA extracted |
+| output_cm | at most 30 mV | 0.7558 | 0.9561 | 3.946 | 3.639 | 6.206 | 6.206 | 23.79 | transistors, OTA extracted |
 | supply_ripple | at most 0.5 mV | 0.07339 (4.87e-03) | 0.0953 (5.62e-03) |  |  |  | 0.0953 | 0.4047 | transistors, OTA extracted |
 | wake_ready | at most 2000 ns | 1595.5 | 1595.7 | 1395.4 | 1595.4 | 1595.7 | 1595.7 | 404.3 | transistors, OTA extracted |
 | wake_first_sample | at most 2000 ns | 1685.0 | 1685.0 | 1485.0 | 1685.0 | 1685.0 | 1685.0 | 315.0 | transistors, OTA extracted |
-| wake_first_error | at most 0.1 % | 3.38e-06 | 3.34e-05 | 1.44e-04 | 5.44e-06 | 9.71e-06 | 1.44e-04 | 0.09986 | transistors, OTA extracted |
+| wake_first_error | at most 0.1 % | 8.96e-05 | 9.69e-06 | 1.37e-04 | 1.49e-05 | 2.88e-05 | 1.37e-04 | 0.09986 | transistors, OTA extracted |
 | supply_active | at most 1 mA | 0.5791 |  |  |  |  | 0.5791 | 0.4209 | transistors, OTA extracted |
-| supply_sleep | at most 2 uA |  |  | 0.07647 |  |  | 0.07647 | 1.924 | transistors, OTA extracted |
-| function_typical | at most 5 mV | 0.1694 |  |  |  |  | 0.1694 | 4.831 | transistors, OTA extracted |
-| function | at most 5 mV | 0.1694 | 0.1636 | 0.2681 | 0.156 | 0.1693 | 0.2681 | 4.732 | transistors, OTA extracted |
+| supply_sleep | at most 2 uA |  |  | 0.07613 |  |  | 0.07613 | 1.924 | transistors, OTA extracted |
+| function_typical | at most 5 mV | 0.1702 |  |  |  |  | 0.1702 | 4.83 | transistors, OTA extracted |
+| function | at most 5 mV | 0.1702 | 0.1669 | 0.2682 | 0.1602 | 0.1676 | 0.2682 | 4.732 | transistors, OTA extracted |
 | bias_startup | at most 600 ns | 188.7 | 275.9 | 136.9 | 186.1 | 201.8 | 275.9 | 324.1 | transistors, OTA extracted |
-| model_agreement | at most 1 mV | 0.02275 | 0.02111 | 0.03735 | 0.0183 | 0.02604 | 0.03735 | 0.9626 | model against transistors, OTA extracted |
+| model_agreement | at most 1 mV | 0.02502 | 0.02238 | 0.03827 | 0.0183 | 0.02806 | 0.03827 | 0.9617 | model against transistors, OTA extracted |
 | logic_bench | at most 0 | 0 |  |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
 | flow_violations | at most 0 | 0 |  |  |  |  | 0 | 0 | routed layout, OpenSTA |
@@ -86,15 +86,15 @@ from .noise.
 | flow_hold_slack | at least 0 ns | 0.2034 |  |  |  |  | 0.2034 | 0.2034 | routed layout, OpenSTA |
 | sndr (stretch) | at least 62 dB | 69.81 |  |  |  |  | 69.81 | 7.811 | model |
 | noise (stretch) | at most 150 uV | 113.7 | 93.26 | 138.2 | 103.4 | 106.9 | 138.2 | 11.79 | .noise estimate, OTA extracted |
-| hold_error_mismatch | at most 5 mV | 2.172 (0.5788) | 2.186 (0.5866) |  |  | 2.177 (0.5825) | 2.186 | 2.814 | transistors, OTA extracted |
-| output_cm_mismatch | at most 30 mV | 5.194 (1.64) | 5.348 (1.728) | 8.078 (3.013) | 9.679 (3.474) | 10.8 (3.869) | 10.8 | 19.2 | transistors, OTA extracted |
+| hold_error_mismatch | at most 5 mV | 2.176 (0.5792) | 2.191 (0.5884) |  |  | 2.177 (0.5816) | 2.191 | 2.809 | transistors, OTA extracted |
+| output_cm_mismatch | at most 30 mV | 5.192 (1.665) | 5.349 (1.727) | 8.079 (3.034) | 9.676 (3.483) | 10.8 (3.901) | 10.8 | 19.2 | transistors, OTA extracted |
 | supply_dip_sequence | at least 7 edges | 7 | 7 | 7 | 7 | 7 | 7 | 0 | transistors, OTA extracted |
 | bias_ok_ripple | at least 90 % | 99.83 (2.16e-03) | 99.79 (3.36e-03) |  |  |  | 99.79 | 9.791 | transistors, OTA extracted |
 | brownout_bad_holds | at most 0 holds | 0 | 0 | 0 | 0 | 0 | 0 | 0 | transistors, OTA extracted |
 | model_gain | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 72.52 | 69.18 | 9.178 | loop block run, OTA extracted |
-| ota_gain (signoff/ota.toml) | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 |  | 69.18 | 9.178 | transistors, OTA extracted |
+| ota_gain (signoff/ota.toml) | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 72.52 | 69.18 | 9.178 | transistors, OTA extracted |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) and `signoff run signoff/ota.toml` (SIGNOFF PASS) on commit 6e73cbd29f53.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) and `signoff run signoff/ota.toml` (SIGNOFF PASS) on commit 49d7b7b0c12a.
 <!-- /rows -->
 
 In a brown-out with en high, bias_ok falls before the OTA's top output runs out of headroom, so
@@ -109,12 +109,16 @@ supply at which bias_ok fell and the lowest supply at which a hold read with rea
 | supply at which bias_ok falls | V | 1.608 | 1.578 | 1.645 | 1.611 | 1.606 |
 | lowest supply of a valid hold with ready high | V | 1.605 | 1.582 | 1.663 | 1.605 | 1.605 |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 6e73cbd29f53.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 49d7b7b0c12a.
 <!-- /brownout -->
 
 The project's own rows are the two mismatch rows, supply_dip_sequence, bias_ok_ripple,
 brownout_bad_holds and model_gain, which holds the gain that the model derives to the
-specification's 60 dB. All six planted faults of the two configurations were caught in the same runs: the OTA's cascodes at
+specification's 60 dB. The mismatch rows read the first holds after the common-mode reset on a
+deck of their own (`benches/match.sp`), whose input is the sim bench's up to those holds and then
+full scale each way, because the reset's residue and the full-scale levels set their worst case.
+model_gain reads the model's derivation from its loop block run alone (bench model_loop). All six
+planted faults of the two configurations were caught in the same runs: the OTA's cascodes at
 0.15 um (failing ota_gain and model_gain), the flip switches on the wrong phase, bias_ok left out of
 the sequencer's clear, cm_rst released after ready, and one input-pair finger wired to the wrong
 side in the layout (LVS).
@@ -144,13 +148,15 @@ make model logic               # the model against the transistors, then the seq
 make test                      # measurement tests, then signoff run on every configuration
 ```
 
-`make loop`, `make psrr`, `make startup`, `make noise`, `make ramp` and `make brownout` (at its five
-dip levels) run the other benches the same way, and `make layout-png` renders the layout picture. CORNER and TEMP default to tt and 27.
+`make loop`, `make psrr`, `make match` (with its 8 mismatch samples), `make startup`, `make noise`,
+`make ramp` and `make brownout` (at its five dip levels) run the other benches the same way, and `make layout-png` renders the layout picture. CORNER and TEMP default to tt and 27.
 Every simulation target builds the GDS first, because the benches simulate the drawn OTA.
 
-The two sign-off runs take about 210 core-minutes. A clean-clone `.ci/run` of commit 53ad07b, whose
-circuits are those of the results table, took 38 minutes on 8 cores (1417 s for the rows of
-`signoff/dahsampler.toml` and 820 s for its planted faults), well inside CI's 120-minute limit.
+A clean-clone `.ci/run` of commit 49d7b7b, the run of the results table, took 20.3 minutes and
+122 CPU minutes (user plus system) on 8 cores, of which the rows of `signoff/dahsampler.toml` took
+896 s and its planted faults 263 s. The same CI of 42564ef, before the benches were made cheaper,
+took 37.3 minutes and 211 CPU minutes. Each bench's share of the time is in
+`doc/design_notes.md`.
 
 `make model` compiles the real-number model and runs its bench at CORNER: block runs on
 transistors give the model its parameters, and the model and the whole macro then hold the same

@@ -82,7 +82,7 @@ ready high was within 0.1 % of the last hold before the dip.
 | supply at which bias_ok falls | V | 1.608 | 1.578 | 1.645 | 1.611 | 1.606 |
 | lowest supply of a valid hold with ready high | V | 1.605 | 1.582 | 1.663 | 1.605 | 1.605 |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 6e73cbd29f53.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 49d7b7b0c12a.
 <!-- /brownout -->
 
 ![Supply dip to 1.5 V at ff: supply, bias_ok, ready and the error of each hold](plot_brownout.png)
@@ -96,8 +96,9 @@ from those runs by `tools/datasheet.py`, which refuses a failed run and marks th
 run leaves pending, and the plots by `tools/plots.py`. A blank cell is a corner at which the row is
 not held. The margin is the distance to the limit in the row's unit, positive when the row is met.
 Rows with mismatch give the worst of their 8 fixed-seed samples and, in parentheses, the spread
-(sigma) of the 8 figures, which are magnitudes. brownout_bad_holds is the sum over its five dip
-levels.
+(sigma) of the 8 figures, which are magnitudes. hold_error_mismatch and output_cm_mismatch read the
+first holds after the common-mode reset on `benches/match.sp`, whose input is the sim bench's up to
+those holds and then full scale each way. brownout_bad_holds is the sum over its five dip levels.
 
 Every transistor bench simulates the OTA and its capacitors from their extracted layout
 (capacitance only), and the bias, the CMFB, the switches, the clock generator and the sequencer
@@ -108,21 +109,21 @@ and sndr, are met at every corner where they are held.
 <!-- rows -->
 | Row | Limit | tt | ss | ff | ff_cold | ss_rc_low | Worst | Margin | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| settling | at most 0.1 % | 2.44e-05 | 2.25e-04 | 1.02e-05 | 2.15e-05 | 3.84e-05 | 2.25e-04 | 0.09977 | transistors, OTA extracted |
+| settling | at most 0.1 % | 2.39e-05 | 2.22e-04 | 9.76e-06 | 2.10e-05 | 3.75e-05 | 2.22e-04 | 0.09978 | transistors, OTA extracted |
 | ota_gain | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 72.52 | 69.18 | 9.178 | transistors, OTA extracted |
 | phase_margin_dm | at least 55 deg | 85.14 | 82.23 | 86.31 | 84.77 | 80.24 | 80.24 | 25.24 | transistors, OTA extracted |
 | phase_margin_cm | at least 45 deg | 95.33 | 94.73 | 97.35 | 95.03 | 96.73 | 94.73 | 49.73 | transistors, OTA extracted |
-| output_cm | at most 30 mV | 0.7549 | 0.9571 | 3.944 | 3.642 | 6.206 | 6.206 | 23.79 | transistors, OTA extracted |
+| output_cm | at most 30 mV | 0.7558 | 0.9561 | 3.946 | 3.639 | 6.206 | 6.206 | 23.79 | transistors, OTA extracted |
 | supply_ripple | at most 0.5 mV | 0.07339 (4.87e-03) | 0.0953 (5.62e-03) |  |  |  | 0.0953 | 0.4047 | transistors, OTA extracted |
 | wake_ready | at most 2000 ns | 1595.5 | 1595.7 | 1395.4 | 1595.4 | 1595.7 | 1595.7 | 404.3 | transistors, OTA extracted |
 | wake_first_sample | at most 2000 ns | 1685.0 | 1685.0 | 1485.0 | 1685.0 | 1685.0 | 1685.0 | 315.0 | transistors, OTA extracted |
-| wake_first_error | at most 0.1 % | 3.38e-06 | 3.34e-05 | 1.44e-04 | 5.44e-06 | 9.71e-06 | 1.44e-04 | 0.09986 | transistors, OTA extracted |
+| wake_first_error | at most 0.1 % | 8.96e-05 | 9.69e-06 | 1.37e-04 | 1.49e-05 | 2.88e-05 | 1.37e-04 | 0.09986 | transistors, OTA extracted |
 | supply_active | at most 1 mA | 0.5791 |  |  |  |  | 0.5791 | 0.4209 | transistors, OTA extracted |
-| supply_sleep | at most 2 uA |  |  | 0.07647 |  |  | 0.07647 | 1.924 | transistors, OTA extracted |
-| function_typical | at most 5 mV | 0.1694 |  |  |  |  | 0.1694 | 4.831 | transistors, OTA extracted |
-| function | at most 5 mV | 0.1694 | 0.1636 | 0.2681 | 0.156 | 0.1693 | 0.2681 | 4.732 | transistors, OTA extracted |
+| supply_sleep | at most 2 uA |  |  | 0.07613 |  |  | 0.07613 | 1.924 | transistors, OTA extracted |
+| function_typical | at most 5 mV | 0.1702 |  |  |  |  | 0.1702 | 4.83 | transistors, OTA extracted |
+| function | at most 5 mV | 0.1702 | 0.1669 | 0.2682 | 0.1602 | 0.1676 | 0.2682 | 4.732 | transistors, OTA extracted |
 | bias_startup | at most 600 ns | 188.7 | 275.9 | 136.9 | 186.1 | 201.8 | 275.9 | 324.1 | transistors, OTA extracted |
-| model_agreement | at most 1 mV | 0.02275 | 0.02111 | 0.03735 | 0.0183 | 0.02604 | 0.03735 | 0.9626 | model against transistors, OTA extracted |
+| model_agreement | at most 1 mV | 0.02502 | 0.02238 | 0.03827 | 0.0183 | 0.02806 | 0.03827 | 0.9617 | model against transistors, OTA extracted |
 | logic_bench | at most 0 | 0 |  |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
 | flow_violations | at most 0 | 0 |  |  |  |  | 0 | 0 | routed layout, OpenSTA |
@@ -130,15 +131,15 @@ and sndr, are met at every corner where they are held.
 | flow_hold_slack | at least 0 ns | 0.2034 |  |  |  |  | 0.2034 | 0.2034 | routed layout, OpenSTA |
 | sndr (stretch) | at least 62 dB | 69.81 |  |  |  |  | 69.81 | 7.811 | model |
 | noise (stretch) | at most 150 uV | 113.7 | 93.26 | 138.2 | 103.4 | 106.9 | 138.2 | 11.79 | .noise estimate, OTA extracted |
-| hold_error_mismatch | at most 5 mV | 2.172 (0.5788) | 2.186 (0.5866) |  |  | 2.177 (0.5825) | 2.186 | 2.814 | transistors, OTA extracted |
-| output_cm_mismatch | at most 30 mV | 5.194 (1.64) | 5.348 (1.728) | 8.078 (3.013) | 9.679 (3.474) | 10.8 (3.869) | 10.8 | 19.2 | transistors, OTA extracted |
+| hold_error_mismatch | at most 5 mV | 2.176 (0.5792) | 2.191 (0.5884) |  |  | 2.177 (0.5816) | 2.191 | 2.809 | transistors, OTA extracted |
+| output_cm_mismatch | at most 30 mV | 5.192 (1.665) | 5.349 (1.727) | 8.079 (3.034) | 9.676 (3.483) | 10.8 (3.901) | 10.8 | 19.2 | transistors, OTA extracted |
 | supply_dip_sequence | at least 7 edges | 7 | 7 | 7 | 7 | 7 | 7 | 0 | transistors, OTA extracted |
 | bias_ok_ripple | at least 90 % | 99.83 (2.16e-03) | 99.79 (3.36e-03) |  |  |  | 99.79 | 9.791 | transistors, OTA extracted |
 | brownout_bad_holds | at most 0 holds | 0 | 0 | 0 | 0 | 0 | 0 | 0 | transistors, OTA extracted |
 | model_gain | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 72.52 | 69.18 | 9.178 | loop block run, OTA extracted |
-| ota_gain (signoff/ota.toml) | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 |  | 69.18 | 9.178 | transistors, OTA extracted |
+| ota_gain (signoff/ota.toml) | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 72.52 | 69.18 | 9.178 | transistors, OTA extracted |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) and `signoff run signoff/ota.toml` (SIGNOFF PASS) on commit 6e73cbd29f53.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) and `signoff run signoff/ota.toml` (SIGNOFF PASS) on commit 49d7b7b0c12a.
 <!-- /rows -->
 
 The corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, high R and C), ff (1.9 V, 105 C, low R and C),
@@ -160,9 +161,11 @@ runs on transistors, with the OTA extracted: the loop bench gives the gain, the 
 and the loop's unity-gain frequency, a run of the analog core with its enables from the bench gives
 the offsets and the slew, and the noise bench gives the noise. The whole macro and the model then
 hold the same 20 levels from -0.5 to +0.5 V, and the worst difference of the held differential
-output at the read point is model_agreement. The bench also compares the two 25, 40 and 60 ns
-into each hold, where the transistors are still settling, and the sentence under the table gives
-the earliest read point from which the model holds 1 mV.
+output at the read point is model_agreement. The model bench also compares the two 25, 40 and
+60 ns into each hold, where the transistors are still settling, and the sentence under the table
+gives the earliest read point from which the model holds 1 mV. model_gain holds the derived gain to
+60 dB. It reads the same derivation on the loop block run alone (bench model_loop), so a faulty
+OTA shows there without the transistor ramp.
 
 <!-- model -->
 | Parameter | Unit | tt | ss | ff | ff_cold | ss_rc_low |
@@ -175,12 +178,12 @@ the earliest read point from which the model holds 1 mV.
 | differential output offset | mV | -1.47e-04 | -4.64e-03 | -3.89e-04 | -7.96e-05 | -5.23e-04 |
 | output common-mode offset | mV | 0.08117 | 0.3502 | 2.715 | -4.224 | 3.906 |
 | input-referred noise | uV rms | 113.7 | 93.26 | 138.2 | 103.4 | 106.9 |
-| model against transistors, read at 25 ns | mV | 0.3372 | 17.05 | 0.03855 | 0.09196 | 0.2283 |
-| model against transistors, read at 40 ns | mV | 0.02387 | 0.06302 | 0.03645 | 0.01951 | 0.03018 |
-| model against transistors, read at 60 ns | mV | 0.02283 | 0.02459 | 0.03709 | 0.01841 | 0.02679 |
-| model against transistors, read at 90 ns | mV | 0.02275 | 0.02111 | 0.03735 | 0.0183 | 0.02604 |
+| model against transistors, read at 25 ns | mV | 0.2148 | 17.23 | 0.04194 | 0.3007 | 0.6516 |
+| model against transistors, read at 40 ns | mV | 0.02531 | 0.3398 | 0.03734 | 0.01921 | 0.03193 |
+| model against transistors, read at 60 ns | mV | 0.02544 | 0.02696 | 0.03801 | 0.01837 | 0.02872 |
+| model against transistors, read at 90 ns | mV | 0.02502 | 0.02238 | 0.03827 | 0.0183 | 0.02806 |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 6e73cbd29f53.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 49d7b7b0c12a.
 
 The model is within 1 mV of the transistors at every corner from the 40 ns read point on.
 <!-- /model -->
@@ -207,7 +210,7 @@ at each corner alone.
 | Worst setup slack, slow and fast, 5 % derate | 76.995 ns |
 | Worst hold slack, slow and fast, 5 % derate | 0.203 ns |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 6e73cbd29f53.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 49d7b7b0c12a.
 <!-- /flow -->
 
 The violations are the detailed router's remaining DRC count, the antenna check of the final

@@ -257,11 +257,176 @@ the ripple row's lowest supply (1.675 V) at 1.7 V.
   cascodes at the kit's minimum length of 0.15 um. The currents stay put and the gain falls to 53,
   56 and 50 dB at tt, ss and ff.
 
+## Sign-off time
+
+The clean-clone CI of 42564ef, whose circuits are those of the last landing with the OTA's fifth
+corner added, took 37.3 minutes on 8 cores and 211 CPU minutes (user plus system, from
+`/usr/bin/time`). The rows of `signoff/dahsampler.toml` took 1438 s and its planted faults 748 s.
+In the last 12 minutes of that run, while the faults ran, the machine also carried design runs of
+up to five ngspice processes, so the fault runs' times below are a little long. signoff reruns
+each fault's row two corners at a time, so a fault takes about three of its runs end to end, and
+the slowest fault sets the length of the fault stage.
+
+The clean-clone CI of 49d7b7b, with the changes below, took 20.3 minutes on 8 cores and 122 CPU
+minutes, with 896 s of rows and 263 s of faults. That is 58 % of the CPU time before, and of the
+225 CPU minutes measured at the brown-out landing 54 %. In its first 40 s an earlier, stopped
+start of the same CI ran its tests beside it.
+
+Every run here simulates the OTA from its extraction and the other blocks from their schematics.
+The tables give each bench's runs of `signoff run signoff/dahsampler.toml` and the wall time of
+each run from its run folder's file times. Each ngspice run has one thread, so this is close to
+its CPU time. `signoff/ota.toml` adds five loop runs of about 5 s each.
+
+Before:
+
+<!-- times_before -->
+| Bench | Runs | Simulated a run (us) | Run time (min) | Share |
+|---|---|---|---|---|
+| sim | 45 | 6.25 | 79.2 | 35 % |
+| brownout | 25 | 8.00 | 50.7 | 22 % |
+| model, fault fault_model_gain | 5 | 8.50 | 22.4 | 10 % |
+| ramp, fault fault_power_on_clear | 5 | 8.00 | 20.1 | 9 % |
+| psrr | 16 | 6.00 | 20.0 | 9 % |
+| model | 5 | 8.50 | 14.1 | 6 % |
+| ramp | 5 | 8.00 | 10.2 | 4 % |
+| wake | 5 | 4.80 | 7.0 | 3 % |
+| sim, fault sha_flip_phase | 1 | 6.25 | 1.6 | 1 % |
+| startup | 5 | 20.50 | 1.2 | 1 % |
+| flow | 1 | 0.00 | 1.0 | 0 % |
+| loop, fault ota_cascode_length | 5 | 0.00 | 0.8 | 0 % |
+| loop | 5 | 0.00 | 0.4 | 0 % |
+| noise | 5 | 0.00 | 0.2 | 0 % |
+| logic | 1 | 0.00 | 0.0 | 0 % |
+| logic, fault fault_sequencer_cm_rst | 1 | 0.00 | 0.0 | 0 % |
+| all | 135 | | 228.8 | 100 % |
+
+From `signoff run signoff/dahsampler.toml` in the clean-clone CI of 42564ef (SIGNOFF PASS), written by `tools/run_times.py`.
+<!-- /times_before -->
+
+After:
+
+<!-- times_after -->
+| Bench | Runs | Simulated a run (us) | Run time (min) | Share |
+|---|---|---|---|---|
+| brownout | 25 | 8.00 | 33.9 | 27 % |
+| match | 40 | 3.25 | 31.9 | 26 % |
+| psrr | 16 | 6.00 | 19.1 | 15 % |
+| model | 5 | 8.50 | 11.3 | 9 % |
+| ramp, fault fault_power_on_clear | 5 | 8.00 | 7.9 | 6 % |
+| sim | 5 | 6.25 | 6.0 | 5 % |
+| wake | 5 | 4.80 | 4.9 | 4 % |
+| ramp | 5 | 8.00 | 3.9 | 3 % |
+| startup | 5 | 20.50 | 1.1 | 1 % |
+| sim, fault sha_flip_phase | 1 | 6.25 | 1.0 | 1 % |
+| flow | 1 | 0.00 | 1.0 | 1 % |
+| model_loop, fault fault_model_gain | 5 | 0.00 | 0.8 | 1 % |
+| loop, fault ota_cascode_length | 5 | 0.00 | 0.8 | 1 % |
+| loop | 5 | 0.00 | 0.4 | 0 % |
+| model_loop | 5 | 0.00 | 0.3 | 0 % |
+| noise | 5 | 0.00 | 0.2 | 0 % |
+| logic | 1 | 0.00 | 0.0 | 0 % |
+| logic, fault fault_sequencer_cm_rst | 1 | 0.00 | 0.0 | 0 % |
+| all | 140 | | 124.4 | 100 % |
+
+From `signoff run signoff/dahsampler.toml` in the clean-clone CI of 49d7b7b (SIGNOFF PASS), written by `tools/run_times.py`.
+<!-- /times_after -->
+
+- **Step cap.** Every whole-macro transient capped its step at 0.5 ns. With 2 ns, the sim bench
+  at tt ran in 60 s against 91 s and the ramp bench in 70 s against 120 s, and the sim figures
+  moved by at most 0.9 uV (settle_pct 2.444e-5 to 2.387e-5 %, hold_error_mv 0.16943 to 0.17017,
+  vocm_err_mv 0.75489 to 0.75578, idd_ma 0.579055 to 0.579063; design run `signoff sim
+  signoff/dahsampler.toml sim ramp --corner tt` on the decks of 825e83e). The psrr deck keeps
+  its 0.2 ns cap, which its peak search relies on, and the model's step deck its own.
+- **Mismatch rows on a short deck.** The two mismatch rows ran the whole 6.25 us sim record forty
+  times. Reading the baseline's forty sample runs hold by hold, every sample whose output common
+  mode was more than 2.3 mV off had its worst at the first hold after ready, where the reset's
+  residue adds to the replica's error, and every sample's held error was largest at a full-scale
+  level. `benches/match.sp` keeps the sim deck's clock, enable and levels up to 2.45 us, then
+  gives full scale each way, and ends at 3.25 us. At tt its 8 samples gave a worst of 2.176 mV
+  held error and 5.192 mV common mode, against 2.172 and 5.194 mV from the sim record with the
+  0.5 ns cap (design run `signoff sim signoff/dahsampler.toml match --corner tt`). The nominal sim
+  bench keeps its whole record for settling, supply current and the function rows.
+- **Model gain on the loop run alone.** fault_model_gain reran the whole model bench, with its
+  transistor ramp, 150 to 300 s a corner. model_gain now reads the model_loop bench, which runs
+  the model bench's loop block and the same derivation and stops (5 s at tt, 71.833 dB as before).
+- **Power-on fault.** With bias_ok left out of the clear, the ramp run at tt took 263 s, because
+  the clock generator and the switches keep running through the dip. With the 2 ns cap it took
+  113 s, and a 5 ns cap gave 109 s, so the deck keeps 2 ns. The fault still drops
+  supply_dip_sequence to 0 edges.
+- **Fault stage after the first three changes.** The clean-clone CI of 1921149 took 24.4 minutes
+  and 128 CPU minutes, with 902 s of rows and 514 s of faults. The faulted ramp set the fault
+  stage: 196 s at ss and 207 s at ff_cold, where the same ss run took 101 s on an idle machine.
+  Run times here vary that much between runs of one deck, so each time above names its run.
+- **Ramp bench tolerance.** The ramp bench reads clock edges, ready and bias_ok's return, none of
+  which needs the 1e-4 relative tolerance of the macro decks. At ngspice's default of 1e-3 the
+  faulted ramp at ss took 53 s against 101 s, and the nominal ramp gave 7 edges at ss and tt with
+  bias_ok returning at 1.6351 V and 1.6580 V, against 1.6355 V and 1.6583 V at 1e-4 in the CI of
+  1921149 (design runs `signoff sim signoff/dahsampler.toml ramp --corner ss,tt` on the tree of
+  1921149 with the tolerance changed). The deck now runs at 1e-3.
+- **Full-scale input through the reset.** A first version of the match deck held the input at full
+  scale from the start, through the common-mode reset. At tt the first hold after ready then sat
+  about 3.3 mV higher in every one of the 8 samples, and the worst was 7.885 mV against 5.192 mV.
+  The mismatch rows keep the sim bench's input so that they judge what they judged before, and the
+  case is listed under Open with its figures at every corner.
+
+Every row at every corner, worst of its samples, before and after, from the two clean-clone runs:
+
+<!-- figures_compared -->
+| Row (dahsampler) | tt | ss | ff | ff_cold | ss_rc_low |
+|---|---|---|---|---|---|
+| settling | 2.44e-05 → 2.39e-05 | 2.25e-04 → 2.22e-04 | 1.02e-05 → 9.76e-06 | 2.15e-05 → 2.10e-05 | 3.84e-05 → 3.75e-05 |
+| ota_gain | 71.83 | 71.93 | 69.18 | 72.09 | 72.52 |
+| phase_margin_dm | 85.14 | 82.23 | 86.31 | 84.77 | 80.24 |
+| phase_margin_cm | 95.33 | 94.73 | 97.35 | 95.03 | 96.73 |
+| output_cm | 0.7549 → 0.7558 | 0.9571 → 0.9561 | 3.944 → 3.946 | 3.642 → 3.639 | 6.206 |
+| supply_ripple | 0.07339 | 0.0953 |  |  |  |
+| wake_ready | 1595.5 | 1595.7 | 1395.4 | 1595.4 | 1595.7 |
+| wake_first_sample | 1685.0 | 1685.0 | 1485.0 | 1685.0 | 1685.0 |
+| wake_first_error | 3.38e-06 → 8.96e-05 | 3.34e-05 → 9.69e-06 | 1.44e-04 → 1.37e-04 | 5.44e-06 → 1.49e-05 | 9.71e-06 → 2.88e-05 |
+| supply_active | 0.5791 |  |  |  |  |
+| supply_sleep |  |  | 0.07647 → 0.07613 |  |  |
+| function_typical | 0.1694 → 0.1702 |  |  |  |  |
+| function | 0.1694 → 0.1702 | 0.1636 → 0.1669 | 0.2681 → 0.2682 | 0.156 → 0.1602 | 0.1693 → 0.1676 |
+| bias_startup | 188.7 | 275.9 | 136.9 | 186.1 | 201.8 |
+| model_agreement | 0.02275 → 0.02502 | 0.02111 → 0.02238 | 0.03735 → 0.03827 | 0.0183 | 0.02604 → 0.02806 |
+| logic_bench | 0 |  |  |  |  |
+| logic_reset | 0 |  |  |  |  |
+| flow_violations | 0 |  |  |  |  |
+| flow_setup_slack | 77 |  |  |  |  |
+| flow_hold_slack | 0.2034 |  |  |  |  |
+| sndr | 69.81 |  |  |  |  |
+| noise | 113.7 | 93.26 | 138.2 | 103.4 | 106.9 |
+| hold_error_mismatch | 2.172 → 2.176 | 2.186 → 2.191 |  |  | 2.177 |
+| output_cm_mismatch | 5.194 → 5.192 | 5.348 → 5.349 | 8.078 → 8.079 | 9.679 → 9.676 | 10.8 |
+| supply_dip_sequence | 7 | 7 | 7 | 7 | 7 |
+| bias_ok_ripple | 99.83 | 99.79 |  |  |  |
+| brownout_bad_holds | 0 | 0 | 0 | 0 | 0 |
+| model_gain | 71.83 | 71.93 | 69.18 | 72.09 | 72.52 |
+
+| Row (ota) | tt | ss | ff | ff_cold | ss_rc_low |
+|---|---|---|---|---|---|
+| ota_gain | 71.83 | 71.93 | 69.18 | 72.09 | 72.52 |
+
+Each cell is the worst at that corner, "before → after" where the two print differently, from `signoff run` of both configurations in the clean-clone CIs of 42564ef and 49d7b7b (SIGNOFF PASS in all four), written by `tools/compare_runs.py`.
+<!-- /figures_compared -->
+
+Every nominal run is deterministic, so the scatter between two runs of one deck is nil and every
+move above comes from the step cap, the ramp's tolerance or the mismatch rows' deck. The held
+values moved by at most 4.2 uV (function at ff_cold), the output common mode by at most 3 uV,
+settling by at most 5e-7 % of the held value, and the mismatch rows by at most 5 uV. model_agreement
+rose by at most 2.3 uV, because the transistor ramp moved while the model's parameters, from the
+loop and the step runs, did not. wake_first_error compares two holds that agree within a
+microvolt, so its figure, 3e-6 % to 1.4e-4 % against a row of 0.1 %, is the simulator's own
+resolution and moves with any change of the time points. The sleep current fell by 0.4 %. The ramp
+bench's edge counts and the brown-out counts did not move. Of the printed figures, bias_ok's return
+supply on the ramp bench moved by at most 0.7 mV, the brown-out trip supplies by at most 0.07 mV,
+and the worst brown-out hold by at most 0.0016 % against its 0.1 % threshold.
+
 ## Open
 
 - **Held error over mismatch.** The input pair alone is about 1.4 mV sigma, and a 30-seed
   operating-point estimate gives 1.5 mV for the whole OTA. The worst of the 8 fixed seeds was
-  2.9 mV at tt and ss in the last sign-off run, but design runs with other device lists, and so
+  2.2 mV at tt, ss and ss_rc_low in the clean-clone CI of 49d7b7b, but design runs with other device lists, and so
   other draws, reached 4.4 mV at ss against 5 mV. A larger pair is not the cure, because its
   capacitance lowers the feedback factor.
 - **Slew under its budget.** The model bench's step run gives a differential slew rate of 25 V/us
@@ -270,6 +435,15 @@ the ripple row's lowest supply (1.675 V) at 1.7 V.
   differential mode, so each output drives about 3 pF in place of 1.65 pF. The step still settles
   in about 30 ns and the settling row keeps a worst of 2.4e-4 % against 0.1 %, so nothing was
   changed.
+- **Output common mode with full scale through the reset.** The residue that the common-mode reset
+  leaves on Cc depends on the input that the OTA samples while its outputs are tied to vcm. With
+  the input at full scale, its sign changing every sample, from 1.45 us on (so through the reset),
+  the worst of 8 samples was 7.885 mV at tt, 8.320 mV at ss, 12.90 mV at ff, 7.106 mV at ff_cold and
+  16.80 mV at ss_rc_low, against 5.192, 5.349, 8.079, 9.676 and 10.80 mV with the sim bench's input
+  (design runs of `signoff sim signoff/dahsampler.toml match` with that input, on the circuits of
+  49d7b7b, outside CI). Every figure is inside the 30 mV row, but ss_rc_low passes the plan's
+  15 mV budget for the worst of 8 samples. The rows keep the sim bench's input, and the mend (no
+  differential input into the OTA while cm_rst is high) is not made yet.
 
 ## Noise attempts
 
