@@ -12,7 +12,7 @@ MODEL := build/model/model_tb.vvp
 
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer layout layout-png sim wake match loop psrr startup noise ramp brownout retention extract crossings model logic logic-bench flow plots test pytest signoff clean
+.PHONY: all sequencer layout layout-png sim wake match loop psrr startup noise ramp brownout burst bias_ripple retention extract crossings model logic logic-bench flow plots test pytest signoff clean
 
 all: sequencer layout
 
@@ -33,11 +33,15 @@ doc/ota_layout.png: layout/render.py $(GDS)
 
 # Every bench simulates the drawn OTA from its extraction, so each waits for the GDS. The match
 # bench draws the mismatch samples of its rows.
-sim wake match loop psrr startup noise ramp retention: $(BUILT)
+sim wake match loop psrr startup noise ramp burst retention: $(BUILT)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
 
 brownout: $(BUILT)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP) --at dip=1.6,1.5,1.4,1.3,1.2
+
+# The bias woken under the ripple at the range's lowest supply, vcm at either end of its range
+bias_ripple: $(BUILT)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP) --at vdd=1.7 --at vcm=0.885,0.915
 
 # Extraction of the drawn OTA, then the whole macro again on it
 extract: $(BUILT)
@@ -64,8 +68,9 @@ logic: sequencer logic-bench flow
 
 # Corners the ranges allow beyond the locked five, run outside CI and recorded in doc/crossings.md
 crossings: $(BUILT)
-	signoff sim benches/crossings.toml startup loop sim wake wake_twice ramp model -j 4 --out build/crossings
+	signoff sim benches/crossings.toml startup loop sim wake wake_twice ramp burst model -j 4 --out build/crossings
 	signoff sim benches/crossings.toml brownout --at dip=1.6,1.5,1.4,1.3,1.2 -j 4 --out build/crossings_brownout
+	signoff sim benches/crossings.toml bias_ripple --at vcm=0.885,0.915 --samples 8 -j 4 --out build/crossings_ripple
 
 # Datasheet plots in doc/, from the last sign-off run at tt
 plots:

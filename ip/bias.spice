@@ -14,11 +14,14 @@ xmn3 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=0.
 xmpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=75.2 l=2 nf=8 ad=10.904 as=13.63 pd=2.32 ps=21.7  $ sources are 3.2x, at their length
 
 * CASCODE BIAS
-* Long, narrow diodes put each cascode gate one overdrive and some margin beyond its mirror.
+* Long, narrow diodes put each cascode gate one overdrive and some margin beyond its mirror. The
+* PMOS diode is sized so that the sources keep about a quarter of their saturation voltage spare
+* at every corner: the rest goes to the output's headroom, which sets where holds fail on a low
+* supply at ff and 105 C (1.57 V in place of 1.62 V for a 1.15 V output).
 xmp4 vcasn pg vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=1.16 ps=15.2
 xmnc vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmn4 vcasp vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmpc vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xmpc vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
 * SINK REPLICA FOR VBREF
 * A whole OTA half at the OTA's own sizes, so vbref keeps the current density, the lengths and
@@ -63,12 +66,13 @@ xoc top vcasp hfold vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 nf=2 ad=1.81 as=3.6
 xol top vbn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.61 as=0.61 pd=4.78 ps=4.78                 $ with the divider, about 0.9 of xoc's current
 
 * HEADROOM COMPARATOR
-* bias_ok falls once top falls under 1.61 times vcm (1.45 V). At ff and 105 C the supply is then
-* about 1.65 V, above the 1.62 V where a 1.15 V output first holds 0.1 % low, and at the other
-* corners 1.57 to 1.61 V, under the ripple row's 1.675 V. The divider is three units over five,
-* less 9 % of a unit for the comparator's delay on a fast fall. xhyst shorts xrdh while headroom
-* is short, which raises the return threshold by about 15 mV, so the clear can't chatter on a
-* slow supply.
+* bias_ok falls once top falls under about 1.55 times vcm (1.40 V). At ff and 105 C the supply is
+* then about 1.61 V, above the 1.57 V where a 1.15 V output first holds 0.1 % low, and 63 mV under
+* the ripple row's trough at 1.7 V; at the other corners 1.54 to 1.58 V. The divider is three
+* units over five and a quarter, its bottom piece of 0.13 unit shorted by xhyst while bias_ok is
+* low, which raises the return threshold by about 25 mV, so the clear can't chatter on a slow
+* supply. The comparator's devices are long and its tail is 16 uA, for an offset of a few
+* millivolts at the supply and a trip that keeps up with a fast fall.
 xrd1 top rd1 vss sky130_fd_pr__res_high_po w=0.35 l=80                                                $ 74 kohm a unit
 xrd2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.35 l=80
 xrd3 rd2 tap vss sky130_fd_pr__res_high_po w=0.35 l=80
@@ -76,16 +80,17 @@ xrd4 tap rd4 vss sky130_fd_pr__res_high_po w=0.35 l=80
 xrd5 rd4 rd5 vss sky130_fd_pr__res_high_po w=0.35 l=80
 xrd6 rd5 rd6 vss sky130_fd_pr__res_high_po w=0.35 l=80
 xrd7 rd6 rd7 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrd8 rd7 rdh vss sky130_fd_pr__res_high_po w=0.35 l=62.4
+xrd8 rd7 rd8 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrd9 rd8 rdh vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrdh rdh vss vss sky130_fd_pr__res_high_po w=0.35 l=10.4
 xhyst rdh not_ok vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcp1 cmp_o tap ctail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ lvt leaves the tail room at ss and -40 C
-xcp2 cmp_d vcm ctail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xct ctail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ about 4 uA, for a fast trip on a falling supply
-xcl1 cmp_o cmp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ lvt keeps the mirror working down to the core's own trip
-xcl2 cmp_d cmp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xco room_ok cmp_o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcs room_ok vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ twice xco's balanced current, so a tie reads short
+xcp1 cmp_o tap ctail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ lvt leaves the tail room at ss and -40 C
+xcp2 cmp_d vcm ctail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xct ctail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                  $ 16 uA
+xcl1 cmp_o cmp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ lvt keeps the mirror working down to the core's own trip
+xcl2 cmp_d cmp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xco room_ok cmp_o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcs room_ok vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ twice xco's balanced current, so a tie reads short
 
 * BIAS OK GATE
 * bias_ok needs both the running core (headroom) and the output headroom (room_ok).
@@ -107,6 +112,8 @@ xpd7 vbref bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xpd8 headroom bias_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ headroom floats otherwise
 xpd9 top bias_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42       $ each wake starts short of headroom
 xpd10 room_ok bias_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd11 cmp_o bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42      $ holds xco off, so it can't drive xpd10's clamp
+xpd12 cmp_d bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42      $ holds the mirror off
 
 * WIRE LOADS
 cw_ng ng vss 2f
@@ -121,6 +128,8 @@ cw_not_ok not_ok vss 1f
 cw_hfold hfold vss 1f
 cw_top top vss 2f
 cw_tap tap vss 2f
+cw_ctail ctail vss 1f
+cw_cmp_d cmp_d vss 1f
 cw_cmp_o cmp_o vss 1f
 cw_room_ok room_ok vss 1f
 cw_bias_ok bias_ok vss 3f

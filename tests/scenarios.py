@@ -352,3 +352,51 @@ def write_brownout(folder, dip_level=1.2, errors=None, trip=None, ready_first=BR
         "time": t, "v(vdd)": vdd, "v(clk)": vdd * logic(t, holds, 1.0), "v(ready)": vdd * logic(t, ready, 1.0),
         "v(xdut.bias_ok)": vdd * logic(t, ok, 1.0), "v(outp)": VCM + vd / 2, "v(outn)": VCM - vd / 2,
     })
+
+
+# BURST BENCH
+# en is high from 305 ns to 2505 ns, ready rises at 1900 ns, and the clock runs throughout. The
+# current is 300 uA awake, then BURST_TAIL until 1 ns before the window, BURST_SLEEP through it and
+# BURST_LATE from 1 ns after it, so a window that strayed by a few nanoseconds would read far more.
+BURST_HOLDS = clock_holds(100 * NS, 23)
+BURST_ENABLE = 305 * NS
+BURST_DISABLE = 2505 * NS
+BURST_READY = 1900.3 * NS
+BURST_TAIL = 4e-6
+BURST_SLEEP = 0.2e-6
+BURST_LATE = 20e-6  # after the 2 us window
+
+
+def write_burst(folder, enable=BURST_ENABLE, disable=BURST_DISABLE, ready=BURST_READY, stop=4600 * NS,
+                idd_sign=1.0, clock_stop=None):
+    t = grid(stop)
+    holds = [hold for hold in BURST_HOLDS if clock_stop is None or hold[0] < clock_stop]
+    idd = np.select([t < enable, t < disable, t < disable + 1 * US - 1 * NS, t < disable + 2 * US + 1 * NS],
+                    [BURST_SLEEP, 300e-6, BURST_TAIL, BURST_SLEEP], BURST_LATE)
+    write_table(Path(folder) / "burst.txt", {
+        "time": t, "v(clk)": logic(t, holds), "v(en)": logic(t, [(enable, disable)]),
+        "v(ready)": logic(t, [(ready, disable + 1 * NS)]) if ready is not None else np.zeros_like(t),
+        "idd": idd_sign * idd,
+    })
+
+
+# BIAS RIPPLE BENCH
+# The supply is 1.7 V with the 50 mV square ripple, bias_en rises at 200 ns, and bias_ok rises at
+# 450 ns and follows the supply; each dip sets bias_ok at one instant to a share of the supply.
+RIPPLE_VDD = 1.7
+RIPPLE_ENABLE = 200 * NS
+RIPPLE_OK_RISE = 450 * NS
+RIPPLE_STOP = 2200 * NS
+
+
+def write_bias_ripple(folder, ok_rise=RIPPLE_OK_RISE, ok_dips=(), asleep=0.0, stop=RIPPLE_STOP):
+    t = grid(stop)
+    vdd = RIPPLE_VDD + 0.025 * np.where(np.mod(t, 50 * NS) < 25 * NS, 1.0, -1.0)
+    ok = vdd * logic(t, [(ok_rise, None)] if ok_rise is not None else [], 1.0)
+    ok[t < RIPPLE_ENABLE - 10 * NS] = asleep * vdd[t < RIPPLE_ENABLE - 10 * NS]
+    for when, share in ok_dips:
+        index = np.argmin(np.abs(t - when))
+        ok[index] = share * vdd[index]
+    write_table(Path(folder) / "bias_ripple.txt", {
+        "time": t, "v(vdd)": vdd, "v(bias_en)": vdd * logic(t, [(RIPPLE_ENABLE, None)], 1.0), "v(bias_ok)": ok,
+    })

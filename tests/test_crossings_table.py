@@ -76,3 +76,32 @@ def test_figures_land_in_their_corner_columns(tmp_path):
     row = next(line for line in crossings_table.figures_table(tmp_path, ["tt", "ss_hot"]).splitlines()
                if line.startswith("| loop gain_db"))
     assert row == "| loop gain_db | 1.00 | 2.00 | 60 min |"
+
+
+def write_ripple(run, corner, level, values):
+    for sample, value in enumerate(values, start=1):
+        write_log(run / "spec/bias_ripple" / f"{corner}_vcm_{level}_sample_{sample}", f"ok_min_pct = {value}\n")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ripple_takes_the_worst_sample_per_vcm_in_both_orders(tmp_path, order):
+    write_ripple(tmp_path, "tt", "0.885", [99.7, 99.8, 45.0, 99.7, 99.7, 99.6, 99.7, 99.7][::order])
+    write_ripple(tmp_path, "tt", "0.915", [99.7, 99.5, 99.8, 99.7, 99.7, 99.6, 99.7, 99.7][::order])
+    rows = crossings_table.ripple_table(tmp_path, ["tt"]).splitlines()[2:]
+    assert [row.split(" | ")[1] for row in rows] == ["45.00", "99.50"]
+    assert rows[0].startswith("| bias_ripple ok_min_pct, vcm 0.885 V")
+
+
+def test_ripple_missing_sample_is_refused(tmp_path):
+    write_ripple(tmp_path, "tt", "0.885", [99.7] * 8)
+    write_ripple(tmp_path, "tt", "0.915", [99.7] * 7)
+    with pytest.raises(TableError):
+        crossings_table.ripple_table(tmp_path, ["tt"])
+
+
+def test_ripple_without_its_figure_is_refused(tmp_path):
+    write_ripple(tmp_path, "tt", "0.885", [99.7] * 8)
+    write_ripple(tmp_path, "tt", "0.915", [99.7] * 8)
+    write_log(tmp_path / "spec/bias_ripple/tt_vcm_0.915_sample_4", "other = 1\n")
+    with pytest.raises(TableError, match="sample 4"):
+        crossings_table.ripple_table(tmp_path, ["tt"])

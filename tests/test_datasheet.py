@@ -104,6 +104,15 @@ figure = "brownout.bad_holds"
 max = 0
 unit = "holds"
 at = {dip = [1.6, 1.5, 1.4]}
+
+[[spec]]
+name = "bias_ok_ripple_vcm"
+figure = "bias_ripple.ok_min_pct"
+min = 90
+unit = "%"
+samples = 2
+corners = ["ss"]
+at = {vdd = 1.7, vcm = [0.885, 0.915]}
 """
 BLOCK = """\
 [[spec]]
@@ -113,6 +122,12 @@ min = 60
 unit = "dB"
 """
 DIPS = ("1.6", "1.5", "1.4")
+RIPPLE = {("0.885", 1): 99.7, ("0.885", 2): 99.6, ("0.915", 1): 99.8, ("0.915", 2): 99.75}
+
+
+def ripple_lines(shares=RIPPLE):
+    return [f"bias_ok_ripple_vcm,ss vcm={vcm} vdd=1.7 sample {sample},{share},%,layout"
+            for (vcm, sample), share in shares.items()]
 
 
 class Git:
@@ -178,7 +193,8 @@ def make_run(tmp_path, bad_holds=((0, 0, 0), (0, 0, 0))):
     write_values(run, "dahsampler", [
         "settling,tt,2.0e-05,%,layout", "settling,ss,2.4e-04,%,layout",
         "model_agreement,tt,0.02,mV,layout", "model_agreement,ss,0.03,mV,layout",
-        *(f"brownout_bad_holds,{corner} dip={dip},{count},holds,layout" for corner in holds for dip, count in zip(DIPS, holds[corner]))])
+        *(f"brownout_bad_holds,{corner} dip={dip},{count},holds,layout" for corner in holds for dip, count in zip(DIPS, holds[corner])),
+        *ripple_lines()])
     write_values(run, "ota", ["ota_gain,tt,71.8,dB,layout", "ota_gain,ss,71.9,dB,layout"])
     for corner in holds:
         for dip, count in zip(DIPS, holds[corner]):
@@ -229,11 +245,11 @@ def test_pass_run_names_its_commands_commit_and_verdict(tmp_path, monkeypatch, s
     text = datasheet.DATASHEET.read_text()
     assert re.search(r"\| ota_gain \(\S+ota.toml\) \|.*\|\n\n" + re.escape(both) + "\n<!-- /rows -->", text)
     assert re.search(r"\| model against transistors, read at 90 ns \|.*\|\n\n" + re.escape(macro) + "\n\n", text)
-    assert re.search(r"\| lowest supply of a valid hold with ready high \|.*\|\n\n" + re.escape(macro) + "\n<!-- /brownout -->", text)
+    assert re.search(r"\| lowest bias_ok under the ripple .*\|\n\n" + re.escape(macro) + "\n<!-- /brownout -->", text)
     assert re.search(r"\| Worst hold slack.*\|\n\n" + re.escape(macro) + "\n<!-- /flow -->", text)
     readme = datasheet.README.read_text()
     assert both in readme
-    assert re.search(r"\| lowest supply of a valid hold with ready high \|.*\|\n\n" + re.escape(macro) + "\n<!-- /brownout -->", readme)
+    assert re.search(r"\| lowest bias_ok under the ripple .*\|\n\n" + re.escape(macro) + "\n<!-- /brownout -->", readme)
 
 
 def test_line_names_each_configuration():
@@ -339,13 +355,15 @@ def test_open_run_marks_exactly_its_pending_rows(tmp_path):
 
     table = datasheet.rows_table(run, configs, pending)
     labels = [line.split(" | ")[0] for line in table.split("\n")[2:]]
-    assert labels == ["| settling", "| model_agreement", "| brownout_bad_holds, missed, pending", f"| ota_gain ({configs[1]})"]
+    assert labels == ["| settling", "| model_agreement", "| brownout_bad_holds, missed, pending", "| bias_ok_ripple_vcm",
+                      f"| ota_gain ({configs[1]})"]
 
 
 def test_pending_row_with_no_value_is_written_blank(tmp_path):
     run, configs = make_run(tmp_path)
     write_values(run, "dahsampler", ["settling,tt,2.0e-05,%,layout", "settling,ss,2.4e-04,%,layout",
-                                     "model_agreement,tt,0.02,mV,layout", "model_agreement,ss,0.03,mV,layout"])
+                                     "model_agreement,tt,0.02,mV,layout", "model_agreement,ss,0.03,mV,layout",
+                                     *ripple_lines()])
     pending = {configs[0]: {"brownout_bad_holds"}, configs[1]: set()}
     table = datasheet.rows_table(run, configs, pending)
     assert "| brownout_bad_holds, pending | at most 0 holds |  |  |  |  | transistors, OTA extracted |" in table
@@ -369,7 +387,7 @@ def test_rows_table_has_a_column_for_every_corner(tmp_path):
     with pytest.raises(DatasheetError, match="settling has no value at ss_rc_low"):
         datasheet.rows_table(run, configs, {config: set() for config in configs})
     (tmp_path / "signoff/dahsampler.toml").write_text((tmp_path / "signoff/dahsampler.toml").read_text()
-                                                      .replace('unit = "%"', 'unit = "%"\ncorners = ["tt", "ss"]'))
+                                                      .replace('unit = "%"', 'unit = "%"\ncorners = ["tt", "ss"]', 1))
     with pytest.raises(DatasheetError, match="model_agreement has no value at ss_rc_low"):
         datasheet.rows_table(run, configs, {config: set() for config in configs})
 
@@ -391,7 +409,7 @@ def test_bad_holds_are_summed_over_the_dip_levels(tmp_path, order):
         "settling,tt,2.0e-05,%,layout", "settling,ss,2.4e-04,%,layout",
         "model_agreement,tt,0.02,mV,layout", "model_agreement,ss,0.03,mV,layout",
         *[f"brownout_bad_holds,{corner} dip={dip},{count},holds,layout" for corner in counts
-          for dip, count in list(zip(DIPS, counts[corner]))[::order]]])
+          for dip, count in list(zip(DIPS, counts[corner]))[::order]], *ripple_lines()])
     table = datasheet.rows_table(run, configs, {config: set() for config in configs})
     assert "| brownout_bad_holds, missed | at most 0 holds | 14 | 5 | 14 | -14 | transistors, OTA extracted |" in table
 
@@ -441,7 +459,33 @@ def test_trip_and_valid_floor_over_the_dip_levels(tmp_path, order):
     values = datasheet.values_of(run, "dahsampler")
     assert datasheet.brownout_table(run, configs[0], values, set()).split("\n")[2:] == [
         "| supply at which bias_ok falls | V | 1.36 | none |",
-        "| lowest supply of a valid hold with ready high | V | 1.47 | 1.55 |"]
+        "| lowest supply of a valid hold with ready high | V | 1.47 | 1.55 |",
+        "| lowest bias_ok under the ripple at 1.7 V, vcm 0.885 and 0.915 V, worst of 2 samples | % of the supply | not run | 99.6 |"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ripple_line_takes_the_worst_vcm_and_sample_in_both_orders(tmp_path, order):
+    run, configs = make_run(tmp_path)
+    shares = {("0.885", 1): 99.7, ("0.885", 2): 99.6, ("0.915", 1): 42.5, ("0.915", 2): 99.75}
+    write_values(run, "dahsampler", ["settling,tt,2.0e-05,%,layout", *ripple_lines(dict(list(shares.items())[::order]))])
+    line = datasheet.ripple_line(configs[0], datasheet.values_of(run, "dahsampler"), set(), ["tt", "ss"])
+    assert line.endswith("| % of the supply | not run | 42.5 |")
+
+
+def test_ripple_line_without_its_values_is_refused_or_pending(tmp_path):
+    run, configs = make_run(tmp_path)
+    write_values(run, "dahsampler", ["settling,tt,2.0e-05,%,layout"])
+    values = datasheet.values_of(run, "dahsampler")
+    with pytest.raises(DatasheetError, match="bias_ok_ripple_vcm has no value at ss"):
+        datasheet.ripple_line(configs[0], values, set(), ["tt", "ss"])
+    assert datasheet.ripple_line(configs[0], values, {"bias_ok_ripple_vcm"}, ["tt", "ss"]).endswith("| not run | pending |")
+
+
+def test_ripple_line_with_a_missing_vcm_is_refused(tmp_path):
+    run, configs = make_run(tmp_path)
+    write_values(run, "dahsampler", ripple_lines({("0.885", 1): 99.7, ("0.885", 2): 99.6}))
+    with pytest.raises(DatasheetError):
+        datasheet.ripple_line(configs[0], datasheet.values_of(run, "dahsampler"), set(), ["tt", "ss"])
 
 
 @pytest.mark.parametrize("printed", [{"trip_v": 1.3, "bad_holds": 0}, {"valid_v": "1.x", "bad_holds": 0},

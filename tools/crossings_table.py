@@ -13,6 +13,8 @@ CONFIG = ROOT / "benches/crossings.toml"
 DOCUMENT = ROOT / "doc/crossings.md"
 SOURCES = ("ip", "benches", "layout", "rtl", "scripts", "signoff", "tools")
 DIP_LEVELS = ("1.6", "1.5", "1.4", "1.3", "1.2")
+VCM_LEVELS = ("0.885", "0.915")
+RIPPLE_SAMPLES = 8
 
 # Bench, figure, decimals, limit as written
 FIGURES = [
@@ -35,6 +37,7 @@ FIGURES = [
     ("wake_twice", "held_second_v", 4, "printed"),
     ("ramp", "sequence_edges", 0, "7 min"),
     ("ramp", "clear_v", 3, "printed"),
+    ("burst", "sleep_ua", 3, "0.5"),
     ("model", "error_mv", 3, "1"),
     ("model", "error_25ns_mv", 3, "printed"),
     ("model", "error_40ns_mv", 3, "printed"),
@@ -109,6 +112,24 @@ def brownout_table(run, names):
     return "\n".join(lines)
 
 
+def ripple_table(run, names):
+    """bias_ok's lowest share of the supply under the ripple, worst over the mismatch samples, per vcm."""
+    lines = ["| Figure | " + " | ".join(names) + " | Limit |", "|---|" + "---|" * len(names) + "---|"]
+    for level in VCM_LEVELS:
+        cells = []
+        for corner in names:
+            values = []
+            for sample in range(1, RIPPLE_SAMPLES + 1):
+                found = printed(run / "spec/bias_ripple" / f"{corner}_vcm_{level}_sample_{sample}")
+                if "ok_min_pct" not in found:
+                    raise TableError(f"bias_ripple at {corner}, vcm {level}, sample {sample}: no ok_min_pct")
+                values.append(found["ok_min_pct"])
+            cells.append(cell(min(values), 2))
+        lines.append(f"| bias_ripple ok_min_pct, vcm {level} V (min over {RIPPLE_SAMPLES} samples) | "
+                     + " | ".join(cells) + " | 90 min |")
+    return "\n".join(lines)
+
+
 def git(*arguments):
     try:
         return subprocess.run(["git", "-C", str(ROOT), *arguments], capture_output=True, check=True,
@@ -139,6 +160,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the crossing tables of doc/crossings.md from make crossings.")
     parser.add_argument("--run", default=str(ROOT / "build/crossings"))
     parser.add_argument("--brownout", default=str(ROOT / "build/crossings_brownout"))
+    parser.add_argument("--ripple", default=str(ROOT / "build/crossings_ripple"))
     parser.add_argument("--commit", default="HEAD", help="commit that make crossings ran on (default HEAD)")
     args = parser.parse_args(argv)
     try:
@@ -148,6 +170,7 @@ def main(argv=None):
         text = fill(text, "crossings", figures_table(Path(args.run), names) + "\n\n" + source, DOCUMENT)
         text = fill(text, "crossings_brownout", brownout_table(Path(args.brownout), names) + "\n\n" + source,
                     DOCUMENT)
+        text = fill(text, "crossings_ripple", ripple_table(Path(args.ripple), names) + "\n\n" + source, DOCUMENT)
     except (TableError, DatasheetError) as error:
         print(f"crossings_table: {error}", file=sys.stderr)
         return 1

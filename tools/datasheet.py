@@ -33,6 +33,7 @@ MODEL_PARAMETERS = [
 READ_POINTS = [(25, "error_25ns_mv"), (40, "error_40ns_mv"), (60, "error_60ns_mv"), (90, "error_mv")]
 AGREEMENT = "model.error_mv"
 BROWNOUT = "brownout.bad_holds"
+RIPPLE_VCM = "bias_ripple.ok_min_pct"
 
 # Counts that add up over a row's conditions
 SUMMED = {BROWNOUT}
@@ -47,6 +48,8 @@ SOURCES = {
     "loop": "transistors, OTA extracted",
     "startup": "transistors, OTA extracted",
     "brownout": "transistors, OTA extracted",
+    "burst": "transistors, OTA extracted",
+    "bias_ripple": "bias block with the OTA as load, OTA extracted",
     "noise": ".noise estimate, OTA extracted",
     "model_loop": "loop block run, OTA extracted",
     "logic": "RTL and kit cell models in Icarus",
@@ -358,7 +361,30 @@ def brownout_table(run, config, values, pending):
         "|---|---|" + "---|" * len(corners),
         "| supply at which bias_ok falls | V | " + " | ".join(trips) + " |",
         "| lowest supply of a valid hold with ready high | V | " + " | ".join(floors) + " |",
+        ripple_line(config, values, pending, corners),
     ])
+
+
+def ripple_line(config, values, pending, corners):
+    """bias_ok's lowest share of the supply under the ripple at the range's low supply, with vcm at
+    both ends of its range: the worst run and sample at each corner where the row runs."""
+    row = row_with(config, RIPPLE_VCM)
+    conditions = conditions_of(row)
+    ranges = dict(conditions[0]) if conditions else {}
+    vcm = [dict(combination).get("vcm") for combination in conditions]
+    label = (f"lowest bias_ok under the ripple at {ranges.get('vdd', 'the corner')} V, vcm {' and '.join(vcm)} V"
+             + (f", worst of {row['samples']} samples" if row.get("samples") else ""))
+    cells = []
+    for corner in corners:
+        if corner not in row_corners(row, corners_of(config)):
+            cells.append("not run")
+        elif row["name"] in pending and row["name"] not in values:
+            cells.append("pending")
+        elif corner not in values.get(row["name"], {}):
+            raise DatasheetError(f"{row['name']} has no value at {corner}")
+        else:
+            cells.append(number(min(corner_values(row, corner, values[row["name"]][corner]))))
+    return f"| {label} | % of the supply | " + " | ".join(cells) + " |"
 
 
 def flow_table(run):

@@ -1,0 +1,43 @@
+dahsampler bias_ok waking from power-down under supply ripple, with vcm moved
+
+* The bias block alone with its load: the OTA on its bias lines, as on the startup bench, and a
+* kit inverter on bias_ok for the sequencer's clear gate. The row's at sets the supply and vcm.
+.param vcm=0.9
+.include ../ip/bias.spice
+.include ../ip/ota.spice
+.options reltol=1e-4 method=gear
+
+* SUPPLY
+* The supply ripple row's 50 mV peak-to-peak 20 MHz square wave, on the bias and its load.
+vsupply vdd 0 pulse({vdd - 0.025} {vdd + 0.025} 0.5n 1n 1n 24n 50n)
+
+* ENABLE
+* bias_en rises at 200 ns through a kit inverter on the same supply.
+venraw en_b 0 pwl(0 {vdd} 199.5n {vdd} 200.5n 0)
+xeninv en_b 0 0 vdd vdd bias_en sky130_fd_sc_hd__inv_1
+
+* HEADROOM REFERENCE
+vvcm vcm_src 0 {vcm}
+rvcm vcm_src vcm 200
+
+* DEVICE UNDER TEST AND LOAD
+xdut vdd 0 bias_en vcm vbn vbp vcasn vcasp vbref bias_ok bias
+vtopp topp 0 0.9
+vtopn topn 0 0.9
+xota vdd 0 topp topn botp botn outp outn vbref vbn vbp vcasn vcasp ota
+rfbp botp outp 1k
+rfbn botn outn 1k
+cloadp outp 0 1.5p
+cloadn outn 0 1.5p
+xclear bias_ok 0 0 vdd vdd clear_b sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save vdd bias_en bias_ok
+tran 0.1n 2.2u 0 0.5n
+wrdata bias_ripple.txt v(vdd) v(bias_en) v(bias_ok)
+.endc
+.end
