@@ -66,9 +66,9 @@ xoc top vcasp hfold vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 nf=2 ad=1.81 as=3.6
 xol top vbn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.61 as=0.61 pd=4.78 ps=4.78                 $ with the divider, about 0.9 of xoc's current
 
 * HEADROOM COMPARATOR
-* bias_ok falls once top falls under about 1.55 times vcm (1.40 V). At ff and 105 C the supply is
-* then about 1.61 V, above the 1.57 V where a 1.15 V output first holds 0.1 % low, and 63 mV under
-* the ripple row's trough at 1.7 V; at the other corners 1.54 to 1.58 V. The divider is three
+* bias_ok falls once top falls under about 1.56 times vcm (1.41 V). At ff and 105 C the supply is
+* then about 1.62 V, above the 1.57 V where a 1.15 V output first holds 0.1 % low, and 50 mV under
+* the ripple row's trough at 1.7 V; at the other corners 1.55 to 1.59 V. The divider is three
 * units over five and a quarter, its bottom piece of 0.13 unit shorted by xhyst while bias_ok is
 * low, which raises the return threshold by about 25 mV, so the clear can't chatter on a slow
 * supply. The comparator's devices are long and its tail is 16 uA, for an offset of a few
@@ -81,7 +81,7 @@ xrd5 rd4 rd5 vss sky130_fd_pr__res_high_po w=0.35 l=80
 xrd6 rd5 rd6 vss sky130_fd_pr__res_high_po w=0.35 l=80
 xrd7 rd6 rd7 vss sky130_fd_pr__res_high_po w=0.35 l=80
 xrd8 rd7 rd8 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrd9 rd8 rdh vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrd9 rd8 rdh vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrdh rdh vss vss sky130_fd_pr__res_high_po w=0.35 l=10.4
 xhyst rdh not_ok vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcp1 cmp_o tap ctail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ lvt leaves the tail room at ss and -40 C
