@@ -7,8 +7,7 @@ plan and the specification (S1 and S2). The first landing was then read as a net
 outside CI (R11 to R16), and the changed plan was read once more (R17 to R21). The landing of the
 whole specification was read and run outside CI with the OTA extracted (R22 to R27), and the plan
 beyond the specification was read (R30 and R31 here, the rest with the parts they cover). The
-brown-out landing was read and run outside CI (R33 and R34 here, R40 and R41 with the parts they
-cover). The table gives
+brown-out landing was read and run outside CI (R33, R34, R40 and R41). The table gives
 the failing case, its severity, the fix, and the test or run that covers it. "Not yet covered"
 means the covering part is not built.
 
@@ -278,3 +277,32 @@ means the covering part is not built.
      - ss_rc_low is a locked corner of ``signoff/ota.limits.toml`` too.
      - ``ota_gain`` in ``signoff/ota.toml`` at five corners, 72.52 dB at ss_rc_low in the
        clean-clone CI of 49d7b7b
+   * - R40
+     - The current after a burst. With the clock running and en high for 2.2 us, the macro drew
+       up to 3.9 uA 0.2 to 0.8 us after en fell and came back to its sleep current only after
+       about 20 us: in power-down the headroom comparator's output cmp_o stayed low and recharged
+       by leakage, so the lvt device xco drove xpd10's clamp on room_ok. supply_sleep is read
+       before the first wake and can't see it.
+     - major
+     - cmp_o and cmp_d are pulled to the supply while bias_en is low, so no device drives a
+       power-down clamp. A row of the project's own reads the current 1 to 2 us after en falls,
+       at most 0.5 uA, on a short deck of its own (``benches/burst.sp``).
+     - ``supply_sleep_after_burst`` at every corner: the landed circuit drew 1.48 uA (tt),
+       0.75 uA (ss) and 5.60 uA (ff_cold) in design runs of the burst bench, 0.043 to 0.086 uA
+       after the fix
+   * - R41
+     - The trip at ff and 105 C sat 30 mV under the ripple's trough at 1.7 V with 15 mV of
+       hysteresis above, and moved 1.61 times as far as vcm, so with vcm a little high bias_ok
+       stayed low; the hold failure it tracks moves about one for one. vcm's own range is
+       0.9 V ± 15 mV.
+     - major
+     - vcm's range is stated in the datasheet. The OTA's output gets 50 mV more headroom at ff
+       (the PMOS cascode diode leaves the sources a quarter of their saturation voltage spare in
+       place of 0.6), so holds first fail at 1.57 V there in place of 1.62 V; the comparator's
+       offset is halved; the trip sits at 1.62 V at ff. The trip still compares with a ratio of
+       vcm (1.53 times at ff), because the three one-for-one designs tried either could not hold
+       the failure at tt and the trough at ff with one level, or multiplied the replica's and the
+       comparator's offsets several times; they are recorded in ``doc/design_notes.md``.
+     - ``bias_ok_ripple_vcm`` (ff, 1.7 V, vcm 0.885 and 0.915 V, 8 samples): the landed circuit
+       lost bias_ok in 2 of 8 samples at 0.915 V in a design run, the new one in none up to
+       0.925 V; ``brownout_bad_holds`` at every corner

@@ -28,7 +28,7 @@ and every bench simulates it from its extracted layout.
 
 | Block | File | Content |
 |---|---|---|
-| bias | `ip/bias.spice` | constant-gm core on res_high_po, start-up branch cut off by bias_en, bias_ok from a supply-headroom sense and from a replica of the OTA output stage compared with vcm, cascode bias, a copy of an OTA half as the sink replica for vbref, rails pulled in power-down |
+| bias | `ip/bias.spice` | constant-gm core on res_high_po, start-up branch cut off by bias_en, bias_ok from a supply-headroom sense and from a replica of the OTA output stage compared with vcm, every node of it held off in power-down, cascode bias, a copy of an OTA half as the sink replica for vbref, rails pulled in power-down |
 | ota | `ip/ota.spice`, drawn by `layout/ota.py` | folded cascode with an nfet_01v8_lvt pair, PMOS sources and cascodes, NMOS cascodes and sinks driven by ctrl, the two 2 pF sampling capacitors and a 600 fF differential hold load |
 | cmfb | `ip/cmfb.spice` | sense capacitors Cc (600 fF) and refresh capacitors Cr (150 fF), lvt switches, reset and power-down switches, 600 fF decoupling on vbref |
 | sha | `ip/sha.spice` | input, top-plate, flip and output-short transmission gates |
@@ -43,7 +43,7 @@ sequencer. Clock low is the sampling phase (ph1) and clock high the hold phase (
 | vdd, vss | supply | 1.7 to 1.9 V |
 | inp, inn | input | differential input, ±0.5 V around 0.9 V |
 | outp, outn | output | held differential output, 1 pF a side |
-| vcm | input | output common-mode reference, 0.9 V |
+| vcm | input | output common-mode reference, 0.9 V ± 15 mV |
 | vcmi | input | top-plate common mode, 0.9 V |
 | clk | input | 5 MHz sampling clock |
 | en | input | enable; low powers the macro down |
@@ -64,57 +64,62 @@ from .noise.
 <!-- rows -->
 | Row | Limit | tt | ss | ff | ff_cold | ss_rc_low | Worst | Margin | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| settling | at most 0.1 % | 2.39e-05 | 2.22e-04 | 9.76e-06 | 2.10e-05 | 3.75e-05 | 2.22e-04 | 0.09978 | transistors, OTA extracted |
-| ota_gain | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 72.52 | 69.18 | 9.178 | transistors, OTA extracted |
-| phase_margin_dm | at least 55 deg | 85.14 | 82.23 | 86.31 | 84.77 | 80.24 | 80.24 | 25.24 | transistors, OTA extracted |
-| phase_margin_cm | at least 45 deg | 95.33 | 94.73 | 97.35 | 95.03 | 96.73 | 94.73 | 49.73 | transistors, OTA extracted |
-| output_cm | at most 30 mV | 0.7558 | 0.9561 | 3.946 | 3.639 | 6.206 | 6.206 | 23.79 | transistors, OTA extracted |
-| supply_ripple | at most 0.5 mV | 0.07339 (4.87e-03) | 0.0953 (5.62e-03) |  |  |  | 0.0953 | 0.4047 | transistors, OTA extracted |
+| settling | at most 0.1 % | 2.23e-05 | 1.83e-05 | 1.42e-05 | 7.15e-06 | 2.12e-06 | 2.23e-05 | 0.09998 | transistors, OTA extracted |
+| ota_gain | at least 60 dB | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 | 66.44 | 6.437 | transistors, OTA extracted |
+| phase_margin_dm | at least 55 deg | 82.8 | 79.5 | 84.6 | 81.68 | 77.16 | 77.16 | 22.16 | transistors, OTA extracted |
+| phase_margin_cm | at least 45 deg | 95.14 | 94.54 | 97.04 | 94.87 | 96.27 | 94.54 | 49.54 | transistors, OTA extracted |
+| output_cm | at most 30 mV | 0.1727 | 0.247 | 3.143 | 3.944 | 5.12 | 5.12 | 24.88 | transistors, OTA extracted |
+| supply_ripple | at most 0.5 mV | 0.08491 (6.16e-03) | 0.0992 (6.29e-03) |  |  |  | 0.0992 | 0.4008 | transistors, OTA extracted |
 | wake_ready | at most 2000 ns | 1595.5 | 1595.7 | 1395.4 | 1595.4 | 1595.7 | 1595.7 | 404.3 | transistors, OTA extracted |
 | wake_first_sample | at most 2000 ns | 1685.0 | 1685.0 | 1485.0 | 1685.0 | 1685.0 | 1685.0 | 315.0 | transistors, OTA extracted |
-| wake_first_error | at most 0.1 % | 8.96e-05 | 9.69e-06 | 1.37e-04 | 1.49e-05 | 2.88e-05 | 1.37e-04 | 0.09986 | transistors, OTA extracted |
-| supply_active | at most 1 mA | 0.5791 |  |  |  |  | 0.5791 | 0.4209 | transistors, OTA extracted |
-| supply_sleep | at most 2 uA |  |  | 0.07613 |  |  | 0.07613 | 1.924 | transistors, OTA extracted |
-| function_typical | at most 5 mV | 0.1702 |  |  |  |  | 0.1702 | 4.83 | transistors, OTA extracted |
-| function | at most 5 mV | 0.1702 | 0.1669 | 0.2682 | 0.1602 | 0.1676 | 0.2682 | 4.732 | transistors, OTA extracted |
-| bias_startup | at most 600 ns | 188.7 | 275.9 | 136.9 | 186.1 | 201.8 | 275.9 | 324.1 | transistors, OTA extracted |
-| model_agreement | at most 1 mV | 0.02502 | 0.02238 | 0.03827 | 0.0183 | 0.02806 | 0.03827 | 0.9617 | model against transistors, OTA extracted |
+| wake_first_error | at most 0.1 % | 3.98e-05 | 1.97e-04 | 1.15e-04 | 6.71e-06 | 8.33e-05 | 1.97e-04 | 0.0998 | transistors, OTA extracted |
+| supply_active | at most 1 mA | 0.5972 |  |  |  |  | 0.5972 | 0.4028 | transistors, OTA extracted |
+| supply_sleep | at most 2 uA |  |  | 0.06897 |  |  | 0.06897 | 1.931 | transistors, OTA extracted |
+| function_typical | at most 5 mV | 0.2508 |  |  |  |  | 0.2508 | 4.749 | transistors, OTA extracted |
+| function | at most 5 mV | 0.2508 | 0.2633 | 0.3326 | 0.2251 | 0.2647 | 0.3326 | 4.667 | transistors, OTA extracted |
+| bias_startup | at most 600 ns | 203.9 | 310.2 | 138.9 | 209.1 | 225.5 | 310.2 | 289.8 | transistors, OTA extracted |
+| model_agreement | at most 1 mV | 0.02181 | 0.02207 | 0.0312 | 0.01639 | 0.02551 | 0.0312 | 0.9688 | model against transistors, OTA extracted |
 | logic_bench | at most 0 | 0 |  |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
 | flow_violations | at most 0 | 0 |  |  |  |  | 0 | 0 | routed layout, OpenSTA |
 | flow_setup_slack | at least 0 ns | 77 |  |  |  |  | 77 | 77 | routed layout, OpenSTA |
 | flow_hold_slack | at least 0 ns | 0.2034 |  |  |  |  | 0.2034 | 0.2034 | routed layout, OpenSTA |
-| sndr (stretch) | at least 62 dB | 69.81 |  |  |  |  | 69.81 | 7.811 | model |
-| noise (stretch) | at most 150 uV | 113.7 | 93.26 | 138.2 | 103.4 | 106.9 | 138.2 | 11.79 | .noise estimate, OTA extracted |
-| hold_error_mismatch | at most 5 mV | 2.176 (0.5792) | 2.191 (0.5884) |  |  | 2.177 (0.5816) | 2.191 | 2.809 | transistors, OTA extracted |
-| output_cm_mismatch | at most 30 mV | 5.192 (1.665) | 5.349 (1.727) | 8.079 (3.034) | 9.676 (3.483) | 10.8 (3.901) | 10.8 | 19.2 | transistors, OTA extracted |
+| sndr (stretch) | at least 62 dB | 69.86 |  |  |  |  | 69.86 | 7.86 | model |
+| noise (stretch) | at most 150 uV | 113.0 | 92.57 | 137.4 | 103.1 | 106.2 | 137.4 | 12.62 | .noise estimate, OTA extracted |
+| hold_error_mismatch | at most 5 mV | 3.729 (1.025) | 3.718 (1.025) |  |  | 3.771 (1.03) | 3.771 | 1.229 | transistors, OTA extracted |
+| output_cm_mismatch | at most 30 mV | 3.473 (1.136) | 3.534 (1.097) | 6.871 (2.455) | 7.005 (2.096) | 8.931 (2.59) | 8.931 | 21.07 | transistors, OTA extracted |
 | supply_dip_sequence | at least 7 edges | 7 | 7 | 7 | 7 | 7 | 7 | 0 | transistors, OTA extracted |
-| bias_ok_ripple | at least 90 % | 99.83 (2.16e-03) | 99.79 (3.36e-03) |  |  |  | 99.79 | 9.791 | transistors, OTA extracted |
+| bias_ok_ripple | at least 90 % | 99.83 (2.13e-03) | 99.79 (3.20e-03) |  |  |  | 99.79 | 9.792 | transistors, OTA extracted |
+| bias_ok_ripple_vcm | at least 90 % |  |  | 99.77 (1.49e-03) |  |  | 99.77 | 9.774 | bias block with the OTA as load, OTA extracted |
+| supply_sleep_after_burst | at most 0.5 uA | 0.04921 | 0.04294 | 0.07913 | 0.05156 | 0.04342 | 0.07913 | 0.4209 | transistors, OTA extracted |
 | brownout_bad_holds | at most 0 holds | 0 | 0 | 0 | 0 | 0 | 0 | 0 | transistors, OTA extracted |
-| model_gain | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 72.52 | 69.18 | 9.178 | loop block run, OTA extracted |
-| ota_gain (signoff/ota.toml) | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 72.52 | 69.18 | 9.178 | transistors, OTA extracted |
+| model_gain | at least 60 dB | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 | 66.44 | 6.437 | loop block run, OTA extracted |
+| ota_gain (signoff/ota.toml) | at least 60 dB | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 | 66.44 | 6.437 | transistors, OTA extracted |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) and `signoff run signoff/ota.toml` (SIGNOFF PASS) on commit 49d7b7b0c12a.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) and `signoff run signoff/ota.toml` (SIGNOFF PASS) on commit a954bccd925c.
 <!-- /rows -->
 
 In a brown-out with en high, bias_ok falls before the OTA's top output runs out of headroom, so
 ready falls with it and returns only after a whole wake. The brownout bench dips the supply to
 1.6, 1.5, 1.4, 1.3 and 1.2 V for 2 us. The table gives, per corner over those dips, the highest
 supply at which bias_ok fell and the lowest supply at which a hold read with ready high was within
-0.1 % of the last hold before the dip.
+0.1 % of the last hold before the dip, and the lowest bias_ok of the row bias_ok_ripple_vcm: the
+bias woken under the ripple at 1.7 V with vcm at either end of its range of 0.9 V ± 15 mV.
 
 <!-- brownout -->
 | Figure | Unit | tt | ss | ff | ff_cold | ss_rc_low |
 |---|---|---|---|---|---|---|
-| supply at which bias_ok falls | V | 1.608 | 1.578 | 1.645 | 1.611 | 1.606 |
-| lowest supply of a valid hold with ready high | V | 1.605 | 1.582 | 1.663 | 1.605 | 1.605 |
+| supply at which bias_ok falls | V | 1.571 | 1.548 | 1.614 | 1.6 | 1.575 |
+| lowest supply of a valid hold with ready high | V | 1.566 | 1.544 | 1.605 | 1.584 | 1.582 |
+| lowest bias_ok under the ripple at 1.7 V, vcm 0.885 and 0.915 V, worst of 8 samples | % of the supply | not run | not run | 99.77 | not run | not run |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 49d7b7b0c12a.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit a954bccd925c.
 <!-- /brownout -->
 
 The project's own rows are the two mismatch rows, supply_dip_sequence, bias_ok_ripple,
-brownout_bad_holds and model_gain, which holds the gain that the model derives to the
-specification's 60 dB. The mismatch rows read the first holds after the common-mode reset on a
+bias_ok_ripple_vcm, supply_sleep_after_burst (the current 1 to 2 us after en falls, after a
+burst, on `benches/burst.sp`), brownout_bad_holds and model_gain, which holds the gain that the
+model derives to the specification's 60 dB. The mismatch rows read the first holds after the common-mode reset on a
 deck of their own (`benches/match.sp`), whose input is the sim bench's up to those holds and then
 full scale each way, because the reset's residue and the full-scale levels set their worst case.
 model_gain reads the model's derivation from its loop block run alone (bench model_loop). All six
@@ -149,7 +154,9 @@ make test                      # measurement tests, then signoff run on every co
 ```
 
 `make loop`, `make psrr`, `make match` (with its 8 mismatch samples), `make startup`, `make noise`,
-`make ramp` and `make brownout` (at its five dip levels) run the other benches the same way, and `make layout-png` renders the layout picture. CORNER and TEMP default to tt and 27.
+`make ramp`, `make burst` (the current right after a burst), `make brownout` (at its five dip
+levels) and `make bias_ripple` (the bias woken under the ripple at 1.7 V, vcm at either end of its
+range) run the other benches the same way, and `make layout-png` renders the layout picture. CORNER and TEMP default to tt and 27.
 Every simulation target builds the GDS first, because the benches simulate the drawn OTA.
 
 A clean-clone `.ci/run` of commit 49d7b7b, the run of the results table, took 20.3 minutes and

@@ -25,44 +25,47 @@ comes closest to the supply.
 <!-- crossings -->
 | Figure | tt | ff_hot_low_rc_low | ff_hot_low_rc_high | ss_hot | ff_cold_low | ss_hot_high | Limit |
 |---|---|---|---|---|---|---|---|
-| startup start_ns | 188.7 | 153.9 | 192.7 | 187.0 | 219.9 | 179.3 | 600 |
-| startup stop_v | 1.611 | 1.653 | 1.617 | 1.614 | 1.617 | 1.613 | printed |
-| loop gain_db | 71.83 | 67.93 | 68.91 | 69.90 | 71.64 | 71.04 | 60 min |
-| loop pm_dm_deg | 85.1 | 85.4 | 86.5 | 85.6 | 83.5 | 86.4 | 55 min |
-| loop pm_cm_deg | 95.3 | 97.3 | 94.7 | 96.0 | 95.1 | 95.9 | 45 min |
-| loop gain_swing_db | 70.51 | 56.94 | 65.81 | 64.99 | 70.56 | 68.76 | printed |
-| sim settle_pct | 2.4e-05 | 3.7e-05 | 1.2e-04 | 5.1e-06 | 5.2e-06 | 2.9e-05 | 0.1 |
-| sim hold_error_mv | 0.169 | 0.411 | 0.250 | 0.236 | 0.183 | 0.182 | 5 |
-| sim vocm_err_mv | 0.75 | 3.29 | 4.08 | 5.95 | 4.11 | 6.07 | 30 |
-| sim idd_ma | 0.579 | 0.880 | 0.558 | 0.604 | 0.537 | 0.629 | 1 at tt |
-| wake sleep_ua | 0.033 | 0.064 | 0.064 | 0.034 | 0.031 | 0.039 | 2 at ff |
-| wake ready_ns | 1595.5 | 1395.4 | 1395.4 | 1395.6 | 1595.5 | 1395.5 | 2000 |
-| wake first_ns | 1685 | 1485 | 1485 | 1485 | 1685 | 1485 | 2000 |
-| wake first_error_pct | 3.4e-06 | 2.8e-04 | 2.1e-05 | 7.2e-05 | 1.2e-04 | 6.8e-05 | 0.1 |
-| wake_twice ready_first_ns | 1595.5 | 1395.4 | 1395.4 | 1395.6 | 1595.5 | 1395.5 | 2000 |
-| wake_twice ready_second_ns | 1395.5 | 1395.4 | 1595.4 | 1595.6 | 1595.5 | 1395.5 | 2000 |
-| wake_twice held_second_v | 0.3999 | 0.3997 | 0.3998 | 0.3998 | 0.3999 | 0.3999 | printed |
+| startup start_ns | 203.9 | 175.9 | 224.7 | 215.1 | 251.0 | 180.0 | 600 |
+| startup stop_v | 1.582 | 1.624 | 1.584 | 1.584 | 1.592 | 1.584 | printed |
+| loop gain_db | 68.03 | 65.15 | 66.16 | 65.95 | 68.02 | 67.19 | 60 min |
+| loop pm_dm_deg | 82.8 | 83.7 | 84.9 | 83.9 | 80.4 | 84.7 | 55 min |
+| loop pm_cm_deg | 95.1 | 97.0 | 94.6 | 95.7 | 95.0 | 95.7 | 45 min |
+| loop gain_swing_db | 67.02 | 60.63 | 64.25 | 63.40 | 67.14 | 65.57 | printed |
+| sim settle_pct | 2.2e-05 | 2.8e-05 | 1.7e-04 | 5.7e-05 | 3.9e-05 | 1.9e-05 | 0.1 |
+| sim hold_error_mv | 0.251 | 0.411 | 0.315 | 0.328 | 0.261 | 0.270 | 5 |
+| sim vocm_err_mv | 0.17 | 2.42 | 4.49 | 4.97 | 4.45 | 5.16 | 30 |
+| sim idd_ma | 0.597 | 0.908 | 0.576 | 0.622 | 0.555 | 0.648 | 1 at tt |
+| wake sleep_ua | 0.034 | 0.057 | 0.057 | 0.033 | 0.031 | 0.039 | 2 at ff |
+| wake ready_ns | 1595.5 | 1395.4 | 1595.4 | 1595.6 | 1595.5 | 1395.5 | 2000 |
+| wake first_ns | 1685 | 1485 | 1685 | 1685 | 1685 | 1485 | 2000 |
+| wake first_error_pct | 4.0e-05 | 6.0e-04 | 3.6e-04 | 8.6e-05 | 3.7e-04 | 2.4e-04 | 0.1 |
+| wake_twice ready_first_ns | 1595.5 | 1395.4 | 1595.4 | 1595.6 | 1595.5 | 1395.5 | 2000 |
+| wake_twice ready_second_ns | 1595.5 | 1395.4 | 1595.4 | 1595.6 | 1595.5 | 1395.5 | 2000 |
+| wake_twice held_second_v | 0.3998 | 0.3997 | 0.3998 | 0.3997 | 0.3998 | 0.3998 | printed |
 | ramp sequence_edges | 7 | 7 | 7 | 7 | 7 | 7 | 7 min |
-| ramp clear_v | 1.658 | 1.690 | 1.660 | 1.660 | 1.661 | 1.664 | printed |
-| model error_mv | 0.023 | 0.017 | 0.025 | 0.016 | 0.029 | 0.019 | 1 |
-| model error_25ns_mv | 0.337 | 0.015 | 3.106 | 2.262 | 0.176 | 1.060 | printed |
-| model error_40ns_mv | 0.024 | 0.018 | 0.019 | 0.019 | 0.031 | 0.021 | printed |
-| model gain_db | 71.83 | 67.93 | 68.91 | 69.90 | 71.64 | 71.04 | 60 min |
-| model cm_offset_mv | 0.08 | 2.09 | -4.06 | 5.12 | -4.71 | 5.41 | printed |
-| model sndr_db | 69.8 | 68.0 | 69.2 | 69.1 | 70.6 | 69.1 | 62 min at tt |
+| ramp clear_v | 1.649 | 1.680 | 1.649 | 1.650 | 1.654 | 1.658 | printed |
+| burst sleep_ua | 0.049 | 0.068 | 0.068 | 0.044 | 0.046 | 0.049 | 0.5 |
+| model error_mv | 0.022 | 0.029 | 0.027 | 0.021 | 0.029 | 0.016 | 1 |
+| model error_25ns_mv | 0.423 | 0.042 | 5.575 | 4.840 | 0.958 | 1.982 | printed |
+| model error_40ns_mv | 0.021 | 0.028 | 0.028 | 0.036 | 0.032 | 0.021 | printed |
+| model gain_db | 68.03 | 65.15 | 66.16 | 65.95 | 68.02 | 67.19 | 60 min |
+| model cm_offset_mv | -0.02 | 1.90 | -4.08 | 4.83 | -4.69 | 5.15 | printed |
+| model sndr_db | 69.9 | 68.2 | 69.3 | 69.1 | 70.7 | 69.1 | 62 min at tt |
 
-From `make crossings` on commit a4d2ca9ad886. Its circuits, benches and configurations are the same at 9a669c931ffe.
+From `make crossings` on commit a954bccd925c.
 <!-- /crossings -->
 
 Nothing broke. The closest case is fast and hot at 1.7 V with low R and C. There bias_ok fell at
-1.653 V on the startup bench's slow fall, 47 mV under the supply and 22 mV under the lowest supply
-of the ripple row, and it came back at 1.690 V on the ramp bench's return. The OTA's gain with the
-outputs 0.25 V apart a side is 56.9 dB there, because its top output is close to the end of its
-headroom, yet the held error stays at 0.41 mV and the settling at 3.7e-5 %. bias_ok now waits for
-the headroom replica, so at tt and ff_cold_low the first wake took one clock more than at the
-other crossings (1595.5 ns). The model bench's agreement at 25 ns reaches 3.1 mV at the hot
-crossings with high R and C, where the transistors are still slewing, and it is within 0.031 mV
-from 40 ns on everywhere.
+1.624 V on the startup bench's slow fall, 76 mV under the supply and 51 mV under the lowest supply
+of the ripple row, and it came back at 1.680 V on the ramp bench's return. The OTA's gain with the
+outputs 0.25 V apart a side is 60.6 dB there (56.9 dB before the cascode bias gave the output more
+headroom), because its top output is close to the end of its headroom, yet the held error stays at
+0.41 mV and the settling at 2.8e-5 %. bias_ok waits for the headroom replica, and it rose before
+the wake bench's clock edge at 1.5 us only at ff_hot_low_rc_low and ss_hot_high, so the first wake
+took 1395.5 ns there and one clock more, 1595.5 ns, at the other crossings, against 2000 ns. The model
+bench's agreement at 25 ns reaches 5.6 mV at the hot crossings with high R and C, where the
+transistors are still slewing, and it is within 0.036 mV from 40 ns on everywhere. The current
+1 to 2 us after a burst is at most 0.068 uA.
 
 ## Brown-out
 
@@ -75,15 +78,35 @@ ready high was within 0.1 % of the last hold before the dip.
 | Figure | tt | ff_hot_low_rc_low | ff_hot_low_rc_high | ss_hot | ff_cold_low | ss_hot_high | Limit |
 |---|---|---|---|---|---|---|---|
 | brownout bad_holds (sum over the levels) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| brownout trip_v (max over the levels) | 1.608 | 1.653 | 1.617 | 1.613 | 1.618 | 1.604 | printed |
-| brownout valid_v (min over the levels) | 1.605 | 1.661 | 1.605 | 1.605 | 1.605 | 1.605 | printed |
+| brownout trip_v (max over the levels) | 1.571 | 1.625 | 1.576 | 1.578 | 1.600 | 1.566 | printed |
+| brownout valid_v (min over the levels) | 1.566 | 1.605 | 1.582 | 1.582 | 1.583 | 1.584 | printed |
 
-From `make crossings` on commit a4d2ca9ad886. Its circuits, benches and configurations are the same at 9a669c931ffe.
+From `make crossings` on commit a954bccd925c.
 <!-- /crossings_brownout -->
 
-No hold with ready high was more than 0.1 % off at any crossing. The trip spans 1.60 to 1.65 V over
+No hold with ready high was more than 0.1 % off at any crossing. The trip spans 1.57 to 1.63 V over
 the crossings and follows the locked corners' range, highest at ff and 105 C with low R and C,
 where the OTA's output loses its headroom first.
+
+## bias_ok under the ripple against vcm
+
+The bias_ripple bench ran at each crossing's own supply with vcm at both ends of its range
+(`signoff sim benches/crossings.toml bias_ripple --at vcm=0.885,0.915 --samples 8`), over 8
+fixed-seed mismatch samples. The figure is the lowest bias_ok from 800 ns after the bias wakes
+under the 50 mV ripple, as a share of the supply, worst of the samples. Mismatch samples run at the
+typical corner unless the corners are named, so the first run of `make crossings` gave these at tt
+alone; the table is from its third command run again with the crossings named, as the Makefile now
+does. bias_ok rose and stayed up in every run; the lowest figures are the ripple's own edges on
+bias_ok's driver.
+
+<!-- crossings_ripple -->
+| Figure | tt | ff_hot_low_rc_low | ff_hot_low_rc_high | ss_hot | ff_cold_low | ss_hot_high | Limit |
+|---|---|---|---|---|---|---|---|
+| bias_ripple ok_min_pct, vcm 0.885 V (min over 8 samples) | 99.80 | 99.77 | 99.77 | 99.73 | 99.79 | 99.80 | 90 min |
+| bias_ripple ok_min_pct, vcm 0.915 V (min over 8 samples) | 99.80 | 99.77 | 99.77 | 99.73 | 99.79 | 99.80 | 90 min |
+
+From `make crossings` on commit a954bccd925c.
+<!-- /crossings_ripple -->
 
 ## Second wake and supply dip
 

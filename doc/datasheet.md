@@ -14,7 +14,7 @@ bursts the macro sleeps with the clock running, and on en it wakes in a fixed nu
 | vdd, vss | supply | 1.7 to 1.9 V, shared by the analog blocks, the clock generator and the sequencer |
 | inp, inn | input | differential input, ±0.5 V around 0.9 V |
 | outp, outn | output | held differential output, for 1 pF a side |
-| vcm | input | output common-mode reference, 0.9 V |
+| vcm | input | output common-mode reference, 0.9 V ± 15 mV |
 | vcmi | input | common mode of the OTA inputs while sampling, 0.9 V |
 | clk | input | 5 MHz sampling clock, low to sample and high to hold |
 | en | input | enable, asynchronous to clk; low powers the macro down |
@@ -28,12 +28,18 @@ bursts the macro sleeps with the clock running, and on en it wakes in a fixed nu
 | Temperature | -40 to 105 C |
 | Clock | 5 MHz, 50 % duty cycle |
 | Input | ±0.5 V differential around 0.9 V, from up to 500 ohm a side |
-| vcm and vcmi | 0.9 V, from up to 200 ohm |
+| vcm | 0.9 V ± 15 mV, from up to 200 ohm |
+| vcmi | 0.9 V, from up to 200 ohm |
 | Load | 1 pF a side to vss |
 | Read point | 90 ns after the rising clock edge |
 
 The benches feed every input through these impedances with 1 ns edges, and drive clk and en
 through a kit inverter.
+
+vcm's range is 0.9 V ± 15 mV because the output common mode follows vcm one for one: the
+specification holds the output common mode within 30 mV of 0.9 V, and the plan gives the macro's
+own errors half of that. bias_ok's trip moves with vcm too (see Brown-out), and the row
+bias_ok_ripple_vcm holds it at both ends of the range.
 
 ## Operation
 
@@ -60,7 +66,9 @@ Counted in rising clock edges from there:
 | 7 | ready rises, and this hold is the first valid sample |
 
 At 5 MHz, ready comes about 1.4 us after en and the first valid sample is read about 1.49 us
-after en. en low clears the sequencer at once and powers every block down. A supply dip that stops
+after en. en low clears the sequencer at once and powers every block down. Every node that a
+power-down clamp holds is driven to its off level at once, so 1 to 2 us after en falls the macro
+draws its sleep current again (row supply_sleep_after_burst). A supply dip that stops
 the bias drops bias_ok, which clears the sequencer as en does, and the whole sequence runs again
 once the supply returns.
 
@@ -68,21 +76,31 @@ once the supply returns.
 
 ready high means that the hold being read is valid, also when the supply dips below its range with
 en high. The bias block holds a quarter-scale copy of the OTA's output stage on the OTA's own bias
-lines and compares its headroom with vcm through a resistor ratio. bias_ok falls, with about 15 mV
+lines and compares its headroom with vcm through a resistor ratio. bias_ok falls, with about 25 mV
 of hysteresis, at a supply a little above the one at which a 1.15 V output would first hold 0.1 %
 low, and clears the sequencer, so ready falls and returns only after a whole wake sequence once the
-supply is back. The brownout bench holds a full-scale input and dips the supply to 1.6, 1.5, 1.4,
-1.3 and 1.2 V for 2 us, with a 1 us fall and a 1 us return. The table gives, per corner over those
-runs, the highest supply at which bias_ok fell and the lowest supply at which a hold read with
-ready high was within 0.1 % of the last hold before the dip.
+supply is back. The brownout bench holds a full-scale input, with vcm at 0.9 V, and dips the supply
+to 1.6, 1.5, 1.4, 1.3 and 1.2 V for 2 us, with a 1 us fall and a 1 us return. The table gives, per
+corner over those runs, the highest supply at which bias_ok fell and the lowest supply at which a
+hold read with ready high was within 0.1 % of the last hold before the dip.
+
+The window is narrowest at ff and 105 C. There, on a slow fall and with vcm at 0.9 V, a 1.15 V
+output first holds 0.1 % low at 1.57 V, bias_ok falls at 1.62 V, and the ripple row's trough at the
+lowest supply is 1.675 V. The failure moves 1.06 times as far as vcm, and the trip, which compares
+with a ratio of vcm, 1.5 times as far, so at the ends of vcm's range the trip is 1.60 V (0.885 V)
+and 1.65 V (0.915 V). The last line of the table is the row bias_ok_ripple_vcm: the bias woken from
+power-down under the ripple at 1.7 V, with vcm at both ends of its range, over 8 mismatch samples.
+The slow-fall figures of this paragraph are from design runs outside CI on the circuits of a954bcc,
+recorded in the design notes.
 
 <!-- brownout -->
 | Figure | Unit | tt | ss | ff | ff_cold | ss_rc_low |
 |---|---|---|---|---|---|---|
-| supply at which bias_ok falls | V | 1.608 | 1.578 | 1.645 | 1.611 | 1.606 |
-| lowest supply of a valid hold with ready high | V | 1.605 | 1.582 | 1.663 | 1.605 | 1.605 |
+| supply at which bias_ok falls | V | 1.571 | 1.548 | 1.614 | 1.6 | 1.575 |
+| lowest supply of a valid hold with ready high | V | 1.566 | 1.544 | 1.605 | 1.584 | 1.582 |
+| lowest bias_ok under the ripple at 1.7 V, vcm 0.885 and 0.915 V, worst of 8 samples | % of the supply | not run | not run | 99.77 | not run | not run |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 49d7b7b0c12a.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit a954bccd925c.
 <!-- /brownout -->
 
 ![Supply dip to 1.5 V at ff: supply, bias_ok, ready and the error of each hold](plot_brownout.png)
@@ -109,37 +127,39 @@ and sndr, are met at every corner where they are held.
 <!-- rows -->
 | Row | Limit | tt | ss | ff | ff_cold | ss_rc_low | Worst | Margin | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| settling | at most 0.1 % | 2.39e-05 | 2.22e-04 | 9.76e-06 | 2.10e-05 | 3.75e-05 | 2.22e-04 | 0.09978 | transistors, OTA extracted |
-| ota_gain | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 72.52 | 69.18 | 9.178 | transistors, OTA extracted |
-| phase_margin_dm | at least 55 deg | 85.14 | 82.23 | 86.31 | 84.77 | 80.24 | 80.24 | 25.24 | transistors, OTA extracted |
-| phase_margin_cm | at least 45 deg | 95.33 | 94.73 | 97.35 | 95.03 | 96.73 | 94.73 | 49.73 | transistors, OTA extracted |
-| output_cm | at most 30 mV | 0.7558 | 0.9561 | 3.946 | 3.639 | 6.206 | 6.206 | 23.79 | transistors, OTA extracted |
-| supply_ripple | at most 0.5 mV | 0.07339 (4.87e-03) | 0.0953 (5.62e-03) |  |  |  | 0.0953 | 0.4047 | transistors, OTA extracted |
+| settling | at most 0.1 % | 2.23e-05 | 1.83e-05 | 1.42e-05 | 7.15e-06 | 2.12e-06 | 2.23e-05 | 0.09998 | transistors, OTA extracted |
+| ota_gain | at least 60 dB | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 | 66.44 | 6.437 | transistors, OTA extracted |
+| phase_margin_dm | at least 55 deg | 82.8 | 79.5 | 84.6 | 81.68 | 77.16 | 77.16 | 22.16 | transistors, OTA extracted |
+| phase_margin_cm | at least 45 deg | 95.14 | 94.54 | 97.04 | 94.87 | 96.27 | 94.54 | 49.54 | transistors, OTA extracted |
+| output_cm | at most 30 mV | 0.1727 | 0.247 | 3.143 | 3.944 | 5.12 | 5.12 | 24.88 | transistors, OTA extracted |
+| supply_ripple | at most 0.5 mV | 0.08491 (6.16e-03) | 0.0992 (6.29e-03) |  |  |  | 0.0992 | 0.4008 | transistors, OTA extracted |
 | wake_ready | at most 2000 ns | 1595.5 | 1595.7 | 1395.4 | 1595.4 | 1595.7 | 1595.7 | 404.3 | transistors, OTA extracted |
 | wake_first_sample | at most 2000 ns | 1685.0 | 1685.0 | 1485.0 | 1685.0 | 1685.0 | 1685.0 | 315.0 | transistors, OTA extracted |
-| wake_first_error | at most 0.1 % | 8.96e-05 | 9.69e-06 | 1.37e-04 | 1.49e-05 | 2.88e-05 | 1.37e-04 | 0.09986 | transistors, OTA extracted |
-| supply_active | at most 1 mA | 0.5791 |  |  |  |  | 0.5791 | 0.4209 | transistors, OTA extracted |
-| supply_sleep | at most 2 uA |  |  | 0.07613 |  |  | 0.07613 | 1.924 | transistors, OTA extracted |
-| function_typical | at most 5 mV | 0.1702 |  |  |  |  | 0.1702 | 4.83 | transistors, OTA extracted |
-| function | at most 5 mV | 0.1702 | 0.1669 | 0.2682 | 0.1602 | 0.1676 | 0.2682 | 4.732 | transistors, OTA extracted |
-| bias_startup | at most 600 ns | 188.7 | 275.9 | 136.9 | 186.1 | 201.8 | 275.9 | 324.1 | transistors, OTA extracted |
-| model_agreement | at most 1 mV | 0.02502 | 0.02238 | 0.03827 | 0.0183 | 0.02806 | 0.03827 | 0.9617 | model against transistors, OTA extracted |
+| wake_first_error | at most 0.1 % | 3.98e-05 | 1.97e-04 | 1.15e-04 | 6.71e-06 | 8.33e-05 | 1.97e-04 | 0.0998 | transistors, OTA extracted |
+| supply_active | at most 1 mA | 0.5972 |  |  |  |  | 0.5972 | 0.4028 | transistors, OTA extracted |
+| supply_sleep | at most 2 uA |  |  | 0.06897 |  |  | 0.06897 | 1.931 | transistors, OTA extracted |
+| function_typical | at most 5 mV | 0.2508 |  |  |  |  | 0.2508 | 4.749 | transistors, OTA extracted |
+| function | at most 5 mV | 0.2508 | 0.2633 | 0.3326 | 0.2251 | 0.2647 | 0.3326 | 4.667 | transistors, OTA extracted |
+| bias_startup | at most 600 ns | 203.9 | 310.2 | 138.9 | 209.1 | 225.5 | 310.2 | 289.8 | transistors, OTA extracted |
+| model_agreement | at most 1 mV | 0.02181 | 0.02207 | 0.0312 | 0.01639 | 0.02551 | 0.0312 | 0.9688 | model against transistors, OTA extracted |
 | logic_bench | at most 0 | 0 |  |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
 | flow_violations | at most 0 | 0 |  |  |  |  | 0 | 0 | routed layout, OpenSTA |
 | flow_setup_slack | at least 0 ns | 77 |  |  |  |  | 77 | 77 | routed layout, OpenSTA |
 | flow_hold_slack | at least 0 ns | 0.2034 |  |  |  |  | 0.2034 | 0.2034 | routed layout, OpenSTA |
-| sndr (stretch) | at least 62 dB | 69.81 |  |  |  |  | 69.81 | 7.811 | model |
-| noise (stretch) | at most 150 uV | 113.7 | 93.26 | 138.2 | 103.4 | 106.9 | 138.2 | 11.79 | .noise estimate, OTA extracted |
-| hold_error_mismatch | at most 5 mV | 2.176 (0.5792) | 2.191 (0.5884) |  |  | 2.177 (0.5816) | 2.191 | 2.809 | transistors, OTA extracted |
-| output_cm_mismatch | at most 30 mV | 5.192 (1.665) | 5.349 (1.727) | 8.079 (3.034) | 9.676 (3.483) | 10.8 (3.901) | 10.8 | 19.2 | transistors, OTA extracted |
+| sndr (stretch) | at least 62 dB | 69.86 |  |  |  |  | 69.86 | 7.86 | model |
+| noise (stretch) | at most 150 uV | 113.0 | 92.57 | 137.4 | 103.1 | 106.2 | 137.4 | 12.62 | .noise estimate, OTA extracted |
+| hold_error_mismatch | at most 5 mV | 3.729 (1.025) | 3.718 (1.025) |  |  | 3.771 (1.03) | 3.771 | 1.229 | transistors, OTA extracted |
+| output_cm_mismatch | at most 30 mV | 3.473 (1.136) | 3.534 (1.097) | 6.871 (2.455) | 7.005 (2.096) | 8.931 (2.59) | 8.931 | 21.07 | transistors, OTA extracted |
 | supply_dip_sequence | at least 7 edges | 7 | 7 | 7 | 7 | 7 | 7 | 0 | transistors, OTA extracted |
-| bias_ok_ripple | at least 90 % | 99.83 (2.16e-03) | 99.79 (3.36e-03) |  |  |  | 99.79 | 9.791 | transistors, OTA extracted |
+| bias_ok_ripple | at least 90 % | 99.83 (2.13e-03) | 99.79 (3.20e-03) |  |  |  | 99.79 | 9.792 | transistors, OTA extracted |
+| bias_ok_ripple_vcm | at least 90 % |  |  | 99.77 (1.49e-03) |  |  | 99.77 | 9.774 | bias block with the OTA as load, OTA extracted |
+| supply_sleep_after_burst | at most 0.5 uA | 0.04921 | 0.04294 | 0.07913 | 0.05156 | 0.04342 | 0.07913 | 0.4209 | transistors, OTA extracted |
 | brownout_bad_holds | at most 0 holds | 0 | 0 | 0 | 0 | 0 | 0 | 0 | transistors, OTA extracted |
-| model_gain | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 72.52 | 69.18 | 9.178 | loop block run, OTA extracted |
-| ota_gain (signoff/ota.toml) | at least 60 dB | 71.83 | 71.93 | 69.18 | 72.09 | 72.52 | 69.18 | 9.178 | transistors, OTA extracted |
+| model_gain | at least 60 dB | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 | 66.44 | 6.437 | loop block run, OTA extracted |
+| ota_gain (signoff/ota.toml) | at least 60 dB | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 | 66.44 | 6.437 | transistors, OTA extracted |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) and `signoff run signoff/ota.toml` (SIGNOFF PASS) on commit 49d7b7b0c12a.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) and `signoff run signoff/ota.toml` (SIGNOFF PASS) on commit a954bccd925c.
 <!-- /rows -->
 
 The corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, high R and C), ff (1.9 V, 105 C, low R and C),
@@ -170,20 +190,20 @@ OTA shows there without the transistor ramp.
 <!-- model -->
 | Parameter | Unit | tt | ss | ff | ff_cold | ss_rc_low |
 |---|---|---|---|---|---|---|
-| gain A0 | dB | 71.83 | 71.93 | 69.18 | 72.09 | 72.52 |
-| gain at 0.5 V differential | dB | 70.51 | 71.02 | 65.44 | 71.38 | 71.09 |
-| feedback factor β |  | 0.9013 | 0.9109 | 0.8893 | 0.888 | 0.8884 |
-| loop unity-gain frequency | MHz | 75.08 | 55 | 104.2 | 94.06 | 94.74 |
-| differential slew rate | V/us | 40.89 | 24.83 | 70.32 | 46.2 | 47.71 |
-| differential output offset | mV | -1.47e-04 | -4.64e-03 | -3.89e-04 | -7.96e-05 | -5.23e-04 |
-| output common-mode offset | mV | 0.08117 | 0.3502 | 2.715 | -4.224 | 3.906 |
-| input-referred noise | uV rms | 113.7 | 93.26 | 138.2 | 103.4 | 106.9 |
-| model against transistors, read at 25 ns | mV | 0.2148 | 17.23 | 0.04194 | 0.3007 | 0.6516 |
-| model against transistors, read at 40 ns | mV | 0.02531 | 0.3398 | 0.03734 | 0.01921 | 0.03193 |
-| model against transistors, read at 60 ns | mV | 0.02544 | 0.02696 | 0.03801 | 0.01837 | 0.02872 |
-| model against transistors, read at 90 ns | mV | 0.02502 | 0.02238 | 0.03827 | 0.0183 | 0.02806 |
+| gain A0 | dB | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 |
+| gain at 0.5 V differential | dB | 67.02 | 66.52 | 63.67 | 68.09 | 66.65 |
+| feedback factor β |  | 0.9016 | 0.9112 | 0.8896 | 0.8882 | 0.8888 |
+| loop unity-gain frequency | MHz | 70.87 | 50.85 | 99.55 | 88.28 | 87.51 |
+| differential slew rate | V/us | 39.1 | 23.11 | 68.41 | 43.88 | 44.99 |
+| differential output offset | mV | -1.39e-04 | -4.63e-03 | -3.74e-04 | -7.54e-05 | -5.06e-04 |
+| output common-mode offset | mV | -0.02077 | 0.2121 | 2.53 | -4.191 | 3.658 |
+| input-referred noise | uV rms | 113.0 | 92.57 | 137.4 | 103.1 | 106.2 |
+| model against transistors, read at 25 ns | mV | 0.4228 | 24.45 | 0.03201 | 0.7426 | 1.326 |
+| model against transistors, read at 40 ns | mV | 0.02101 | 0.5174 | 0.03003 | 0.0174 | 0.03316 |
+| model against transistors, read at 60 ns | mV | 0.02161 | 0.0275 | 0.03087 | 0.01631 | 0.0256 |
+| model against transistors, read at 90 ns | mV | 0.02181 | 0.02207 | 0.0312 | 0.01639 | 0.02551 |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 49d7b7b0c12a.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit a954bccd925c.
 
 The model is within 1 mV of the transistors at every corner from the 40 ns read point on.
 <!-- /model -->
@@ -210,7 +230,7 @@ at each corner alone.
 | Worst setup slack, slow and fast, 5 % derate | 76.995 ns |
 | Worst hold slack, slow and fast, 5 % derate | 0.203 ns |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 49d7b7b0c12a.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit a954bccd925c.
 <!-- /flow -->
 
 The violations are the detailed router's remaining DRC count, the antenna check of the final

@@ -209,11 +209,87 @@ start-up file, with the OTA extracted and the other blocks on their schematics. 
   post script found no settled current. It was the trapezoidal rule, and the deck now integrates
   with gear as the macro decks do.
 
-The trip spans only 1.57 to 1.65 V over the corners while the failure spans under 1.35 to 1.62 V,
-so the replica follows the failure much less than the failure moves. It suffices because the
-level comes from vcm through a ratio of matched units, and the comparator's offset is a few
-millivolts. At ff with 105 C the trip keeps about 20 mV from the failure on a slow fall and from
-the ripple row's lowest supply (1.675 V) at 1.7 V.
+In the circuit that landed with the brown-out work, the trip spanned only 1.57 to 1.65 V over the
+corners while the failure spanned under 1.35 to 1.62 V, so the replica follows the failure much
+less than the failure moves. It sufficed because the level comes from vcm through a ratio of
+matched units. At ff with 105 C the trip kept about 20 mV from the failure on a slow fall and from
+the ripple row's lowest supply (1.675 V) at 1.7 V; the next section widens that window.
+
+## bias_ok's margins
+
+Two places where the headroom replica cost the macro inside its ranges: the current right after a
+burst, and a trip at ff and 105 C that a vcm a few millivolts high pushed over the ripple's trough.
+The design runs below were outside CI, on the circuits of 1cc7d03 and the variants named, with the
+OTA extracted and the sign-off's ngspice start-up file: the new burst and bias_ripple benches
+through `signoff sim`, a scratch deck of the bias with the OTA as load whose supply falls from 1.95
+to 1.35 V at 0.1 V/us and returns (the trip and return supplies), and a scratch deck of the core
+with a full-scale input whose supply falls at 0.1 V/us from the corner's own (the supply at which a
+hold first reads 0.1 % off the hold at the corner's supply, vcm at 0.9 V unless named).
+
+- **Current after a burst.** The burst bench (en high for 2.2 us, the current averaged 1 to 2 us
+  after en falls) gave 1.48 uA at tt, 0.75 uA at ss, 0.086 uA at ff, 5.60 uA at ff_cold and
+  0.36 uA at ss_rc_low on the landed circuit, against 0.5 uA. In power-down the comparator's
+  output cmp_o was left low and recharged by leakage alone, so the lvt device xco drove xpd10's
+  clamp on room_ok. Two switches now hold cmp_o and cmp_d at the supply while bias_en is low:
+  0.043 to 0.086 uA at every corner, as before the first wake. No other node that a clamp holds
+  has a device that can drive it: pg, vbp and vcasp are pulled up, so the replica's source,
+  cascode and the core's PMOS are off, and headroom, top, room_ok and start are pulled down.
+- **bias_ok against vcm on the landed circuit.** The bias_ripple bench at ff with 1.7 V kept
+  bias_ok up at both ends of vcm's range without mismatch, and over 8 samples at vcm 0.915 V two
+  samples (6 and 7) never raised it. On the slow fall at ff a 1.15 V output first held 0.1 % low at
+  1.620 V and bias_ok fell at 1.653 V, returning at 1.675 V, at the trough. Over 8 samples its
+  trip spread from 1.641 to 1.675 V and its return to 1.697 V.
+- **Output headroom at ff and 105 C.** With the outputs forced to 1.15 and 0.65 V at 1.7 V, the
+  OTA's PMOS sources kept 0.55 to 0.62 times their saturation voltage spare at every corner (at ff
+  0.367 V against 0.235 V), which the cascode needs more. The PMOS cascode diode xmpc went from
+  1.5 to 2.5 um, leaving about a quarter: holds first read 0.1 % low at 1.570 V at ff in place of
+  1.620 V, 1.446 V at tt in place of 1.466 V, and at 1.339 V (ss), 1.337 V (ss_rc_low) and 1.309 V
+  (ff_cold). The gain fell from 71.8 to 68.0 dB at tt and from 69.2 to 66.4 dB at ff, the gain with
+  the outputs 0.25 V apart a side at ff from 65.4 to 63.7 dB, against the 60 dB row. Diodes of 3
+  and 3.5 um took the failure at ff to 1.559 and 1.553 V but raised the replica's trip by 7 and
+  14 mV with it, for 4 mV of window at most, at more gain, so 2.5 um stayed.
+- **A trip one for one with vcm, three attempts.** The failure moves 1.06 times as far as vcm
+  (1.554, 1.570 and 1.586 V at vcm 0.885, 0.9 and 0.915 V, at ff), the trip that compares with a
+  ratio of vcm about 1.5 times.
+  1. A fixed level from the bias current through a resistor (top against vcm plus I R). The level
+     that the trip needs above vcm and the replica's headroom is 0.39 V at tt and 0.48 V at ff
+     (1.2 times), while the constant-gm current times a resistor of the same kind grows 1.38 times
+     (81 and 112 mV across the core's resistor), because about 0.2 V of the needed level is the
+     output's swing, which no bias current holds. Fitted under the trough at ff, such a trip sits
+     under the failure at tt. This attempt is arithmetic on the measured figures, not a run.
+  2. The replica's headroom multiplied (vdd - vcm against G (vdd - top), a divider from vdd to vcm
+     on the comparator's other input). It moves exactly one for one, and G of about 3.3 fits tt
+     and ff alike, but every offset of the replica and the comparator is multiplied by G too: over
+     11 samples at ff the trip spread from 1.545 to 1.683 V about a nominal 1.610 V, and with a
+     replica without its fold branch (G of 5) 8 samples spread from 1.482 to 1.644 V.
+  3. Mostly one for one, with 0.2 times vcm for the swing and the rest from the replica's load
+     current or a stack of vbn sinks through a resistor. The load that the level shift puts on the
+     replica moves its headroom with vcm, so the measured slope was 1.33 to 1.40 in place of 1.2,
+     and the current's mismatch spread 12 samples at ff from 1.552 to 1.648 V.
+  The trip keeps its ratio of vcm, now 1.53 times at ff (1.601, 1.624 and 1.647 V at vcm 0.885,
+  0.9 and 0.915 V), and the window is widened at its two ends instead: the output's headroom
+  above, and the trip's offset below.
+- **The trip's offset.** With the mismatch of all but one group of devices removed (a large mult
+  on their kit devices, which only scales the mismatch term), 8 samples at ff moved the trip by up
+  to 16 mV through the comparator, 13 mV through the bias core and its mirrors, 7 mV through the
+  replica and 3 mV through the divider. The comparator's pair and mirror are now twice as wide
+  and twice as long, which halved its part, with its tail raised from 4 to 16 uA for its delay.
+  On the brownout bench's falls of 0.3 to 0.7 V/us the trip at ff now lags the slow-fall trip by
+  10 to 28 mV, where the landed comparator lagged by 8 to 21 mV. Sixteen times the area lagged a
+  0.1 V/us fall by 15 mV even with the 16 uA tail, where the landed comparator lagged by 3 mV.
+- **Trip placed in the window.** The divider's bottom is now five and a quarter units, which puts
+  the slow-fall trip at 1.624 V at ff with 27 mV of hysteresis, and 1.582 V (tt), 1.553 V (ss),
+  1.592 V (ff_cold) and 1.580 V (ss_rc_low). On the brownout bench's faster falls the trip at ff
+  was 1.596 to 1.614 V, 26 mV or more above the failure, and no hold with ready high was more
+  than 0.1 % off at any corner or level. The bias_ripple bench at ff with 1.7 V kept bias_ok up in
+  all 8 samples with vcm at 0.915 and 0.925 V, and lost it in some at 0.935 V. An earlier setting
+  5.38 units long put the trip 12 mV lower. Its fastest-fall trip at ff (1.584 V), moved by the
+  slope to vcm 0.885 V, is about 7 mV above the failure there, against 40 mV under the trough at
+  0.915 V, so the trip was raised.
+- **Scratch decks without the start-up file.** The first scratch runs were made in folders
+  without the sign-off's ngspice start-up file (ngbehavior=hsa), and gave a bias current 4 %
+  higher and trips 30 to 90 mV away from the same circuit's. Every figure above is from runs with
+  it.
 
 ## Benches
 
@@ -426,8 +502,11 @@ and the worst brown-out hold by at most 0.0016 % against its 0.1 % threshold.
 
 - **Held error over mismatch.** The input pair alone is about 1.4 mV sigma, and a 30-seed
   operating-point estimate gives 1.5 mV for the whole OTA. The worst of the 8 fixed seeds was
-  2.2 mV at tt, ss and ss_rc_low in the clean-clone CI of 49d7b7b, but design runs with other device lists, and so
-  other draws, reached 4.4 mV at ss against 5 mV. A larger pair is not the cure, because its
+  2.2 mV at tt, ss and ss_rc_low in the clean-clone CI of 49d7b7b, and 3.7 to 3.8 mV at the same
+  corners in the CI of a954bcc, whose bias block has three devices more and so draws other samples:
+  its third sample reads 3.73 mV at tt, and 3.71 mV with the same device list and the old cascode
+  diode (design run of the match bench at tt), where that seed read 1.86 mV before. Design runs with
+  other device lists reached 4.4 mV at ss against 5 mV. A larger pair is not the cure, because its
   capacitance lowers the feedback factor.
 - **Slew under its budget.** The model bench's step run gives a differential slew rate of 25 V/us
   at ss and 41 V/us at tt, with the OTA extracted, against the 70 V/us (35 V/us a side) that the
