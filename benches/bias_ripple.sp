@@ -5,7 +5,8 @@ dahsampler bias_ok waking from power-down under supply ripple, with vcm moved
 .param vcm=0.9
 .include ../ip/bias.spice
 .include ../ip/ota.spice
-.options reltol=1e-4 method=gear
+* KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
+.options reltol=1e-4 method=gear klu
 
 * SUPPLY
 * The supply ripple row's 50 mV peak-to-peak 20 MHz square wave, on the bias and its load.

@@ -2,7 +2,8 @@ dahsampler brown-out: holds and ready through a supply dip with en high
 
 .include ../ip/dahsampler_core.spice
 .include ../ip/dahsampler.spice
-.options reltol=1e-4 method=gear
+* KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
+.options reltol=1e-4 method=gear klu
 
 * DIP LEVEL
 * The row's at sets dip for each run, and 1.3 V serves a run without it.

@@ -1,7 +1,8 @@
 dahsampler core with its enables from the bench, offset and slew holds
 
 .include ../ip/dahsampler_core.spice
-.options reltol=1e-4 method=gear
+* KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
+.options reltol=1e-4 method=gear klu
 
 * SUPPLIES
 vsupply vdd 0 {vdd}

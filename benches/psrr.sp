@@ -6,7 +6,8 @@ dahsampler held error under a 20 MHz supply square wave
 .param ripple=0
 .param ripple_delay=0.5n
 .include ../ip/dahsampler_core.spice
-.options reltol=1e-4 method=gear
+* KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
+.options reltol=1e-4 method=gear klu
 
 * RIPPLED SUPPLY
 vsupply vdd 0 pulse({vdd - ripple / 2} {vdd + ripple / 2} {ripple_delay} 1n 1n 24n 50n)

@@ -5,7 +5,8 @@ dahsampler supply ramp and dip with en high
 
 * The bench reads clock edges, ready and bias_ok's return alone, so it runs at ngspice's default
 * relative tolerance in place of the macro decks' 1e-4.
-.options reltol=1e-3 method=gear
+* KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
+.options reltol=1e-3 method=gear klu
 
 * SUPPLIES
 * Ramp from 0 at 100 ns to the corner's supply at 1.1 us, fall to 0.9 V from 3 us to 3.1 us, hold

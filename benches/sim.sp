@@ -2,7 +2,8 @@ dahsampler whole macro from enable, steps and levels
 
 .include ../ip/dahsampler_core.spice
 .include ../ip/dahsampler.spice
-.options reltol=1e-4 method=gear
+* KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
+.options reltol=1e-4 method=gear klu
 
 * SUPPLIES
 * Only the macro hangs on vsupply, so its current is the macro's alone.

@@ -16,7 +16,8 @@ dahsampler bias start-up from power-down and from a supply ramp, and bias_ok on 
 
 * The trapezoidal rule rang on the supply current by 1.5 % at ss once the headroom replica was
 * added, with every node steady, so this deck integrates with gear as the macro decks do.
-.options method=gear
+* KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
+.options method=gear klu
 
 * SUPPLIES
 vbiasdd vdd_bias 0 pwl(0 {ramp_mode ? 0 : vdd} {t_ramp} {ramp_mode ? 0 : vdd} {t_range} {ramp_mode ? 1.7 : vdd} {t_range + (vdd - 1.7) / ramp_rate + 1p} {vdd} {t_fall} {vdd} {t_fall + (vdd - 0.6) / fall_rate} {fall_mode ? 0.6 : vdd})
