@@ -6,7 +6,11 @@ count as closed, the shortest bench of each block was run once outside CI at the
 supply and temperature ranges allow, with passives against transistors. The configuration is
 `benches/crossings.toml` and the command is `make crossings`. The tables below are written by
 `tools/crossings_table.py` from one run of `make crossings`, with the OTA simulated from its
-extracted layout and the other blocks from their schematics. No mismatch was drawn in these runs.
+extracted layout and the other blocks from their schematics. No mismatch was drawn in these runs
+but the bias_ripple bench's. The runs were made on a954bcc, before the transient decks moved from
+SPARSE to KLU; in the sign-off that change moved the held values and the output common mode by at
+most 3.1 uV and the currents by at most 0.3 nA, and no count or time, as the design notes record
+under "Sign-off time".
 
 | Corner | Devices | Supply | Temperature | R and C |
 |---|---|---|---|---|

@@ -100,7 +100,7 @@ recorded in the design notes.
 | lowest supply of a valid hold with ready high | V | 1.566 | 1.544 | 1.605 | 1.584 | 1.582 |
 | lowest bias_ok under the ripple at 1.7 V, vcm 0.885 and 0.915 V, worst of 8 samples | % of the supply | not run | not run | 99.77 | not run | not run |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit a954bccd925c.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 95b77dd0d490.
 <!-- /brownout -->
 
 ![Supply dip to 1.5 V at ff: supply, bias_ok, ready and the error of each hold](plot_brownout.png)
@@ -127,21 +127,21 @@ and sndr, are met at every corner where they are held.
 <!-- rows -->
 | Row | Limit | tt | ss | ff | ff_cold | ss_rc_low | Worst | Margin | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| settling | at most 0.1 % | 2.23e-05 | 1.83e-05 | 1.42e-05 | 7.15e-06 | 2.12e-06 | 2.23e-05 | 0.09998 | transistors, OTA extracted |
+| settling | at most 0.1 % | 2.24e-05 | 1.86e-05 | 1.41e-05 | 7.11e-06 | 2.01e-06 | 2.24e-05 | 0.09998 | transistors, OTA extracted |
 | ota_gain | at least 60 dB | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 | 66.44 | 6.437 | transistors, OTA extracted |
 | phase_margin_dm | at least 55 deg | 82.8 | 79.5 | 84.6 | 81.68 | 77.16 | 77.16 | 22.16 | transistors, OTA extracted |
 | phase_margin_cm | at least 45 deg | 95.14 | 94.54 | 97.04 | 94.87 | 96.27 | 94.54 | 49.54 | transistors, OTA extracted |
-| output_cm | at most 30 mV | 0.1727 | 0.247 | 3.143 | 3.944 | 5.12 | 5.12 | 24.88 | transistors, OTA extracted |
+| output_cm | at most 30 mV | 0.1729 | 0.2467 | 3.143 | 3.944 | 5.121 | 5.121 | 24.88 | transistors, OTA extracted |
 | supply_ripple | at most 0.5 mV | 0.08491 (6.16e-03) | 0.0992 (6.29e-03) |  |  |  | 0.0992 | 0.4008 | transistors, OTA extracted |
 | wake_ready | at most 2000 ns | 1595.5 | 1595.7 | 1395.4 | 1595.4 | 1595.7 | 1595.7 | 404.3 | transistors, OTA extracted |
 | wake_first_sample | at most 2000 ns | 1685.0 | 1685.0 | 1485.0 | 1685.0 | 1685.0 | 1685.0 | 315.0 | transistors, OTA extracted |
-| wake_first_error | at most 0.1 % | 3.98e-05 | 1.97e-04 | 1.15e-04 | 6.71e-06 | 8.33e-05 | 1.97e-04 | 0.0998 | transistors, OTA extracted |
+| wake_first_error | at most 0.1 % | 1.89e-05 | 2.07e-04 | 1.40e-04 | 6.73e-06 | 1.31e-04 | 2.07e-04 | 0.09979 | transistors, OTA extracted |
 | supply_active | at most 1 mA | 0.5972 |  |  |  |  | 0.5972 | 0.4028 | transistors, OTA extracted |
 | supply_sleep | at most 2 uA |  |  | 0.06897 |  |  | 0.06897 | 1.931 | transistors, OTA extracted |
-| function_typical | at most 5 mV | 0.2508 |  |  |  |  | 0.2508 | 4.749 | transistors, OTA extracted |
-| function | at most 5 mV | 0.2508 | 0.2633 | 0.3326 | 0.2251 | 0.2647 | 0.3326 | 4.667 | transistors, OTA extracted |
+| function_typical | at most 5 mV | 0.251 |  |  |  |  | 0.251 | 4.749 | transistors, OTA extracted |
+| function | at most 5 mV | 0.251 | 0.2627 | 0.3327 | 0.2245 | 0.2656 | 0.3327 | 4.667 | transistors, OTA extracted |
 | bias_startup | at most 600 ns | 203.9 | 310.2 | 138.9 | 209.1 | 225.5 | 310.2 | 289.8 | transistors, OTA extracted |
-| model_agreement | at most 1 mV | 0.02181 | 0.02207 | 0.0312 | 0.01639 | 0.02551 | 0.0312 | 0.9688 | model against transistors, OTA extracted |
+| model_agreement | at most 1 mV | 0.02182 | 0.02207 | 0.03115 | 0.01639 | 0.02551 | 0.03115 | 0.9688 | model against transistors, OTA extracted |
 | logic_bench | at most 0 | 0 |  |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
 | flow_violations | at most 0 | 0 |  |  |  |  | 0 | 0 | routed layout, OpenSTA |
@@ -150,16 +150,16 @@ and sndr, are met at every corner where they are held.
 | sndr (stretch) | at least 62 dB | 69.86 |  |  |  |  | 69.86 | 7.86 | model |
 | noise (stretch) | at most 150 uV | 113.0 | 92.57 | 137.4 | 103.1 | 106.2 | 137.4 | 12.62 | .noise estimate, OTA extracted |
 | hold_error_mismatch | at most 5 mV | 3.729 (1.025) | 3.718 (1.025) |  |  | 3.771 (1.03) | 3.771 | 1.229 | transistors, OTA extracted |
-| output_cm_mismatch | at most 30 mV | 3.473 (1.136) | 3.534 (1.097) | 6.871 (2.455) | 7.005 (2.096) | 8.931 (2.59) | 8.931 | 21.07 | transistors, OTA extracted |
+| output_cm_mismatch | at most 30 mV | 3.473 (1.136) | 3.534 (1.097) | 6.871 (2.455) | 7.004 (2.096) | 8.931 (2.59) | 8.931 | 21.07 | transistors, OTA extracted |
 | supply_dip_sequence | at least 7 edges | 7 | 7 | 7 | 7 | 7 | 7 | 0 | transistors, OTA extracted |
 | bias_ok_ripple | at least 90 % | 99.83 (2.13e-03) | 99.79 (3.20e-03) |  |  |  | 99.79 | 9.792 | transistors, OTA extracted |
 | bias_ok_ripple_vcm | at least 90 % |  |  | 99.77 (1.49e-03) |  |  | 99.77 | 9.774 | bias block with the OTA as load, OTA extracted |
-| supply_sleep_after_burst | at most 0.5 uA | 0.04921 | 0.04294 | 0.07913 | 0.05156 | 0.04342 | 0.07913 | 0.4209 | transistors, OTA extracted |
+| supply_sleep_after_burst | at most 0.5 uA | 0.04921 | 0.04311 | 0.07898 | 0.05156 | 0.04373 | 0.07898 | 0.421 | transistors, OTA extracted |
 | brownout_bad_holds | at most 0 holds | 0 | 0 | 0 | 0 | 0 | 0 | 0 | transistors, OTA extracted |
 | model_gain | at least 60 dB | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 | 66.44 | 6.437 | loop block run, OTA extracted |
 | ota_gain (signoff/ota.toml) | at least 60 dB | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 | 66.44 | 6.437 | transistors, OTA extracted |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) and `signoff run signoff/ota.toml` (SIGNOFF PASS) on commit a954bccd925c.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) and `signoff run signoff/ota.toml` (SIGNOFF PASS) on commit 95b77dd0d490.
 <!-- /rows -->
 
 The corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, high R and C), ff (1.9 V, 105 C, low R and C),
@@ -198,12 +198,12 @@ OTA shows there without the transistor ramp.
 | differential output offset | mV | -1.39e-04 | -4.63e-03 | -3.74e-04 | -7.54e-05 | -5.06e-04 |
 | output common-mode offset | mV | -0.02077 | 0.2121 | 2.53 | -4.191 | 3.658 |
 | input-referred noise | uV rms | 113.0 | 92.57 | 137.4 | 103.1 | 106.2 |
-| model against transistors, read at 25 ns | mV | 0.4228 | 24.45 | 0.03201 | 0.7426 | 1.326 |
-| model against transistors, read at 40 ns | mV | 0.02101 | 0.5174 | 0.03003 | 0.0174 | 0.03316 |
-| model against transistors, read at 60 ns | mV | 0.02161 | 0.0275 | 0.03087 | 0.01631 | 0.0256 |
-| model against transistors, read at 90 ns | mV | 0.02181 | 0.02207 | 0.0312 | 0.01639 | 0.02551 |
+| model against transistors, read at 25 ns | mV | 0.4228 | 24.45 | 0.03197 | 0.7426 | 1.326 |
+| model against transistors, read at 40 ns | mV | 0.02101 | 0.5231 | 0.02998 | 0.0174 | 0.03316 |
+| model against transistors, read at 60 ns | mV | 0.02162 | 0.0275 | 0.03082 | 0.01631 | 0.0256 |
+| model against transistors, read at 90 ns | mV | 0.02182 | 0.02207 | 0.03115 | 0.01639 | 0.02551 |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit a954bccd925c.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 95b77dd0d490.
 
 The model is within 1 mV of the transistors at every corner from the 40 ns read point on.
 <!-- /model -->
@@ -230,7 +230,7 @@ at each corner alone.
 | Worst setup slack, slow and fast, 5 % derate | 76.995 ns |
 | Worst hold slack, slow and fast, 5 % derate | 0.203 ns |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit a954bccd925c.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 95b77dd0d490.
 <!-- /flow -->
 
 The violations are the detailed router's remaining DRC count, the antenna check of the final

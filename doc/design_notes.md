@@ -498,6 +498,102 @@ bench's edge counts and the brown-out counts did not move. Of the printed figure
 supply on the ramp bench moved by at most 0.7 mV, the brown-out trip supplies by at most 0.07 mV,
 and the worst brown-out hold by at most 0.0016 % against its 0.1 % threshold.
 
+### With the rows of bias_ok's margins
+
+The clean-clone CI of c3e4e14, the circuits of bias_ok's margins with their two rows, took
+26.7 minutes and 165 CPU minutes, and again 24.3 minutes and 152 CPU minutes (SIGNOFF PASS in
+both), over two thirds of the 225 CPU minutes that R33 set against. The two new benches took
+5.7 CPU minutes of it (burst 4.0, bias_ripple 1.7). Every other bench took 10 to 45 % longer than
+in the CI of 1cc7d03, yet the same decks alone, one after the other, ran as fast with the new bias
+block as with the landed one (design runs: the sim bench at tt in 66 s against 67 s, the brownout
+bench at ss with a dip to 1.4 V in 91 s against 98 s, and the match bench's 8 samples at tt in 62 s
+against 69 s), so the rest is the machine's own speed under eight runs at once, which varies.
+
+The transient decks now solve with KLU in place of SPARSE 1.3. The same four runs of that CI, four
+at a time before and after, took 23 % less time (match), 18 % (brownout), 10 % (psrr) and 28 %
+(ramp), and a lone sim run at tt 18 % less, with every figure of their post scripts the same but
+the worst brown-out hold (0.02295 % against 0.02312 %) and the sim bench's hold error (0.25076 mV
+against 0.25105 mV). The noise bench keeps SPARSE, because KLU breaks .noise, and the loop bench's
+.ac runs are short. The clean-clone CI of 95b77dd took 21.2 minutes and 134 CPU minutes (59 % of
+225), with 977 s of rows and 239 s of faults:
+
+<!-- times_klu -->
+| Bench | Runs | Simulated a run (us) | Run time (min) | Share |
+|---|---|---|---|---|
+| brownout | 25 | 8.00 | 37.2 | 28 % |
+| match | 40 | 3.25 | 31.7 | 23 % |
+| psrr | 16 | 6.00 | 20.3 | 15 % |
+| model | 5 | 8.50 | 11.8 | 9 % |
+| ramp, fault fault_power_on_clear | 5 | 8.00 | 7.2 | 5 % |
+| sim | 5 | 6.25 | 6.5 | 5 % |
+| wake | 5 | 4.80 | 4.8 | 4 % |
+| ramp | 5 | 8.00 | 3.8 | 3 % |
+| burst | 5 | 4.60 | 3.4 | 3 % |
+| bias_ripple | 16 | 2.20 | 1.8 | 1 % |
+| startup | 5 | 20.50 | 1.3 | 1 % |
+| flow | 1 | 0.00 | 1.1 | 1 % |
+| sim, fault sha_flip_phase | 1 | 6.25 | 1.0 | 1 % |
+| loop, fault ota_cascode_length | 5 | 0.00 | 1.0 | 1 % |
+| model_loop, fault fault_model_gain | 5 | 0.00 | 1.0 | 1 % |
+| loop | 5 | 0.00 | 0.5 | 0 % |
+| model_loop | 5 | 0.00 | 0.5 | 0 % |
+| noise | 5 | 0.00 | 0.2 | 0 % |
+| logic, fault fault_sequencer_cm_rst | 1 | 0.00 | 0.0 | 0 % |
+| logic | 1 | 0.00 | 0.0 | 0 % |
+| all | 161 | | 135.2 | 100 % |
+
+Wall time of each run from its run folder's file times, in `signoff run signoff/dahsampler.toml` of the clean-clone CI of 95b77dd, written by `tools/run_times.py`.
+<!-- /times_klu -->
+
+Every row at every corner, worst of its samples, from the second CI of c3e4e14 (SPARSE) and the CI
+of 95b77dd (KLU):
+
+<!-- figures_klu -->
+| Row (dahsampler) | tt | ss | ff | ff_cold | ss_rc_low |
+|---|---|---|---|---|---|
+| settling | 2.23e-05 → 2.24e-05 | 1.83e-05 → 1.86e-05 | 1.42e-05 → 1.41e-05 | 7.15e-06 → 7.11e-06 | 2.12e-06 → 2.01e-06 |
+| ota_gain | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 |
+| phase_margin_dm | 82.8 | 79.5 | 84.6 | 81.68 | 77.16 |
+| phase_margin_cm | 95.14 | 94.54 | 97.04 | 94.87 | 96.27 |
+| output_cm | 0.1727 → 0.1729 | 0.247 → 0.2467 | 3.143 | 3.944 | 5.12 → 5.121 |
+| supply_ripple | 0.08491 | 0.0992 |  |  |  |
+| wake_ready | 1595.5 | 1595.7 | 1395.4 | 1595.4 | 1595.7 |
+| wake_first_sample | 1685.0 | 1685.0 | 1485.0 | 1685.0 | 1685.0 |
+| wake_first_error | 3.98e-05 → 1.89e-05 | 1.97e-04 → 2.07e-04 | 1.15e-04 → 1.40e-04 | 6.71e-06 → 6.73e-06 | 8.33e-05 → 1.31e-04 |
+| supply_active | 0.5972 |  |  |  |  |
+| supply_sleep |  |  | 0.06897 |  |  |
+| function_typical | 0.2508 → 0.251 |  |  |  |  |
+| function | 0.2508 → 0.251 | 0.2633 → 0.2627 | 0.3326 → 0.3327 | 0.2251 → 0.2245 | 0.2647 → 0.2656 |
+| bias_startup | 203.9 | 310.2 | 138.9 | 209.1 | 225.5 |
+| model_agreement | 0.02181 → 0.02182 | 0.02207 | 0.0312 → 0.03115 | 0.01639 | 0.02551 |
+| logic_bench | 0 |  |  |  |  |
+| logic_reset | 0 |  |  |  |  |
+| flow_violations | 0 |  |  |  |  |
+| flow_setup_slack | 77 |  |  |  |  |
+| flow_hold_slack | 0.2034 |  |  |  |  |
+| sndr | 69.86 |  |  |  |  |
+| noise | 113.0 | 92.57 | 137.4 | 103.1 | 106.2 |
+| hold_error_mismatch | 3.729 | 3.718 |  |  | 3.771 |
+| output_cm_mismatch | 3.473 | 3.534 | 6.871 | 7.005 → 7.004 | 8.931 |
+| supply_dip_sequence | 7 | 7 | 7 | 7 | 7 |
+| bias_ok_ripple | 99.83 | 99.79 |  |  |  |
+| bias_ok_ripple_vcm |  |  | 99.77 |  |  |
+| supply_sleep_after_burst | 0.04921 | 0.04294 → 0.04311 | 0.07913 → 0.07898 | 0.05156 | 0.04342 → 0.04373 |
+| brownout_bad_holds | 0 | 0 | 0 | 0 | 0 |
+| model_gain | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 |
+
+| Row (ota) | tt | ss | ff | ff_cold | ss_rc_low |
+|---|---|---|---|---|---|
+| ota_gain | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 |
+
+Each cell is the worst at that corner, "before → after" where the two print differently, from `signoff run` of both configurations in the clean-clone CIs of c3e4e14 (second run) and 95b77dd (SIGNOFF PASS in all four), written by `tools/compare_runs.py`.
+<!-- /figures_klu -->
+
+The held values and the output common mode moved by at most 0.9 uV, settling by at most 2.9e-7 %
+of the held value, the mismatch rows by at most 3.1 uV, model_agreement by at most 0.05 uV and the
+current after a burst by at most 0.3 nA. wake_first_error moved within the simulator's resolution,
+as before. No count, gain, margin, time or share moved.
+
 ## Open
 
 - **Held error over mismatch.** The input pair alone is about 1.4 mV sigma, and a 30-seed
