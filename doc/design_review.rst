@@ -288,8 +288,8 @@ means the covering part is not built.
        power-down clamp. A row of the project's own reads the current 1 to 2 us after en falls,
        at most 0.5 uA, on a short deck of its own (``benches/burst.sp``).
      - ``supply_sleep_after_burst`` at every corner: the landed circuit drew 1.48 uA (tt),
-       0.75 uA (ss) and 5.60 uA (ff_cold) in design runs of the burst bench, 0.043 to 0.086 uA
-       after the fix
+       0.75 uA (ss) and 5.60 uA (ff_cold) in design runs of the burst bench; 0.043 to 0.079 uA in
+       the clean-clone CI of 95b77dd
    * - R41
      - The trip at ff and 105 C sat 30 mV under the ripple's trough at 1.7 V with 15 mV of
        hysteresis above, and moved 1.61 times as far as vcm, so with vcm a little high bias_ok
@@ -305,4 +305,5 @@ means the covering part is not built.
        comparator's offsets several times; they are recorded in ``doc/design_notes.md``.
      - ``bias_ok_ripple_vcm`` (ff, 1.7 V, vcm 0.885 and 0.915 V, 8 samples): the landed circuit
        lost bias_ok in 2 of 8 samples at 0.915 V in a design run, the new one in none up to
-       0.925 V; ``brownout_bad_holds`` at every corner
+       0.925 V, and its worst was 99.77 % of the supply in the clean-clone CI of 95b77dd;
+       ``brownout_bad_holds`` 0 at every corner there; ``make crossings`` on a954bcc
