@@ -67,8 +67,9 @@ logic-bench:
 logic: sequencer logic-bench flow
 
 # Corners the ranges allow beyond the locked five, run outside CI and recorded in doc/crossings.md.
-# Mismatch samples run at the typical corner unless the corners are named, as in benches/crossings.toml.
-CROSSINGS := tt,ff_hot_low_rc_low,ff_hot_low_rc_high,ss_hot,ff_cold_low,ss_hot_high
+# Mismatch samples run at the typical corner unless the corners are named, so they are read from
+# benches/crossings.toml.
+CROSSINGS = $(shell python3 -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('benches/crossings.toml', 'rb'))['corner']))")
 crossings: $(BUILT)
 	signoff sim benches/crossings.toml startup loop sim wake wake_twice ramp burst model -j 4 --out build/crossings
 	signoff sim benches/crossings.toml brownout --at dip=1.6,1.5,1.4,1.3,1.2 -j 4 --out build/crossings_brownout

@@ -383,7 +383,7 @@ def ripple_line(config, values, pending, corners):
         elif corner not in values.get(row["name"], {}):
             raise DatasheetError(f"{row['name']} has no value at {corner}")
         else:
-            cells.append(number(min(corner_values(row, corner, values[row["name"]][corner]))))
+            cells.append(number(worst_and_margin(row, corner_values(row, corner, values[row["name"]][corner]))[0]))
     return f"| {label} | % of the supply | " + " | ".join(cells) + " |"
 
 
