@@ -159,13 +159,14 @@ levels) and `make bias_ripple` (the bias woken under the ripple at 1.7 V, vcm at
 range) run the other benches the same way, and `make layout-png` renders the layout picture. CORNER and TEMP default to tt and 27.
 Every simulation target builds the GDS first, because the benches simulate the drawn OTA.
 
-A clean-clone `.ci/run` of commit 95b77dd, the run of the results table, took 21.2 minutes and
-134 CPU minutes (user plus system) on 8 cores, of which the rows of `signoff/dahsampler.toml` took
-977 s and its planted faults 239 s. The same CI of 49d7b7b, before the rows of bias_ok's margins,
-took 20.3 minutes and 122 CPU minutes, and of 42564ef, before the benches were made cheaper,
-37.3 minutes and 211 CPU minutes. Run times on this machine vary from run to run: the CI of the new
-rows before the transient decks moved to KLU took 24.3 and 26.7 minutes in two runs. Each bench's
-share of the time is in `doc/design_notes.md`.
+A clean-clone `.ci/run` of commit 456b396 took 22.7 minutes and 141 CPU minutes (user plus system,
+from `/usr/bin/time`) on 8 cores, of which the rows of `signoff/dahsampler.toml` took 1014 s and its
+planted faults 287 s. It gave the same `values.csv` as the CI of 95b77dd, the run of the results
+table, which took 21.2 minutes and 134 CPU minutes. The same CI of 49d7b7b, before the rows of
+bias_ok's margins, took 20.3 minutes and 122 CPU minutes, and of 42564ef, before the benches were
+made cheaper, 37.3 minutes and 211 CPU minutes. Run times on this machine vary from run to run:
+the CI of the new rows before the transient decks moved to KLU took 24.3 and 26.7 minutes in two
+runs. Each bench's share of the time is in `doc/design_notes.md`.
 
 `make model` compiles the real-number model and runs its bench at CORNER: block runs on
 transistors give the model its parameters, and the model and the whole macro then hold the same
