@@ -1,5 +1,6 @@
 CORNER ?= tt
 TEMP ?= 27
+GAIN2 ?= 0
 CONFIG := signoff/dahsampler.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER_NETLIST := build/sequencer/sequencer.spice
@@ -12,7 +13,7 @@ MODEL := build/model/model_tb.vvp
 
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer layout layout-png sim wake match loop psrr startup noise ramp brownout burst bias_ripple retention extract crossings model logic logic-bench flow plots test pytest signoff clean
+.PHONY: all sequencer layout layout-png sim wake match gain mode loop psrr startup noise ramp brownout burst bias_ripple retention extract crossings model logic logic-bench flow plots test pytest signoff clean
 
 all: sequencer layout
 
@@ -32,8 +33,11 @@ doc/ota_layout.png: layout/render.py $(GDS)
 	python3 layout/render.py
 
 # Every bench simulates the drawn OTA from its extraction, so each waits for the GDS. The match
-# bench draws the mismatch samples of its rows.
-sim wake match loop psrr startup noise ramp burst retention: $(BUILT)
+# and gain benches draw the mismatch samples of their rows. GAIN2=1 runs a bench at gain two.
+sim match gain loop psrr noise: $(BUILT)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP) --at gain2=$(GAIN2)
+
+wake mode startup ramp burst retention: $(BUILT)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
 
 brownout: $(BUILT)
@@ -54,7 +58,7 @@ $(MODEL): $(MODEL_SOURCES)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ $(MODEL_SOURCES) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 model: $(MODEL) $(BUILT)
-	signoff sim $(CONFIG) model --corner $(CORNER) --at temp=$(TEMP)
+	signoff sim $(CONFIG) model --corner $(CORNER) --at temp=$(TEMP) --at gain2=$(GAIN2)
 
 # The sequencer through the stock OpenROAD flow, judged at its slow and fast corners
 flow:
@@ -71,7 +75,8 @@ logic: sequencer logic-bench flow
 # benches/crossings.toml.
 CROSSINGS = $(shell python3 -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('benches/crossings.toml', 'rb'))['corner']))")
 crossings: $(BUILT)
-	signoff sim benches/crossings.toml startup loop sim wake wake_twice ramp burst model -j 4 --out build/crossings
+	signoff sim benches/crossings.toml startup loop sim wake wake_twice ramp burst mode model -j 4 --out build/crossings
+	signoff sim benches/crossings.toml sim gain psrr model --at gain2=1 -j 4 --out build/crossings_gain2
 	signoff sim benches/crossings.toml brownout --at dip=1.6,1.5,1.4,1.3,1.2 -j 4 --out build/crossings_brownout
 	signoff sim benches/crossings.toml bias_ripple --corner $(CROSSINGS) --at vcm=0.885,0.915 --samples 8 -j 4 --out build/crossings_ripple
 

@@ -26,6 +26,9 @@ xclock clock_b 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__inv_1
 venable enable_b 0 0
 xenable enable_b 0 0 vdd_bench vdd_bench en sky130_fd_sc_hd__inv_1
 
+* UNITY GAIN
+xgain2 vdd_bench 0 0 vdd_bench vdd_bench gain2 sky130_fd_sc_hd__inv_1
+
 * INPUT AND REFERENCES
 * Full scale, so the top output sits at 1.15 V, where the OTA runs out of headroom first.
 vinp sinp 0 1.15
@@ -38,7 +41,7 @@ vvcmi vcmi_src 0 0.9
 rvcmi vcmi_src vcmi 200
 
 * MACRO AND SAR LOAD
-xdut vdd 0 inp inn outp outn vcm vcmi clk en ready dahsampler
+xdut vdd 0 inp inn outp outn vcm vcmi clk en gain2 ready dahsampler
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 

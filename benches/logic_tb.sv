@@ -1,4 +1,4 @@
-// Self-checking testbench of the wake sequence, around the dahsampler model.
+// Self-checking testbench of the wake sequence and the gain mode, around the dahsampler model.
 `timescale 1ns / 1ps
 
 module logic_tb;
@@ -14,6 +14,9 @@ module logic_tb;
     localparam real SETTLE_NS = 1.0;
     localparam real AT_ONCE_NS = 0.5;
     localparam real MARGIN_NS = 10.0;                      // release kept this far from every clock edge
+    localparam real RATIO = 1.0;                           // held gain 1 + RATIO at gain two
+    localparam real HOLD_READ_NS = 90.0;                   // held output read this long after clk rises
+    localparam real HELD_TOLERANCE_V = 0.005;
     localparam real WATCHDOG_NS = 25000.0;
 
     real  vdd = VDD;
@@ -26,12 +29,14 @@ module logic_tb;
     real  outn;
     logic clk = 1'b0;
     logic en;
+    logic gain2 = 1'b0;
     logic ready;
 
     wire bias_en = dut.bias_en;
     wire bias_ok = dut.bias_ok;
     wire clk_en = dut.clk_en;
     wire cm_rst = dut.cm_rst;
+    wire g2 = dut.g2;
 
     int checks = 0;
     int failures = 0;
@@ -39,7 +44,8 @@ module logic_tb;
     dahsampler #(
         .START_NS(START_NS),
         .BIAS_WAIT(BIAS_WAIT),
-        .CM_RESET(CM_RESET)
+        .CM_RESET(CM_RESET),
+        .RATIO(RATIO)
     ) dut (
         .vdd,
         .vss,
@@ -51,6 +57,7 @@ module logic_tb;
         .vcmi,
         .clk,
         .en,
+        .gain2,
         .ready
     );
 
@@ -90,8 +97,8 @@ module logic_tb;
     endfunction
 
     function automatic string outputs();
-        return $sformatf("en %b bias_en %b bias_ok %b clk_en %b cm_rst %b ready %b",
-                         en, bias_en, bias_ok, clk_en, cm_rst, ready);
+        return $sformatf("en %b bias_en %b bias_ok %b clk_en %b cm_rst %b ready %b gain2 %b g2 %b",
+                         en, bias_en, bias_ok, clk_en, cm_rst, ready, gain2, g2);
     endfunction
 
     task automatic wait_until(input real at);
@@ -152,9 +159,51 @@ module logic_tb;
                 edges > LAST_IDLE + CM_RESET);
     end
 
+    // GAIN MODE
+    // g2 is gain2 as it was at the last falling edge since the clear was released. It may move only
+    // with the clear or at a falling edge, and each hold runs in the mode that g2 had as it began.
+    logic    want_g2 = 1'b0;
+    logic    hold_g2 = 1'b0;   // mode of the hold under way
+    realtime clk_fell = -1.0;
+
+    always @(negedge clk)
+        clk_fell = $realtime;
+
+    always @(negedge clk or negedge released)
+        if (!released)
+            want_g2 <= 1'b0;
+        else
+            want_g2 <= gain2;
+
+    always @(g2)
+        check("g2 moves only as clk falls or with the clear",
+              (!released && g2 === 1'b0) || (released && clk === 1'b0 && $realtime - clk_fell <= AT_ONCE_NS),
+              $sformatf("clk last fell at %.1f ns, %s", clk_fell, outputs()));
+
+    always @(clk) begin
+        #(SETTLE_NS);
+        check(clk ? "g2 after a rising edge" : "g2 after a falling edge", g2 === want_g2,
+              $sformatf("edge %0d, %s, want g2 %b", edges, outputs(), want_g2));
+    end
+
+    task automatic held(input logic gain_two, input bit first);
+        real want;
+        want = (gain_two ? 1.0 + RATIO : 1.0) * (inp - inn);
+        check({first ? "first sample" : "hold", gain_two ? " at gain two" : " at unity"},
+              distance(outp - outn, want) <= HELD_TOLERANCE_V,
+              $sformatf("edge %0d, held %.4f V, want %.4f V, %s", edges, outp - outn, want, outputs()));
+    endtask
+
+    always @(posedge clk) begin
+        hold_g2 = want_g2;
+        #(HOLD_READ_NS);
+        if (released && edges > LAST_IDLE + CM_RESET)
+            held(hold_g2, edges == LAST_IDLE + CM_RESET + 1);
+    end
+
     // SCENARIO STEPS
     task automatic cleared(input string name);
-        check({name, ": cleared at once"}, {bias_ok, clk_en, cm_rst, ready} === 4'b0000, outputs());
+        check({name, ": cleared at once"}, {bias_ok, clk_en, cm_rst, ready, g2} === 5'b00000, outputs());
     endtask
 
     task automatic drive_en(input string name, input logic level);
@@ -279,7 +328,7 @@ module logic_tb;
         wait_until(16130.0);
         vdd = VDD_DIP;
         #(AT_ONCE_NS);
-        check("supply dip: cleared at once", {bias_en, bias_ok, clk_en, cm_rst, ready} === 5'b10000, outputs());
+        check("supply dip: cleared at once", {bias_en, bias_ok, clk_en, cm_rst, ready, g2} === 6'b100000, outputs());
         wait_until(16430.0);
         vdd = VDD;
         start_up("supply return", $realtime, release_time);
@@ -296,6 +345,44 @@ module logic_tb;
         end
         $display("failures = %0d", failures);
         $finish;
+    end
+
+    // GAIN-TWO STIMULUS
+    // gain2 changes well inside holds (clk high) and sampling phases (clk low), is high as en falls
+    // and in the supply dip, and is high or low at the falling edge before each first sample.
+    initial begin
+        wait_until(2540.0);
+        gain2 = 1'b1;       // in a hold, kept through the sleep and the second wake
+        wait_until(5850.0);
+        gain2 = 1'b0;       // in a sampling phase
+        wait_until(6050.0);
+        gain2 = 1'b1;       // in a sampling phase, kept through the low pulse
+        wait_until(7740.0);
+        gain2 = 1'b0;       // in the hold before the first sample, which is then at unity
+        wait_until(7940.0);
+        gain2 = 1'b1;       // pulse inside one hold, seen by no falling edge
+        wait_until(7980.0);
+        gain2 = 1'b0;
+        wait_until(8050.0);
+        gain2 = 1'b1;       // kept through the sleep, the wake and the low pulse in the reset
+        wait_until(10540.0);
+        gain2 = 1'b0;
+        wait_until(11650.0);
+        gain2 = 1'b1;       // in the first sample's own sampling phase, too late for it
+        wait_until(12140.0);
+        gain2 = 1'b0;
+        wait_until(12940.0);
+        gain2 = 1'b1;       // through the high pulse
+        wait_until(13250.0);
+        gain2 = 1'b0;
+        wait_until(15340.0);
+        gain2 = 1'b1;       // in the hold before the first sample, which is then at gain two
+        wait_until(18050.0);
+        gain2 = 1'b0;       // kept through the supply dip until here
+        wait_until(18250.0);
+        gain2 = 1'b1;       // pulse inside one sampling phase
+        wait_until(18280.0);
+        gain2 = 1'b0;
     end
 
     // WATCHDOG

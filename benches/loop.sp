@@ -9,6 +9,7 @@ dahsampler hold-phase loop gain and phase margins
 .param adm=0
 .param acm=0
 .param offset=0
+.param gain2=0
 
 .include ../ip/bias.spice
 .include ../ip/ota.spice
@@ -27,6 +28,10 @@ vph1e ph1e 0 0
 vph1eb ph1eb 0 {vdd}
 vph2 ph2 0 {vdd}
 vph2b ph2b 0 0
+vph2u ph2u 0 {vdd * (1 - gain2)}
+vph2ub ph2ub 0 {vdd * gain2}
+vph2g ph2g 0 {vdd * gain2}
+vph2gb ph2gb 0 {vdd * (1 - gain2)}
 vrst cm_rst 0 0
 ven bias_en 0 {vdd}
 vinp inp 0 0.9
@@ -34,9 +39,9 @@ vinn inn 0 0.9
 
 * BLOCKS
 xbias vdd 0 bias_en vcm vbn vbp vcasn vcasp vbref bias_ok bias
-xota vdd 0 topp topn botp botn outp outn ctrl vbn vbp vcasn vcasp ota
+xota vdd 0 topp topn bot1p bot1n bot2p bot2n outp outn ctrl vbn vbp vcasn vcasp ota
 xcmfb vdd 0 outp_c outn_c ctrl vcm vbref ph1 ph1b ph2 ph2b cm_rst bias_en cmfb
-xsha vdd 0 inp inn vcmi topp topn botp botn outp_s outn_s ph1 ph1b ph1e ph1eb ph2 ph2b sha
+xsha vdd 0 inp inn vcmi topp topn bot1p bot1n bot2p bot2n outp_s outn_s ph1 ph1b ph1e ph1eb ph2 ph2b ph2u ph2ub ph2g ph2gb sha
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 

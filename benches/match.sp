@@ -1,7 +1,7 @@
-dahsampler whole macro from enable, first holds after the common-mode reset
+dahsampler core with its enables from the bench, first holds after the common-mode reset
 
+.param gain2=0
 .include ../ip/dahsampler_core.spice
-.include ../ip/dahsampler.spice
 * KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
 .options reltol=1e-4 method=gear klu
 
@@ -10,27 +10,40 @@ vsupply vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
 * CLOCK
-* 5 MHz, rising at 100 ns + k x 200 ns after the kit inverter, as on the sim bench
+* 5 MHz, rising at 100 ns + k x 200 ns through the kit inverter
 vclock clock_b 0 pulse({vdd} 0 99.5n 1n 1n 99n 200n)
 xclock clock_b 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__inv_1
 
-* ENABLE
-venable enable_b 0 pwl(0 {vdd} 304.5n {vdd} 305.5n 0)
-xenable enable_b 0 0 vdd_bench vdd_bench en sky130_fd_sc_hd__inv_1
+* ENABLES AND GAIN
+* The sequencer's outputs in place of the sequencer, with its edges: the bias from 50 ns, the
+* clock and the common-mode reset on the falling edge at 800 ns, the reset released two clocks
+* later on the falling edge at 1.2 us, so the hold at 1.3 us is the first valid one.
+vbias_en bias_en_b 0 pwl(0 {vdd} 49.5n {vdd} 50.5n 0)
+vclk_en clk_en_b 0 pwl(0 {vdd} 799.5n {vdd} 800.5n 0)
+vcm_rst cm_rst_b 0 pwl(0 {vdd} 799.5n {vdd} 800.5n 0 1199.5n 0 1200.5n {vdd})
+xbias_en bias_en_b 0 0 vdd_bench vdd_bench bias_en sky130_fd_sc_hd__inv_1
+xclk_en clk_en_b 0 0 vdd_bench vdd_bench clk_en sky130_fd_sc_hd__inv_1
+xcm_rst cm_rst_b 0 0 vdd_bench vdd_bench cm_rst sky130_fd_sc_hd__inv_1
+vgain2 gain2_b 0 {vdd * (1 - gain2)}
+xg2 gain2_b 0 0 vdd_bench vdd_bench g2 sky130_fd_sc_hd__inv_1
 
 * INPUT
-* The sim bench's levels up to 2.45 us, so the wake, the reset and the first holds after ready see
-* the same input as there, then full scale with its sign changing every sample. Each level is set
-* in the middle of its sampling phase. The record ends after the hold at 3.1 us, so a ready as late
-* as the wake rows allow (2.3 us) still leaves five holds, full scale each way among them.
-vinp sinp 0 pwl(
-+ 0 1 1849.5n 1 1850.5n 0.775 2049.5n 0.775 2050.5n 1.025 2249.5n 1.025
-+ 2250.5n 0.65 2449.5n 0.65 2450.5n 1.15 2649.5n 1.15 2650.5n 0.65 2849.5n 0.65
-+ 2850.5n 1.15 3049.5n 1.15 3050.5n 0.65)
-vinn sinn 0 pwl(
-+ 0 0.8 1849.5n 0.8 1850.5n 1.025 2049.5n 1.025 2050.5n 0.775 2249.5n 0.775
-+ 2250.5n 1.15 2449.5n 1.15 2450.5n 0.65 2649.5n 0.65 2650.5n 1.15 2849.5n 1.15
-+ 2850.5n 0.65 3049.5n 0.65 3050.5n 1.15)
+* The sim bench's input around its reset: 0.2 V through the reset, then its first levels after
+* ready, then full scale with its sign changing every sample. Each level is set in the middle of
+* its sampling phase. The levels are offsets from 0.9 V written for unity, divided by the gain,
+* so the held output spans the same range in both modes.
+vlevelp levelp 0 pwl(
++ 0 0.1 1249.5n 0.1 1250.5n -0.125 1449.5n -0.125 1450.5n 0.125
++ 1649.5n 0.125 1650.5n -0.25 1849.5n -0.25 1850.5n 0.25 2049.5n 0.25
++ 2050.5n -0.25 2249.5n -0.25 2250.5n 0.25)
+vleveln leveln 0 pwl(
++ 0 -0.1 1249.5n -0.1 1250.5n 0.125 1449.5n 0.125 1450.5n -0.125
++ 1649.5n -0.125 1650.5n 0.25 1849.5n 0.25 1850.5n -0.25 2049.5n -0.25
++ 2050.5n 0.25 2249.5n 0.25 2250.5n -0.25)
+vmid mid 0 0.9
+esinp sinp mid levelp 0 {1 / (1 + gain2)}
+esinn sinn mid leveln 0 {1 / (1 + gain2)}
+vgain gain 0 {1 + gain2}
 rinp sinp inp 500
 rinn sinn inn 500
 
@@ -40,18 +53,19 @@ rvcm vcm_src vcm 200
 vvcmi vcmi_src 0 0.9
 rvcmi vcmi_src vcmi 200
 
-* MACRO AND SAR LOAD
-xdut vdd 0 inp inn outp outn vcm vcmi clk en ready dahsampler
+* CORE AND SAR LOAD
+xcore vdd 0 inp inn outp outn vcm vcmi clk bias_en clk_en cm_rst bias_ok g2 dahsampler_core
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+cw_bias_ok bias_ok 0 5f
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save clk ready sinp sinn outp outn
-tran 0.2n 3.25u 0 2n
-wrdata match.txt v(clk) v(ready) v(sinp) v(sinn) v(outp) v(outn)
+save clk sinp sinn outp outn gain
+tran 0.2n 2.25u 0 2n
+wrdata match.txt v(clk) v(sinp) v(sinn) v(outp) v(outn) v(gain)
 .endc
 .end

@@ -10,9 +10,16 @@ module model_tb #(
     parameter real SLEW_V_PER_US = 130.0,
     parameter real OFFSET_MV = 0.0,
     parameter real CM_OFFSET_MV = 0.0,
+    parameter real BETA2 = 0.47,
+    parameter real RATIO = 1.0,
+    parameter real BANDWIDTH2_MHZ = 50.0,
+    parameter real SLEW2_V_PER_US = 130.0,
+    parameter real OFFSET2_MV = 0.0,
+    parameter real CM_OFFSET2_MV = 0.0,
     parameter real NOISE_UV = 0.0,
     parameter int  SEED = 1,
-    parameter real FIRST_HOLD_NS = 2500.0   // rising clock edge of the first recorded hold
+    parameter real FIRST_HOLD_NS = 2500.0,  // rising clock edge of the first recorded hold
+    parameter int  GAIN2 = 0                // level of gain2 through the whole run
 );
 
     localparam real PERIOD_NS = 200.0;
@@ -29,6 +36,7 @@ module model_tb #(
     real  outn;
     logic clk = 1'b0;
     logic en;
+    logic gain2 = GAIN2 != 0;
     logic ready;
 
     real    levels[MAX_LEVELS];
@@ -48,6 +56,12 @@ module model_tb #(
         .SLEW_V_PER_US(SLEW_V_PER_US),
         .OFFSET_MV(OFFSET_MV),
         .CM_OFFSET_MV(CM_OFFSET_MV),
+        .BETA2(BETA2),
+        .RATIO(RATIO),
+        .BANDWIDTH2_MHZ(BANDWIDTH2_MHZ),
+        .SLEW2_V_PER_US(SLEW2_V_PER_US),
+        .OFFSET2_MV(OFFSET2_MV),
+        .CM_OFFSET2_MV(CM_OFFSET2_MV),
         .NOISE_UV(NOISE_UV),
         .SEED(SEED)
     ) dut (
@@ -61,6 +75,7 @@ module model_tb #(
         .vcmi,
         .clk,
         .en,
+        .gain2,
         .ready
     );
 

@@ -2,10 +2,10 @@ dahsampler input-referred noise estimate from .noise
 
 * ngspice has no periodic noise analysis and its devices are silent in transient, so this is
 * an estimate: the noise sampled on Cs at the end of the sampling phase, and the noise of the
-* hold-phase network at the output, added in power. The held gain is one, so the output
-* noise in hold is also the input-referred noise. The DC instruments are those of the loop
-* bench. A noiseless B source forms the differential charge voltage on the two Cs.
+* hold-phase network at the output over the held gain, added in power. The DC instruments are
+* those of the loop bench. A noiseless B source forms the differential charge voltage on the four Cs.
 .param sampling=1
+.param gain2=0
 
 .include ../ip/bias.spice
 .include ../ip/ota.spice
@@ -24,6 +24,10 @@ vph1e ph1e 0 {sampling ? vdd : 0}
 vph1eb ph1eb 0 {sampling ? 0 : vdd}
 vph2 ph2 0 {sampling ? 0 : vdd}
 vph2b ph2b 0 {sampling ? vdd : 0}
+vph2u ph2u 0 {vdd * (1 - sampling) * (1 - gain2)}
+vph2ub ph2ub 0 {vdd - vdd * (1 - sampling) * (1 - gain2)}
+vph2g ph2g 0 {vdd * (1 - sampling) * gain2}
+vph2gb ph2gb 0 {vdd - vdd * (1 - sampling) * gain2}
 vrst cm_rst 0 0
 ven bias_en 0 {vdd}
 vinp sinp 0 dc 0.9 ac 1
@@ -33,9 +37,9 @@ rinn sinn inn 500
 
 * BLOCKS
 xbias vdd 0 bias_en vcm vbn vbp vcasn vcasp vbref bias_ok bias
-xota vdd 0 topp topn botp botn outp outn ctrl vbn vbp vcasn vcasp ota
+xota vdd 0 topp topn bot1p bot1n bot2p bot2n outp outn ctrl vbn vbp vcasn vcasp ota
 xcmfb vdd 0 outp outn ctrl vcm vbref ph1 ph1b ph2 ph2b cm_rst bias_en cmfb
-xsha vdd 0 inp inn vcmi topp topn botp botn outp outn ph1 ph1b ph1e ph1eb ph2 ph2b sha
+xsha vdd 0 inp inn vcmi topp topn bot1p bot1n bot2p bot2n outp outn ph1 ph1b ph1e ph1eb ph2 ph2b ph2u ph2ub ph2g ph2gb sha
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
@@ -45,7 +49,8 @@ ltopn topn vcmi_dc 1G
 vtopdc vcmi_dc vcmi 0
 bheld held 0 v=(v(outp) + v(outn)) / 2 - v(vcm) + v(vbref)
 lheld held ctrl 1G
-bcharge charge 0 v=v(botp)-v(topp)-v(botn)+v(topn)
+bcharge charge 0 v=(v(bot1p)+v(bot2p)-v(bot1n)-v(bot2n))/2-v(topp)+v(topn)
+vgain gain 0 {1 + gain2}
 
 .control
 set num_threads=1
@@ -67,8 +72,10 @@ let cm_error = abs((v(outp) + v(outn)) / 2 - 0.9)
 let top_error = max(abs(v(topp) - v(vcmi)), abs(v(topn) - v(vcmi)))
 set cm_error = "$&cm_error"
 set hold_top_error = "$&top_error"
+let held_gain = v(gain)
+set held_gain = "$&held_gain"
 noise v(outp, outn) vinp dec 20 1k 10G
-let held = onoise_total
+let held = onoise_total / $held_gain
 set held = "$&held"
 
 let off = ($cm_error gt 0.03) | ($hold_top_error gt 0.03) | ($sampling_top_error gt 0.03)

@@ -18,12 +18,16 @@ xclock clock_b 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
 venable enable_b 0 pwl(0 {vdd} 149.5n {vdd} 150.5n 0)
 xenable enable_b 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 
+* UNITY GAIN
+xgain2 vdd 0 0 vdd vdd gain2 sky130_fd_sc_hd__inv_1
+
 * SEQUENCER
-xdut vdd 0 clk en vdd bias_en clk_en cm_rst ready sequencer
+xdut vdd 0 clk en gain2 vdd bias_en clk_en cm_rst ready g2 sequencer
 cbias_en bias_en 0 10f
 cclk_en clk_en 0 5f
 ccm_rst cm_rst 0 10f
 cready ready 0 5f
+cg2 g2 0 10f
 
 .control
 set num_threads=1

@@ -11,11 +11,13 @@ module sequencer_reset_tb;
 
     logic clk;
     logic en;
+    logic gain2;
     logic bias_ok;
     logic bias_en;
     logic clk_en;
     logic cm_rst;
     logic ready;
+    logic g2;
 
     bit sampling = 1'b0;
     int samples = 0;
@@ -24,11 +26,13 @@ module sequencer_reset_tb;
     sequencer dut (
         .clk,
         .en,
+        .gain2,
         .bias_ok,
         .bias_en,
         .clk_en,
         .cm_rst,
-        .ready
+        .ready,
+        .g2
     );
 
     // CLOCK
@@ -61,21 +65,24 @@ module sequencer_reset_tb;
             sample("clk_en", clk_en);
             sample("cm_rst", cm_rst);
             sample("ready", ready);
+            sample("g2", g2);
         end
     end
 
     // STIMULUS
-    // en is unknown for the first nanosecond and bias_ok until the end of reset, which must not
-    // matter while en is low.
+    // en is unknown for the first nanosecond, bias_ok and gain2 until the end of reset, which must
+    // not matter while en is low.
     initial begin
         en = 1'bx;
         bias_ok = 1'bx;
+        gain2 = 1'bx;
         #1 en = 1'b0;
 
         repeat (RESET_CLOCKS) @(posedge clk);
         sampling = 1'b1;
         #(PERIOD_NS / 4);
         bias_ok = 1'b0;
+        gain2 = 1'b1;
         en = 1'b1;
         #(START_NS) bias_ok = 1'b1;
 

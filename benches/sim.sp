@@ -1,5 +1,6 @@
 dahsampler whole macro from enable, steps and levels
 
+.param gain2=0
 .include ../ip/dahsampler_core.spice
 .include ../ip/dahsampler.spice
 * KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
@@ -35,20 +36,32 @@ xclock clock_b 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__inv_1
 venable enable_b 0 pwl(0 {vdd} 304.5n {vdd} 305.5n 0)
 xenable enable_b 0 0 vdd_bench vdd_bench en sky130_fd_sc_hd__inv_1
 
+* GAIN
+vgain2 gain2_b 0 {vdd * (1 - gain2)}
+xgain2 gain2_b 0 0 vdd_bench vdd_bench gain2 sky130_fd_sc_hd__inv_1
+
 * INPUT
 * Each level is set in the middle of its sampling phase and comes through 500 ohm a side.
-vinp sinp 0 pwl(
-+ 0 1 1849.5n 1 1850.5n 0.775 2049.5n 0.775 2050.5n 1.025 2249.5n 1.025
-+ 2250.5n 0.65 2449.5n 0.65 2450.5n 1.15 3549.5n 1.15 3550.5n 0.65 4649.5n 0.65
-+ 4650.5n 1.125 4849.5n 1.125 4850.5n 0.675 5049.5n 0.675 5050.5n 1.05 5249.5n 1.05
-+ 5250.5n 0.75 5449.5n 0.75 5450.5n 0.975 5649.5n 0.975 5650.5n 0.825 5849.5n 0.825
-+ 5850.5n 0.925 6049.5n 0.925 6050.5n 0.875)
-vinn sinn 0 pwl(
-+ 0 0.8 1849.5n 0.8 1850.5n 1.025 2049.5n 1.025 2050.5n 0.775 2249.5n 0.775
-+ 2250.5n 1.15 2449.5n 1.15 2450.5n 0.65 3549.5n 0.65 3550.5n 1.15 4649.5n 1.15
-+ 4650.5n 0.675 4849.5n 0.675 4850.5n 1.125 5049.5n 1.125 5050.5n 0.75 5249.5n 0.75
-+ 5250.5n 1.05 5449.5n 1.05 5450.5n 0.825 5649.5n 0.825 5650.5n 0.975 5849.5n 0.975
-+ 5850.5n 0.875 6049.5n 0.875 6050.5n 0.925)
+* The levels are offsets from 0.9 V written for unity, divided by the gain, so the held
+* output spans the same range in both modes.
+vlevelp levelp 0 pwl(
++ 0 0.1 1849.5n 0.1 1850.5n -0.125 2049.5n -0.125 2050.5n 0.125
++ 2249.5n 0.125 2250.5n -0.25 2449.5n -0.25 2450.5n 0.25 3549.5n 0.25
++ 3550.5n -0.25 4649.5n -0.25 4650.5n 0.225 4849.5n 0.225 4850.5n -0.225
++ 5049.5n -0.225 5050.5n 0.15 5249.5n 0.15 5250.5n -0.15 5449.5n -0.15
++ 5450.5n 0.075 5649.5n 0.075 5650.5n -0.075 5849.5n -0.075 5850.5n 0.025
++ 6049.5n 0.025 6050.5n -0.025)
+vleveln leveln 0 pwl(
++ 0 -0.1 1849.5n -0.1 1850.5n 0.125 2049.5n 0.125 2050.5n -0.125
++ 2249.5n -0.125 2250.5n 0.25 2449.5n 0.25 2450.5n -0.25 3549.5n -0.25
++ 3550.5n 0.25 4649.5n 0.25 4650.5n -0.225 4849.5n -0.225 4850.5n 0.225
++ 5049.5n 0.225 5050.5n -0.15 5249.5n -0.15 5250.5n 0.15 5449.5n 0.15
++ 5450.5n -0.075 5649.5n -0.075 5650.5n 0.075 5849.5n 0.075 5850.5n -0.025
++ 6049.5n -0.025 6050.5n 0.025)
+vmid mid 0 0.9
+esinp sinp mid levelp 0 {1 / (1 + gain2)}
+esinn sinn mid leveln 0 {1 / (1 + gain2)}
+vgain gain 0 {1 + gain2}
 rinp sinp inp 500
 rinn sinn inn 500
 
@@ -59,7 +72,7 @@ vvcmi vcmi_src 0 0.9
 rvcmi vcmi_src vcmi 200
 
 * MACRO AND SAR LOAD
-xdut vdd 0 inp inn outp outn vcm vcmi clk en ready dahsampler
+xdut vdd 0 inp inn outp outn vcm vcmi clk en gain2 ready dahsampler
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
@@ -68,9 +81,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save clk ready sinp sinn outp outn vsupply#branch
+save clk ready sinp sinn outp outn gain vsupply#branch
 tran 0.2n 6.25u 0 2n
 let idd = -i(vsupply)
-wrdata sim.txt v(clk) v(ready) v(sinp) v(sinn) v(outp) v(outn) idd
+wrdata sim.txt v(clk) v(ready) v(sinp) v(sinn) v(outp) v(outn) v(gain) idd
 .endc
 .end

@@ -38,9 +38,11 @@ rvcm vcm_src vcm 200
 xdut vdd_bias 0 bias_en vcm vbn vbp vcasn vcasp vbref bias_ok bias
 vtopp topp 0 0.9
 vtopn topn 0 0.9
-xota vdd_ota 0 topp topn botp botn outp outn vbref vbn vbp vcasn vcasp ota
-rfbp botp outp 1k
-rfbn botn outn 1k
+xota vdd_ota 0 topp topn bot1p bot1n bot2p bot2n outp outn vbref vbn vbp vcasn vcasp ota
+rfbp bot1p outp 1k
+rfbn bot1n outn 1k
+rfb2p bot2p outp 1k
+rfb2n bot2n outn 1k
 cloadp outp 0 1.5p
 cloadn outn 0 1.5p
 

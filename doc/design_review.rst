@@ -6,7 +6,7 @@ Each finding was folded into the plan. A second set of cases came from a later r
 plan and the specification (S1 and S2). The first landing was then read as a netlist and run
 outside CI (R11 to R16), and the changed plan was read once more (R17 to R21). The landing of the
 whole specification was read and run outside CI with the OTA extracted (R22 to R27), and the plan
-beyond the specification was read (R30 and R31 here, the rest with the parts they cover). The
+beyond the specification was read (R28, R30, R31 and R32 here, R29 with the drawn blocks). The
 brown-out landing was read and run outside CI (R33, R34, R40 and R41). The table gives
 the failing case, its severity, the fix, and the test or run that covers it. "Not yet covered"
 means the covering part is not built.
@@ -235,6 +235,16 @@ means the covering part is not built.
      - The model bench also prints ``error_25ns_mv``, ``error_40ns_mv`` and ``error_60ns_mv``, and
        the datasheet states from which read point the model holds 1 mV. No new row.
      - model bench figures; ``tests/test_model_bench.py`` read-point tests
+   * - R28
+     - A gain2 latch planted on the rising edge can't fail mode_switch. Both edges apply a change
+       made in the hold to the next sample, and with the top plates open in hold the held value
+       depends only on where the bottom plates end, so every transistor row passes.
+     - major
+     - The logic bench checks the latch clock by clock, with gain2 changed in the hold and in the
+       sampling phase: g2 moves only just after a falling edge, equals gain2 at the last falling
+       edge, sets the mode of the next hold and never of the current one, and clears with the
+       sequence. The planted fault ``fault_gain2_latch_edge`` latches on the rising edge.
+     - ``logic_bench`` with the fault: 33 failures of 499 checks in a design run, 0 without it
    * - R30
      - A threshold sense trips lowest where holds fail first. It spans 1.20 V (ff hot) to 1.36 V
        (ss cold), while at ff and 105 C a 1.15 V output is already 0.1 % low at 1.62 V, so no such
@@ -254,6 +264,15 @@ means the covering part is not built.
      - One brownout deck a dip level, 8 us each as the ramp bench. The gain-two rows are not built
        yet.
      - CI time in the README
+   * - R32
+     - Raising the OTA's current at gain two would move the sinks' gate voltage by about 30 mV
+       against the replica, the whole output_cm row, or settle through the bias lines over about
+       five clocks, which mode_switch forbids. It isn't needed, because gain two settles in about
+       70 ns at ss with the built loads of about 3 pF a side.
+     - major
+     - One bias in both modes. Only the clock generator's gated hold phases and the Cs2 switches
+       know the mode.
+     - ``gain2_settling`` at ss; ``mode_switch`` at every corner
    * - R33
      - The sign-off was over its time. A clean-clone CI of the brown-out landing took 40 minutes on
        8 cores and 225 CPU minutes against the aim of 30 minutes, before the gain-of-two rows and

@@ -1,4 +1,4 @@
-.subckt clkgen vdd vss clk clk_en ph1 ph1b ph1e ph1eb ph2 ph2b
+.subckt clkgen vdd vss clk clk_en g2 ph1 ph1b ph1e ph1eb ph2 ph2b ph2u ph2ub ph2g ph2gb
 * Every PMOS is at least 0.2 um long. At 0.15 um the pfet_01v8 leaks about 85 nA/um at ff, 105 C,
 * which would put over 1 uA on the sleep current, and at 0.2 um it leaks about 0.13 nA/um.
 
@@ -85,10 +85,47 @@ xm57 ph2_pre ph2_buffered vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 
 xm58 ph2_pre ph2_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ about 3 times the NMOS for even edges
 xm59 ph2b_pre vdd ph2_buffered vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay matched to the inverter beside it
 xm60 ph2b_pre vss ph2_buffered vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as wide as the inverter's PMOS
-xm61 ph2 ph2_pre vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 150 fF in 0.25 ns at tt
-xm62 ph2 ph2_pre vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 150 fF in 0.35 ns at tt
+xm61 ph2 ph2_pre vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ kept from the unsplit flip; on half of it the edges are under 0.15 ns at tt
+xm62 ph2 ph2_pre vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ kept with xm61, so that ph2u can copy the chain
 xm63 ph2b ph2b_pre vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as the ph2 driver
 xm64 ph2b ph2b_pre vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ same as the ph2 driver
+
+* GAIN SELECT
+xm65 g2_b g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, g2 has the whole sampling phase to settle
+xm66 g2_b g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum at twice the NMOS
+
+* GATED HOLD PHASES
+* Each gated phase repeats the ph2 chain from ph2_loop_b on, with a NOR on the gain select in place
+* of the first inverter. ph2_loop_b alone ends all three, so a g2 edge that races the end of a hold
+* can cut a gated phase short or leave a runt on it, but can't keep it high after ph2.
+
+* ph2u at unity
+xm67 ph2u_stack g2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.2 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ slow input on the rail side
+xm68 ph2u_buffered ph2_loop_b ph2u_stack vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.2 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ twice xm56 for the stack, plus the drains of xm69 and xm70
+xm69 ph2u_buffered ph2_loop_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ a little wider than xm55, so ph2u ends just ahead of ph2
+xm70 ph2u_buffered g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds ph2u off at gain two
+xm71 ph2u_pre ph2u_buffered vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as xm57
+xm72 ph2u_pre ph2u_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xm58
+xm73 ph2ub_pre vdd ph2u_buffered vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm59
+xm74 ph2ub_pre vss ph2u_buffered vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xm60
+xm75 ph2u ph2u_pre vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as the ph2 driver; the Cs2 flips load it a little less than ph2
+xm76 ph2u ph2u_pre vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as the ph2 driver
+xm77 ph2ub ph2ub_pre vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as the ph2 driver
+xm78 ph2ub ph2ub_pre vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as the ph2 driver
+
+* ph2g at gain two
+xm79 ph2g_stack g2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.2 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ slow input on the rail side
+xm80 ph2g_buffered ph2_loop_b ph2g_stack vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.2 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ sets ph2g's rise against ph2's
+xm81 ph2g_buffered ph2_loop_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.25 um long; at 0.15 um the light chain ended ph2g 0.1 ns ahead of ph2 at ss
+xm82 ph2g_buffered g2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds ph2g off at unity
+xm83 ph2g_pre ph2g_buffered vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the ph1e pre-driver
+xm84 ph2g_pre ph2g_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ about 3 times the NMOS for even edges
+xm85 ph2gb_pre vdd ph2g_buffered vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay matched to the inverter beside it
+xm86 ph2gb_pre vss ph2g_buffered vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as wide as the inverter's PMOS
+xm87 ph2g ph2g_pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the Cs2 short is about a third of the ph2 load
+xm88 ph2g ph2g_pre vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the ph1e driver
+xm89 ph2gb ph2gb_pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the ph2g driver
+xm90 ph2gb ph2gb_pre vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the ph2g driver
 
 * WIRE LOADS
 cw1 ph2_request_b vss 2f $ wire
@@ -113,8 +150,17 @@ cw19 ph1e_nand vss 1.5f $ wire
 cw20 ph1e_stack vss 0.5f $ wire
 cw21 ph1eb_pre vss 1.5f $ wire
 cw22 ph1e_pre vss 1.5f $ wire
-cw23 ph2_loop_b vss 1f $ wire
+cw23 ph2_loop_b vss 2f $ wire
 cw24 ph2_buffered vss 2f $ wire
 cw25 ph2_pre vss 2f $ wire
 cw26 ph2b_pre vss 2f $ wire
+cw27 g2_b vss 1.5f $ wire
+cw28 ph2u_stack vss 0.5f $ wire
+cw29 ph2u_buffered vss 2f $ wire
+cw30 ph2u_pre vss 2f $ wire
+cw31 ph2ub_pre vss 2f $ wire
+cw32 ph2g_stack vss 0.5f $ wire
+cw33 ph2g_buffered vss 1.5f $ wire
+cw34 ph2g_pre vss 1.5f $ wire
+cw35 ph2gb_pre vss 1.5f $ wire
 .ends clkgen

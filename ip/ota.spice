@@ -1,4 +1,4 @@
-.subckt ota vdd vss topp topn botp botn outp outn ctrl vbn vbp vcasn vcasp
+.subckt ota vdd vss topp topn bot1p bot1n bot2p bot2n outp outn ctrl vbn vbp vcasn vcasp
 
 * TAIL AND INPUT PAIR
 xm0 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=13.9 as=13.9 pd=4.64 ps=16.6          $ 16x the bias diode, 200 uA; L=1 for tail impedance
@@ -21,8 +21,18 @@ xm10 sinkn ctrl vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd
 
 * SAMPLING CAPACITORS
 * Top plate (c0) on the amplifier input, so the bottom plate's parasitic hangs on the driven node.
-xcsp topp botp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                            $ 2 pF, kT/C of 64 uV rms differential
-xcsn topn botn sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* Each side's 2 pF is Cs1 and Cs2 of 1 pF, with their own bottom plates: both flip at unity, and at
+* gain two only Cs1 flips, so the gain is (Cs1 + Cs2) / Cs1. Their ratio sets that gain, so each is
+* two 0.5 pF units of one shape, drawn A B B A, and every unit is its own instance with its own
+* mismatch draw: 0.18 % sigma a unit, 0.09 % sigma on the gain.
+xcs1pa topp bot1p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                                           $ 0.5 pF unit; four make the 2 pF of kT/C, 64 uV rms differential
+xcs2pa topp bot2p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcs2pb topp bot2p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcs1pb topp bot1p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcs1na topn bot1n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcs2na topn bot2n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcs2nb topn bot2n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcs1nb topn bot1n sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * HOLD LOAD
 * A differential load narrows the hold-phase noise bandwidth, which settling can spare. Two

@@ -26,7 +26,6 @@ ROWS = [
     (("xm1", "xm2"), "bottom", {"source": "bottom", "drain": "top"}),
     (("xm0",), "bottom", {"drain": "top"}),
 ]
-CAPS = ("xcsp", "xcsn")
 HOLDS = ("xclp", "xcln")
 
 MAX_FINGER = 16.0   # wider schematic fingers are drawn as several
@@ -35,8 +34,11 @@ BREAK = 0.3         # diffusion gap where neighbouring fingers share no net
 TRACK_START, TRACK_PITCH, BUS = 1.0, 0.6, 0.3
 TAP = 0.41
 ROW_GAP = 1.5
-CAP_GAP = 2.4       # between the two capm plates
+CAP_GAP = 2.4       # between the two sampling rows
 CAP_MARGIN = 0.3    # met3 bottom plate around capm
+UNIT_GAP = 1.2      # between sampling bottom plates; capm.2b asks 1.2 um from any other met3
+DUMMY = 2.0         # met3 strip at each end of a sampling row
+BOTTOM_BUS = 0.8
 HOLD_GAP = 1.0      # between a hold capacitor and the rows beside it
 RAIL = 1.0
 
@@ -254,16 +256,38 @@ class Row:
 
 # CAPACITORS
 
-def draw_cap(canvas, x, top, w, l, plate, bottom):
+def draw_plate(canvas, x, y, w, l):
     # c0 is the capm plate, reached from met4 through via3; the met3 bottom plate faces the substrate
-    y = top - CAP_MARGIN - l
     canvas.box("capm", x - w / 2, y, x + w / 2, y + l)
-    canvas.box("met3", x - w / 2 - CAP_MARGIN, y - CAP_MARGIN, x + w / 2 + CAP_MARGIN, top)
+    canvas.box("met3", x - w / 2 - CAP_MARGIN, y - CAP_MARGIN, x + w / 2 + CAP_MARGIN, y + l + CAP_MARGIN)
     canvas.box("met4", x - w / 2, y, x + w / 2, y + l)
     canvas.cuts("via3", x - w / 2 + 0.3, y + 0.3, x + w / 2 - 0.3, y + l - 0.3, 0.2, 0.6)
+
+
+def draw_cap(canvas, x, top, w, l, plate, bottom):
+    y = top - CAP_MARGIN - l
+    draw_plate(canvas, x, y, w, l)
     canvas.box("met3", x - 1, y - CAP_MARGIN - 1.5, x + 1, y - CAP_MARGIN)
     canvas.place(bottom, "met3", x, y - CAP_MARGIN - 0.75)
     canvas.place(plate, "met4", x, y + l / 2)
+
+
+def sampling_rows(devices):
+    """Units of each sampling row in schematic order, keyed by their top plate net."""
+    sides = {}
+    for name, device in devices.items():
+        if "cap_mim" in device["model"] and name not in HOLDS:
+            sides.setdefault(device["nets"][0], []).append(name)
+    for plate, names in sides.items():
+        bottoms = [devices[name]["nets"][1] for name in names]
+        sizes = {(devices[name]["w"], devices[name]["l"]) for name in names}
+        if bottoms != bottoms[::-1] or len(sizes) > 1:
+            raise SystemExit(f"units on {plate} must share one size and mirror about their centre")
+    return sides
+
+
+def bottom_via(canvas, x, y):
+    canvas.cuts("via2", x - 0.9, y - BOTTOM_BUS / 2 + 0.1, x + 0.9, y + BOTTOM_BUS / 2 - 0.1, 0.2, 0.2)
 
 
 def cap_place(cap, rows):
@@ -320,22 +344,50 @@ def main():
         for upper, lower in zip(holders, holders[1:]):
             jumper(canvas, grid(hand * half / 2), rows[upper].track(net), rows[lower].track(net))
 
-    # Sampling capacitors under the input pair
+    # Sampling units under the input pair, one row a side, A B B A from the middle out
     bottom = rows[-1]
     plate_top = bottom.y - bottom.below - CAP_GAP
-    for name in CAPS:
-        plate, base, owner, hand, w, l = cap_place(devices[name], rows)
-        centre = hand * (CAP_GAP / 2 + w / 2)
-        draw_cap(canvas, centre, plate_top, w, l, plate, base)
+    for plate, names in sampling_rows(devices).items():
+        owner = next(row for row in rows if row.track(plate) is not None)
+        hand = owner.hand[plate]
+        w, l = grid(devices[names[0]]["w"]), grid(devices[names[0]]["l"])
+        pitch = w + 2 * CAP_MARGIN + UNIT_GAP
+        first = CAP_GAP / 2 + DUMMY + UNIT_GAP + CAP_MARGIN + w / 2
+        centres = [hand * grid(first + index * pitch) for index in range(len(names))]
+        y = plate_top - CAP_MARGIN - l
+        nets = list(dict.fromkeys(devices[name]["nets"][1] for name in names))
+        buses = {net: grid(y - CAP_MARGIN - 1.0 - index * 2 * BOTTOM_BUS) for index, net in enumerate(nets)}
+        foot = min(buses.values()) - BOTTOM_BUS / 2 - 0.2
+        strap = plate_top + 1.0
 
-        # Top plate strap on met4, down to the gate bus
+        # Units with their bottom plate tabs across every bottom bus
+        for name, x in zip(names, centres):
+            draw_plate(canvas, x, y, w, l)
+            canvas.box("met3", x - 1, y - CAP_MARGIN, x + 1, foot)
+            canvas.box("met4", x - 0.5, y + l, x + 0.5, strap)
+            bottom_via(canvas, x, buses[devices[name]["nets"][1]])
+
+        # End strips on the outer units' bottom plate
+        # Each top plate then faces one Cs1 and one Cs2 plate edge, so fringe adds alike to both.
+        edges = (centres[0] - hand * (w / 2 + CAP_MARGIN), centres[-1] + hand * (w / 2 + CAP_MARGIN))
+        ends = (edges[0] - hand * (UNIT_GAP + DUMMY / 2), edges[1] + hand * (UNIT_GAP + DUMMY / 2))
+        for x in ends:
+            canvas.box("met3", x - DUMMY / 2, plate_top, x + DUMMY / 2, foot)
+            bottom_via(canvas, x, buses[nets[0]])
+
+        # Bottom buses of one length, labelled at the outer end
+        low, high = sorted(ends)
+        for net, level in buses.items():
+            canvas.box("met2", low - DUMMY / 2, level - BOTTOM_BUS / 2, high + DUMMY / 2, level + BOTTOM_BUS / 2)
+            canvas.place(net, "met2", ends[1] + hand * (DUMMY / 2 - 0.5), level)
+
+        # Top plate bus on met4, up to the gate bus
+        # The bus runs along the whole top edge of every bottom plate, so its fringe adds alike to each unit.
         x = grid(hand * owner.span / 4)
-        reach_x = grid(hand * min(max(abs(x), CAP_GAP / 2 + 1), CAP_GAP / 2 + w - 1))
-        bend = plate_top + 1.0
         spot = owner.track(plate)
-        canvas.box("met4", reach_x - 0.3, plate_top - CAP_MARGIN - 1, reach_x + 0.3, bend + 0.3)
-        canvas.box("met4", min(x, reach_x) - 0.3, bend - 0.3, max(x, reach_x) + 0.3, bend + 0.3)
-        canvas.box("met4", x - 0.3, bend - 0.3, x + 0.3, spot + 0.3)
+        reach = sorted((x, *edges))
+        canvas.box("met4", reach[0], strap - 0.3, reach[-1], strap + 0.3)
+        canvas.box("met4", x - 0.3, strap - 0.3, x + 0.3, spot + 0.3)
         canvas.box("met3", x - 0.3, spot - 0.3, x + 0.3, spot + 0.3)
         canvas.via("via3", x, spot, 0.2)
         canvas.via("via2", x, spot, 0.2)

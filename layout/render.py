@@ -40,7 +40,8 @@ def main(gds=GDS, png=PNG, pixels=900):
         view.insert_layer(view.end_layers(), labels)
     view.max_hier()
     view.zoom_fit()
-    box = view.active_cellview().cell.dbbox().enlarged(2, 2)
+    # Labels run rightwards from their anchor, so the margin leaves room for those at the right edge.
+    box = view.active_cellview().cell.dbbox().enlarged(9, 2)
     height = int(pixels * box.height() / box.width())
     Path(png).parent.mkdir(parents=True, exist_ok=True)
     view.save_image_with_options(str(png), pixels, height, 0, 0, 0, box, False)

@@ -5,11 +5,13 @@ module sequencer #(
 ) (
     input  logic clk,
     input  logic en,
+    input  logic gain2,
     input  logic bias_ok,
     output logic bias_en,
     output logic clk_en,
     output logic cm_rst,
-    output logic ready
+    output logic ready,
+    output logic g2
 );
 
     localparam int WAIT_BITS = BIAS_WAIT > 0 ? $clog2(BIAS_WAIT + 1) : 1;
@@ -84,5 +86,14 @@ module sequencer #(
             ready <= 1'b0;
         else if (clk_en && !cm_rst)
             ready <= 1'b1;
+
+    // GAIN MODE
+    // gain2 is taken as the sampling phase starts, so each mode holds through that phase and the
+    // hold after it, and g2 never moves while clk is high.
+    always_ff @(negedge gated_clk or negedge clear_n)
+        if (!clear_n)
+            g2 <= 1'b0;
+        else
+            g2 <= gain2;
 
 endmodule

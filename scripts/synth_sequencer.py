@@ -14,7 +14,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LIBRARY = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 KIT_SPICE = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-PORTS = ["vdd", "vss", "clk", "en", "bias_ok", "bias_en", "clk_en", "cm_rst", "ready"]
+PORTS = ["vdd", "vss", "clk", "en", "gain2", "bias_ok", "bias_en", "clk_en", "cm_rst", "ready", "g2"]
 SUPPLY_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_1"
 CLEAR_GATE = "clear_gate"

@@ -21,7 +21,8 @@ def sim_holds():
     return clock_holds(300 * NS, len(SIM_LEVELS), stretched=SIM_LONG)
 
 
-def write_sim(folder, taus=None, errors=None, cms=None, swap_outputs=False, idd_sign=1.0, invert_clock=False):
+def write_sim(folder, taus=None, errors=None, cms=None, swap_outputs=False, idd_sign=1.0, invert_clock=False, gain=1):
+    """SIM_LEVELS are held outputs; the input is each over gain, and errors are those of the held output."""
     holds = sim_holds()
     t = grid(holds[-1][1] + 60 * NS)
     count = len(holds)
@@ -32,7 +33,7 @@ def write_sim(folder, taus=None, errors=None, cms=None, swap_outputs=False, idd_
     targets = [SIM_LEVELS[index] + errors.get(index, 0.0) for index in range(count)]
     vd = settling(t, holds, targets, [taus[index] for index in range(count)])
     vcm = per_hold(t, holds, [VCM + cms[index] for index in range(count)], VCM)
-    vin = sampled_input(t, holds, SIM_LEVELS)
+    vin = sampled_input(t, holds, [level / gain for level in SIM_LEVELS])
     outp, outn = vcm + vd / 2, vcm - vd / 2
     if swap_outputs:
         outp, outn = outn, outp
@@ -47,7 +48,7 @@ def write_sim(folder, taus=None, errors=None, cms=None, swap_outputs=False, idd_
     write_table(Path(folder) / "sim.txt", {
         "time": t, "v(clk)": clk, "v(ready)": logic(t, [(ready_at, None)]),
         "v(sinp)": VCM + vin / 2, "v(sinn)": VCM - vin / 2, "v(outp)": outp, "v(outn)": outn,
-        "idd": idd_sign * idd,
+        "v(gain)": np.full_like(t, gain), "idd": idd_sign * idd,
     })
 
 
@@ -59,34 +60,105 @@ def sim_expected_idd_ma():
 
 
 # MATCH BENCH
-# Holds 0 to 3 come before ready, which is launched by the rising edge of hold 4; the input is at full scale
-# throughout, its sign changing every sample.
+# Holds 0 to 3 come before the reset ends, and holds from MATCH_AFTER on are read, the first being hold 4;
+# the input is at full scale throughout, its sign changing every sample.
 MATCH_COUNT = 11
-MATCH_READY_HOLD = 4
+MATCH_FIRST_HOLD = 4
+MATCH_AFTER = 1050 * NS
 
 
 def match_holds(count=MATCH_COUNT):
     return clock_holds(300 * NS, count)
 
 
-def write_match(folder, errors=None, cms=None, levels=None, count=MATCH_COUNT, swap_outputs=False):
+def write_match(folder, errors=None, cms=None, levels=None, count=MATCH_COUNT, swap_outputs=False, gain=1):
+    """levels are held outputs; the input is each over gain, and errors are those of the held output."""
     holds = match_holds(count)
     t = grid(holds[-1][1] + 60 * NS)
     levels = levels or [0.5 if index % 2 else -0.5 for index in range(count)]
-    errors = {index: (0.05 if index < MATCH_READY_HOLD else 0.0) for index in range(count)} | (errors or {})
-    cms = {index: (0.1 if index < MATCH_READY_HOLD else 1e-3) for index in range(count)} | (cms or {})
+    errors = {index: (0.05 if index < MATCH_FIRST_HOLD else 0.0) for index in range(count)} | (errors or {})
+    cms = {index: (0.1 if index < MATCH_FIRST_HOLD else 1e-3) for index in range(count)} | (cms or {})
 
     vd = settling(t, holds, [levels[index] + errors[index] for index in range(count)], [3 * NS] * count)
     vcm = per_hold(t, holds, [VCM + cms[index] for index in range(count)], VCM)
-    vin = sampled_input(t, holds, levels)
+    vin = sampled_input(t, holds, [level / gain for level in levels])
     outp, outn = vcm + vd / 2, vcm - vd / 2
     if swap_outputs:
         outp, outn = outn, outp
-    ready_at = holds[MATCH_READY_HOLD][0] + 0.3 * NS
 
     write_table(Path(folder) / "match.txt", {
+        "time": t, "v(clk)": logic(t, holds), "v(sinp)": VCM + vin / 2, "v(sinn)": VCM - vin / 2,
+        "v(outp)": outp, "v(outn)": outn, "v(gain)": np.full_like(t, gain),
+    })
+
+
+# MODE BENCH
+# Holds start at 100 ns and every 200 ns after; ready is launched by the rising edge of hold 3. From
+# hold 4 each level is held twice and the mode changes with every level. MODE_LEVELS are held outputs.
+MODE_COUNT = 16
+MODE_READY_HOLD = 3
+MODE_MODES = [0, 0, 0, 0, 0, 0, 1, 1, 0, 0, 1, 1, 0, 0, 1, 1]
+MODE_LEVELS = [0, 0, 0, 0, 0.5, 0.5, -0.5, -0.5, 0.5, 0.5, 0.5, 0.5, -0.5, -0.5, 0.5, 0.5]
+MODE_CHANGE = 50 * NS  # gain2 changes this long after the start of the hold before the change
+
+
+def write_mode(folder, memory=None, modes=MODE_MODES, held_modes=None, change=MODE_CHANGE, count=MODE_COUNT):
+    """memory: hold index to volts added to its held output. held_modes: the modes that the outputs
+    follow, where they differ from the modes that gain2 asks for. change: instant of each gain2
+    change after the start of the hold before the one that it applies to; from -100 ns to 0 it falls
+    in the sampling phase before that hold, which the latch at the falling edge still catches."""
+    holds = clock_holds(100 * NS, count)
+    t = grid(holds[-1][1] + 60 * NS)
+    held_modes = held_modes or modes
+    memory = memory or {}
+
+    highs, rise = [], None
+    for index in range(1, count):
+        if modes[index] != modes[index - 1]:
+            when = holds[index - 1][0] + change
+            if modes[index]:
+                rise = when
+            else:
+                highs.append((rise, when))
+                rise = None
+    if rise is not None:
+        highs.append((rise, None))
+
+    inputs = [level / (1 + mode) for level, mode in zip(MODE_LEVELS[:count], modes)]
+    targets = [(1 + mode) * value + memory.get(index, 0.0)
+               for index, (mode, value) in enumerate(zip(held_modes, inputs))]
+    vd = settling(t, holds, targets, [3 * NS] * count)
+    vin = sampled_input(t, holds, inputs)
+    ready_at = holds[MODE_READY_HOLD][0] + 0.3 * NS
+
+    write_table(Path(folder) / "mode.txt", {
         "time": t, "v(clk)": logic(t, holds), "v(ready)": logic(t, [(ready_at, None)]),
-        "v(sinp)": VCM + vin / 2, "v(sinn)": VCM - vin / 2, "v(outp)": outp, "v(outn)": outn,
+        "v(gain2)": logic(t, highs), "v(sinp)": VCM + vin / 2, "v(sinn)": VCM - vin / 2,
+        "v(outp)": VCM + vd / 2, "v(outn)": VCM - vd / 2,
+    })
+
+
+# GAIN BENCH
+# Holds start at 100 ns and every 200 ns after; GAIN_LEVELS are held outputs, full scale with the sign
+# changing every sample, and the holds from GAIN_AFTER on are read.
+GAIN_LEVELS = [-0.5, 0.5, -0.5, 0.5, -0.5, 0.5, -0.5, 0.5]
+GAIN_AFTER = 850 * NS
+
+
+def write_gain(folder, gain=1, gain_error=0.0, errors=None, levels=GAIN_LEVELS, swap_outputs=False):
+    """Each held output is its level times 1 + gain_error, plus its error; the input is each level over gain."""
+    holds = clock_holds(100 * NS, len(levels))
+    t = grid(holds[-1][1] + 20 * NS)
+    errors = {0: 0.05, 1: -0.05} | (errors or {})
+    vd = settling(t, holds, [level * (1 + gain_error) + errors.get(index, 0.0) for index, level in enumerate(levels)],
+                  [3 * NS] * len(levels))
+    vin = sampled_input(t, holds, [level / gain for level in levels])
+    outp, outn = VCM + vd / 2, VCM - vd / 2
+    if swap_outputs:
+        outp, outn = outn, outp
+    write_table(Path(folder) / "gain.txt", {
+        "time": t, "v(clk)": logic(t, holds), "v(sinp)": VCM + vin / 2, "v(sinn)": VCM - vin / 2,
+        "v(outp)": outp, "v(outn)": outn, "v(gain)": np.full_like(t, gain),
     })
 
 
@@ -139,7 +211,7 @@ def psrr_holds():
     return clock_holds(100 * NS, PSRR_HOLDS)
 
 
-def psrr_columns(t, glitches, ripple=0.0, ok_dips=()):
+def psrr_columns(t, glitches, ripple=0.0, ok_dips=(), gain=1):
     holds = psrr_holds()
     vd = settling(t, holds, PSRR_LEVELS, [2 * NS] * PSRR_HOLDS)
     for when, height in glitches:
@@ -150,19 +222,23 @@ def psrr_columns(t, glitches, ripple=0.0, ok_dips=()):
         index = np.argmin(np.abs(t - when))
         ok[index] = share * vdd[index]
     return {"time": t, "v(clk)": logic(t, holds), "v(outp)": VCM + vd / 2, "v(outn)": VCM - vd / 2,
-            "v(vdd)": vdd, "v(bias_ok)": ok}
+            "v(vdd)": vdd, "v(bias_ok)": ok, "v(gain)": np.full_like(t, gain)}
 
 
-def write_psrr(folder, glitches, ok_dips=None):
+def write_psrr(folder, glitches, ok_dips=None, gains=None):
     """glitches: for each rippled run, (hold index, offset into the hold, height in volts) triples.
-    ok_dips: run number to (instant, bias_ok as a share of the supply) pairs."""
+    ok_dips: run number to (instant, bias_ok as a share of the supply) pairs. gains: run number to
+    the gain its v(gain) column gives, one by default."""
     holds = psrr_holds()
     ok_dips = ok_dips or {}
-    write_table(Path(folder) / "psrr0.txt", psrr_columns(grid(PSRR_STOP), [], ok_dips=ok_dips.get(0, ())))
+    gains = gains or {}
+    write_table(Path(folder) / "psrr0.txt",
+                psrr_columns(grid(PSRR_STOP), [], ok_dips=ok_dips.get(0, ()), gain=gains.get(0, 1)))
     for number, run in enumerate(glitches, start=1):
         placed = [(holds[index][0] + offset, height) for index, offset, height in run]
         write_table(Path(folder) / f"psrr{number}.txt",
-                    psrr_columns(grid(PSRR_STOP, offset=0.25 * NS), placed, PSRR_RIPPLE, ok_dips.get(number, ())))
+                    psrr_columns(grid(PSRR_STOP, offset=0.25 * NS), placed, PSRR_RIPPLE, ok_dips.get(number, ()),
+                                 gains.get(number, 1)))
 
 
 # STARTUP BENCH

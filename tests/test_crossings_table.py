@@ -105,3 +105,36 @@ def test_ripple_without_its_figure_is_refused(tmp_path):
     write_log(tmp_path / "spec/bias_ripple/tt_vcm_0.915_sample_4", "other = 1\n")
     with pytest.raises(TableError, match="sample 4"):
         crossings_table.ripple_table(tmp_path, ["tt"])
+
+
+def write_gain2(run, values):
+    for bench, figure, _, _ in crossings_table.GAIN2_FIGURES:
+        for corner, value in values.items():
+            folder = run / "spec" / bench / f"{corner}{crossings_table.GAIN2_RUNS}"
+            folder.mkdir(parents=True, exist_ok=True)
+            with open(folder / ("command.log" if bench == "model" else "post.log"), "a") as handle:
+                handle.write(f"{figure} = {value}\n")
+
+
+def test_gain2_figures_come_from_the_gain2_runs(tmp_path):
+    write_gain2(tmp_path, {"tt": 0.25, "ss_hot": 0.5})
+    for corner in ("tt", "ss_hot"):
+        folder = tmp_path / "spec/gain" / corner
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text("gain_error_pct = 9.0\n")
+    table = crossings_table.figures_table(tmp_path, ["tt", "ss_hot"], crossings_table.GAIN2_FIGURES,
+                                          crossings_table.GAIN2_RUNS)
+    row = next(line for line in table.splitlines() if line.startswith("| gain gain_error_pct"))
+    assert row == "| gain gain_error_pct | 0.250 | 0.500 | 0.5 |"
+
+
+def test_gain2_table_refuses_a_unity_run_alone(tmp_path):
+    for corner in ("tt", "ss_hot"):
+        for bench, figure, _, _ in crossings_table.GAIN2_FIGURES:
+            folder = tmp_path / "spec" / bench / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            with open(folder / ("command.log" if bench == "model" else "post.log"), "a") as handle:
+                handle.write(f"{figure} = 1.0\n")
+    with pytest.raises(TableError, match="no log"):
+        crossings_table.figures_table(tmp_path, ["tt", "ss_hot"], crossings_table.GAIN2_FIGURES,
+                                      crossings_table.GAIN2_RUNS)

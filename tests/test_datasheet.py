@@ -3,9 +3,11 @@ import json
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import datasheet
+import plots
 from datasheet import DatasheetError
 
 
@@ -113,6 +115,13 @@ unit = "%"
 samples = 2
 corners = ["ss"]
 at = {vdd = 1.7, vcm = [0.885, 0.915]}
+
+[[spec]]
+name = "model_agreement_gain2"
+figure = "model.error_mv"
+max = 0.5
+unit = "mV"
+at = {gain2 = 1}
 """
 BLOCK = """\
 [[spec]]
@@ -123,6 +132,7 @@ unit = "dB"
 """
 DIPS = ("1.6", "1.5", "1.4")
 RIPPLE = {("0.885", 1): 99.7, ("0.885", 2): 99.6, ("0.915", 1): 99.8, ("0.915", 2): 99.75}
+GAIN2_AGREEMENT = ["model_agreement_gain2,tt gain2=1,0.04,mV,layout", "model_agreement_gain2,ss gain2=1,0.05,mV,layout"]
 
 
 def ripple_lines(shares=RIPPLE):
@@ -175,6 +185,11 @@ def model_log(**changed):
     return "".join(f"{name} = {value}\n" for name, value in figures.items())
 
 
+def model_gain2_log(**changed):
+    figures = {key: 0.25 for key, _, _ in datasheet.MODEL_GAIN2_PARAMETERS if key != datasheet.INPUT_OFFSET} | changed
+    return "".join(f"{name} = {value}\n" for name, value in figures.items())
+
+
 def configs_in(folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "macro.limits.toml").write_text(LIMITS)
@@ -194,13 +209,15 @@ def make_run(tmp_path, bad_holds=((0, 0, 0), (0, 0, 0))):
         "settling,tt,2.0e-05,%,layout", "settling,ss,2.4e-04,%,layout",
         "model_agreement,tt,0.02,mV,layout", "model_agreement,ss,0.03,mV,layout",
         *(f"brownout_bad_holds,{corner} dip={dip},{count},holds,layout" for corner in holds for dip, count in zip(DIPS, holds[corner])),
-        *ripple_lines()])
+        *ripple_lines(), *GAIN2_AGREEMENT])
     write_values(run, "ota", ["ota_gain,tt,71.8,dB,layout", "ota_gain,ss,71.9,dB,layout"])
     for corner in holds:
         for dip, count in zip(DIPS, holds[corner]):
             write_brownout(run, corner, dip, bad_holds=count, valid_v=dip, worst_pct=0.01)
         (run / f"dahsampler/spec/model/{corner}").mkdir(parents=True)
         (run / f"dahsampler/spec/model/{corner}/command.log").write_text(model_log())
+        (run / f"dahsampler/spec/model/{corner}_gain2_1").mkdir(parents=True)
+        (run / f"dahsampler/spec/model/{corner}_gain2_1/command.log").write_text(model_gain2_log(error_25ns_mv=0.7))
     flow = run / "dahsampler/spec/flow/tt"
     (flow / "logs/sky130hd/sequencer/base").mkdir(parents=True)
     (flow / "logs/sky130hd/sequencer/base/2_1_floorplan.json").write_text(json.dumps({
@@ -223,7 +240,7 @@ README_MARKERS = "<!-- rows -->\n<!-- /rows -->\n<!-- brownout -->\n<!-- /browno
 @pytest.fixture
 def sheet(tmp_path, monkeypatch):
     """The datasheet and README as copies in tmp_path, with markers and nothing between them."""
-    text = "".join(f"<!-- {section} -->\n<!-- /{section} -->\n" for section in ("rows", "model", "brownout", "flow"))
+    text = "".join(f"<!-- {section} -->\n<!-- /{section} -->\n" for section in ("rows", "model", "model_gain2", "brownout", "flow"))
     monkeypatch.setattr(datasheet, "DATASHEET", tmp_path / "datasheet.md")
     monkeypatch.setattr(datasheet, "README", tmp_path / "README.md")
     datasheet.DATASHEET.write_text(text)
@@ -244,7 +261,8 @@ def test_pass_run_names_its_commands_commit_and_verdict(tmp_path, monkeypatch, s
     macro = f"From `signoff run {configs[0]}` (SIGNOFF PASS) on commit 0123456789ab."
     text = datasheet.DATASHEET.read_text()
     assert re.search(r"\| ota_gain \(\S+ota.toml\) \|.*\|\n\n" + re.escape(both) + "\n<!-- /rows -->", text)
-    assert re.search(r"\| model against transistors, read at 90 ns \|.*\|\n\n" + re.escape(macro) + "\n\n", text)
+    assert re.search(r"\| model against transistors, read at 90 ns \|.*\|\n\n" + re.escape(macro) + "\n\nThe model is", text)
+    assert re.search(r"\| model against transistors, read at 90 ns \|.*\|\n\n" + re.escape(macro) + "\n\nThe model at gain two", text)
     assert re.search(r"\| lowest bias_ok under the ripple .*\|\n\n" + re.escape(macro) + "\n<!-- /brownout -->", text)
     assert re.search(r"\| Worst hold slack.*\|\n\n" + re.escape(macro) + "\n<!-- /flow -->", text)
     readme = datasheet.README.read_text()
@@ -356,14 +374,14 @@ def test_open_run_marks_exactly_its_pending_rows(tmp_path):
     table = datasheet.rows_table(run, configs, pending)
     labels = [line.split(" | ")[0] for line in table.split("\n")[2:]]
     assert labels == ["| settling", "| model_agreement", "| brownout_bad_holds, missed, pending", "| bias_ok_ripple_vcm",
-                      f"| ota_gain ({configs[1]})"]
+                      "| model_agreement_gain2", f"| ota_gain ({configs[1]})"]
 
 
 def test_pending_row_with_no_value_is_written_blank(tmp_path):
     run, configs = make_run(tmp_path)
     write_values(run, "dahsampler", ["settling,tt,2.0e-05,%,layout", "settling,ss,2.4e-04,%,layout",
                                      "model_agreement,tt,0.02,mV,layout", "model_agreement,ss,0.03,mV,layout",
-                                     *ripple_lines()])
+                                     *ripple_lines(), *GAIN2_AGREEMENT])
     pending = {configs[0]: {"brownout_bad_holds"}, configs[1]: set()}
     table = datasheet.rows_table(run, configs, pending)
     assert "| brownout_bad_holds, pending | at most 0 holds |  |  |  |  | transistors, OTA extracted |" in table
@@ -409,7 +427,7 @@ def test_bad_holds_are_summed_over_the_dip_levels(tmp_path, order):
         "settling,tt,2.0e-05,%,layout", "settling,ss,2.4e-04,%,layout",
         "model_agreement,tt,0.02,mV,layout", "model_agreement,ss,0.03,mV,layout",
         *[f"brownout_bad_holds,{corner} dip={dip},{count},holds,layout" for corner in counts
-          for dip, count in list(zip(DIPS, counts[corner]))[::order]], *ripple_lines()])
+          for dip, count in list(zip(DIPS, counts[corner]))[::order]], *ripple_lines(), *GAIN2_AGREEMENT])
     table = datasheet.rows_table(run, configs, {config: set() for config in configs})
     assert "| brownout_bad_holds, missed | at most 0 holds | 14 | 5 | 14 | -14 | transistors, OTA extracted |" in table
 
@@ -548,3 +566,181 @@ def test_model_table_gives_every_read_point(tmp_path):
     table = datasheet.model_table(datasheet.model_figures(run, ["tt", "ss"]), ["tt", "ss"])
     assert "| model against transistors, read at 40 ns | mV | 0.5 | 0.75 |" in table
     assert "| model against transistors, read at 90 ns | mV | 0.5 | 0.5 |" in table
+
+
+# MODEL AT GAIN TWO
+
+GAIN2_FIGURES = {"beta": 0.4506, "ratio": 0.9994, "bandwidth_mhz": 37.47, "slew_v_per_us": 30.74, "offset_mv": -0.8,
+                 "cm_offset_mv": 0.0052, "error_25ns_mv": 2.0, "error_40ns_mv": 0.047, "error_60ns_mv": 0.0029,
+                 "error_mv": 0.002}
+
+
+def gain2_table(run, configs, corners=("tt", "ss")):
+    row = datasheet.row_with(configs[0], datasheet.AGREEMENT, gain2=True)
+    figures = datasheet.model_gain2_figures(run, row, list(corners))
+    return figures, datasheet.model_table(figures, list(corners), datasheet.MODEL_GAIN2_PARAMETERS)
+
+
+def test_rows_of_a_figure_are_told_apart_by_the_mode(tmp_path):
+    macro, _ = configs_in(tmp_path)
+    for config in (macro, "signoff/dahsampler.toml"):
+        assert datasheet.row_with(config, datasheet.AGREEMENT)["name"] == "model_agreement"
+        assert datasheet.row_with(config, datasheet.AGREEMENT, gain2=True)["name"] == "model_agreement_gain2"
+    with pytest.raises(DatasheetError, match="0 rows with figure brownout.bad_holds at gain two"):
+        datasheet.row_with(macro, datasheet.BROWNOUT, gain2=True)
+
+
+def test_gain2_model_runs_are_named_as_signoff_names_them():
+    row = datasheet.row_with("signoff/dahsampler.toml", datasheet.AGREEMENT, gain2=True)
+    assert [datasheet.run_folder(corner, conditions) for corner in ("tt", "ss_rc_low")
+            for conditions in datasheet.conditions_of(row)] == ["tt_gain2_1", "ss_rc_low_gain2_1"]
+
+
+def test_every_row_of_the_configurations_has_a_source():
+    sources = {row["name"]: datasheet.source_of(row) for config in datasheet.CONFIGS for row in datasheet.rows_of(config)}
+    assert sources["gain2_gain_error"] == sources["mode_switch"] == "transistors, OTA extracted"
+    assert sources["model_agreement_gain2"] == "model against transistors, OTA extracted"
+
+
+def test_gain2_model_table_reads_the_gain_two_runs(tmp_path):
+    run, configs = make_run(tmp_path)
+    (run / "dahsampler/spec/model/ss_gain2_1/command.log").write_text(model_gain2_log(**GAIN2_FIGURES))
+    _, table = gain2_table(run, configs)
+    assert table.split("\n") == [
+        "| Parameter | Unit | tt | ss |",
+        "|---|---|---|---|",
+        "| feedback factor β |  | 0.25 | 0.4506 |",
+        "| capacitor ratio Cs2/Cs1 |  | 0.25 | 0.9994 |",
+        "| loop unity-gain frequency | MHz | 0.25 | 37.47 |",
+        "| differential slew rate | V/us | 0.25 | 30.74 |",
+        "| differential output offset | mV | 0.25 | -0.8 |",
+        "| differential offset referred to the input, output offset over two | mV | 0.125 | -0.4 |",
+        "| output common-mode offset | mV | 0.25 | 5.20e-03 |",
+        "| model against transistors, read at 25 ns | mV | 0.7 | 2 |",
+        "| model against transistors, read at 40 ns | mV | 0.25 | 0.047 |",
+        "| model against transistors, read at 60 ns | mV | 0.25 | 2.90e-03 |",
+        "| model against transistors, read at 90 ns | mV | 0.25 | 2.00e-03 |"]
+
+
+@pytest.mark.parametrize("offset, referred", [(1.3, 0.65), (-0.8, -0.4), (0.006, 0.003), (0.0, 0.0)])
+def test_input_referred_offset_is_the_output_offset_over_two(tmp_path, offset, referred):
+    run, configs = make_run(tmp_path)
+    (run / "dahsampler/spec/model/ss_gain2_1/command.log").write_text(model_gain2_log(offset_mv=offset))
+    figures, table = gain2_table(run, configs)
+    assert figures["ss"][datasheet.INPUT_OFFSET] == pytest.approx(referred)
+    assert f"| differential offset referred to the input, output offset over two | mV | 0.125 | {datasheet.number(referred)} |" in table
+
+
+@pytest.mark.parametrize("key", [key for key, _, _ in datasheet.MODEL_GAIN2_PARAMETERS if key != datasheet.INPUT_OFFSET])
+def test_missing_gain2_model_figure_is_refused(tmp_path, key):
+    run, configs = make_run(tmp_path)
+    log = "".join(line + "\n" for line in model_gain2_log().split("\n") if line and not line.startswith(f"{key} ="))
+    (run / "dahsampler/spec/model/ss_gain2_1/command.log").write_text(log)
+    with pytest.raises(DatasheetError, match=f"model at gain two: no {key} at ss"):
+        gain2_table(run, configs)
+
+
+@pytest.mark.parametrize("text", ["ratio = nan\n", "ratio = 1.x\n", ""])
+def test_garbled_gain2_model_figure_is_refused(tmp_path, text):
+    run, configs = make_run(tmp_path)
+    (run / "dahsampler/spec/model/tt_gain2_1/command.log").write_text(
+        "".join(line + "\n" for line in model_gain2_log().split("\n") if line and not line.startswith("ratio =")) + text)
+    with pytest.raises(DatasheetError):
+        gain2_table(run, configs)
+
+
+@pytest.mark.parametrize("folder", ["ss_gain2_1", "tt_gain2_1"])
+def test_missing_gain2_model_run_is_refused_and_nothing_written(tmp_path, monkeypatch, sheet, folder):
+    run, configs = make_run(tmp_path)
+    (run / f"dahsampler/spec/model/{folder}/command.log").unlink()
+    (run / f"dahsampler/spec/model/{folder}").rmdir()
+    with pytest.raises(DatasheetError, match=folder):
+        gain2_table(run, configs)
+    monkeypatch.setattr(datasheet, "CONFIGS", configs)
+    monkeypatch.setattr(datasheet, "git", Git(checkout(configs)))
+    assert datasheet.main([str(run)]) == 1
+    assert datasheet.DATASHEET.read_text() == sheet
+
+
+def test_gain2_model_section_has_its_line_and_read_point(tmp_path, monkeypatch, sheet):
+    run, configs = make_run(tmp_path)
+    monkeypatch.setattr(datasheet, "CONFIGS", configs)
+    monkeypatch.setattr(datasheet, "git", Git(checkout(configs)))
+    assert datasheet.main([str(run)]) == 0
+
+    # The gain-two row's limit of 0.5 mV, not the unity row's 1 mV, puts the read point at 40 ns.
+    section = re.search(r"<!-- model_gain2 -->\n(.*)<!-- /model_gain2 -->", datasheet.DATASHEET.read_text(), re.DOTALL)[1]
+    macro = f"From `signoff run {configs[0]}` (SIGNOFF PASS) on commit 0123456789ab."
+    assert section.startswith("| Parameter | Unit | tt | ss |\n|---|---|---|---|\n| feedback factor β |  | 0.25 | 0.25 |\n")
+    assert section.endswith("| model against transistors, read at 90 ns | mV | 0.25 | 0.25 |\n\n" + macro + "\n\n"
+                            "The model at gain two is within 0.5 mV of the transistors at every corner from the 40 ns read point on.\n")
+    assert "model_gain2" not in datasheet.README.read_text()
+
+
+def test_gain2_read_point_sentence_names_the_mode():
+    figures = read_points(tt_error_mv=1.01)
+    assert datasheet.read_point_sentence(figures, ["tt", "ss"], 1.0, "at gain two") == (
+        "The model at gain two is not within 1 mV of the transistors at every corner at any read point, 90 ns included.")
+
+
+# STEP PLOT AT GAIN TWO
+
+def step_run(folder, gain=2, columns=("v(clk)", "v(outp)", "v(outn)", "v(gain)")):
+    """A 1 us hold from 399.5 ns in which the output settles with a 10 ns time constant, so the
+    read point at 90 ns is exp(-9), 0.012 %, off the final value."""
+    t = np.arange(0, 1.6e-6, 0.5e-9)
+    clk = 1.8 * np.clip(np.interp(t, [0, 199e-9, 200e-9, 299e-9, 300e-9, 399e-9, 400e-9, 1399e-9, 1400e-9, 1.6e-6],
+                                  [0, 0, 1, 1, 0, 0, 1, 1, 0, 0]), 0, 1)
+    vd = np.where(t >= 399.5e-9, 0.5 * (1 - np.exp(-(t - 399.5e-9) / 10e-9)), -0.5)
+    traces = {"v(clk)": clk, "v(outp)": 0.9 + vd / 2, "v(outn)": 0.9 - vd / 2, "v(gain)": np.full(t.size, float(gain))}
+    folder.mkdir(parents=True)
+    np.savetxt(folder / "sim.txt", np.column_stack([t] + [traces[name] for name in columns]),
+               header=" ".join(("time",) + columns), comments="", fmt="%.9e")
+    return folder
+
+
+@pytest.fixture
+def drawn(monkeypatch):
+    """The plots that plots.main would save, by name, with their titles and axis labels."""
+    saved = {}
+
+    def save(figure, name, source):
+        saved[name] = (figure.get_suptitle(), [axes.get_ylabel() for axes in figure.axes])
+        plots.plt.close(figure)
+
+    monkeypatch.setattr(plots, "save", save)
+    return saved
+
+
+def test_gain2_step_plot_is_titled_and_named_for_gain_two(tmp_path, drawn):
+    assert plots.main(["--sim-gain2", str(step_run(tmp_path / "sim"))]) == 0
+    assert list(drawn) == ["plot_step_gain2.png"]
+    title, labels = drawn["plot_step_gain2.png"]
+    assert title == "Gain two, 0.5 V differential input step: 0.012 % off the final value at 90 ns"
+    assert labels[0] == "differential output at gain two (V)"
+
+
+def test_unity_step_plot_keeps_its_name_and_title(tmp_path, drawn):
+    assert plots.main(["--sim", str(step_run(tmp_path / "sim", gain=1))]) == 0
+    assert drawn["plot_step.png"][0] == "1 V differential step: 0.012 % off the final value at 90 ns"
+    assert plots.main(["--sim", str(step_run(tmp_path / "old", columns=("v(clk)", "v(outp)", "v(outn)")))]) == 0
+
+
+@pytest.mark.parametrize("option, gain, columns", [
+    ("--sim-gain2", 1, ("v(clk)", "v(outp)", "v(outn)", "v(gain)")),
+    ("--sim-gain2", 2, ("v(clk)", "v(outp)", "v(outn)")),
+    ("--sim", 2, ("v(clk)", "v(outp)", "v(outn)", "v(gain)")),
+])
+def test_step_run_at_the_other_gain_is_refused(tmp_path, drawn, option, gain, columns):
+    assert plots.main([option, str(step_run(tmp_path / "sim", gain, columns))]) == 1
+    assert drawn == {}
+
+
+def test_missing_gain2_step_run_is_refused(tmp_path, drawn):
+    assert plots.main(["--sim-gain2", str(tmp_path / "sim/tt_gain2_1")]) == 1
+    assert drawn == {}
+
+
+def test_gain2_step_plot_reads_the_sign_off_run_of_its_row():
+    row = next(row for row in datasheet.rows_of("signoff/dahsampler.toml") if row["name"] == "gain2_settling")
+    assert plots.RUNS["sim_gain2"] == ("sim", datasheet.run_folder(plots.CORNER, datasheet.conditions_of(row)[0]))

@@ -61,6 +61,11 @@ def test_unknown_outputs_are_counted():
     assert logic_bench.read_figure(case("reset_unknown"), RESET) == 2
 
 
+def test_gain_mode_failures_are_counted():
+    # The log of the bench on a g2 latched at the rising edge
+    assert logic_bench.read_figure(case("gain2_edge"), LOGIC) == 33
+
+
 # REFUSED LOGS
 
 @pytest.mark.parametrize("name, bench, reason", [

@@ -162,17 +162,16 @@ def test_ramp_source_sets_each_level_in_its_sampling_phase():
             assert np.interp(start - 60 * NS, times, values) == pytest.approx(VCM + sign * before / 2)
 
 
-def ramp_table(levels, ready_at=1.7 * US, gain=0.999, stop=6.45 * US):
+def ramp_table(levels, clock_from=100 * NS, gain=0.999, stop=5.25 * US):
+    """Holds every 200 ns from clock_from; the levels are held from the hold at FIRST_HOLD on."""
     t = grid(stop, 0.5 * NS)
-    holds = clock_holds(100 * NS, 32)
+    holds = clock_holds(clock_from, 32)
     vd = np.zeros_like(t)
+    first = next(index for index, (start, _) in enumerate(holds) if start >= model_bench.FIRST_HOLD - 1 * NS)
     for index, level in enumerate(levels):
-        start, end = holds[12 + index]
+        start, end = holds[first + index]
         vd[(t >= start) & (t < end)] = gain * level
-    return {
-        "time": t, "v(clk)": logic(t, holds), "v(ready)": logic(t, [(ready_at, None)]),
-        "v(outp)": VCM + vd / 2, "v(outn)": VCM - vd / 2,
-    }
+    return {"time": t, "v(clk)": logic(t, holds), "v(outp)": VCM + vd / 2, "v(outn)": VCM - vd / 2}
 
 
 def test_transistor_held_values_at_the_read_point():
@@ -200,14 +199,15 @@ def test_each_read_point_takes_its_own_instant():
         assert held[delay] == pytest.approx(delay / 100 * levels, abs=1e-9)
 
 
-def test_late_ready_is_refused():
-    with pytest.raises(MeasureError):
-        model_bench.transistor_held(ramp_table(np.zeros(20), ready_at=2.6 * US), 0.9, 20)
+def test_clock_off_its_edges_is_refused():
+    # Holds from 200 ns on fall half a period away from every nominal hold.
+    with pytest.raises(MeasureError, match="no single hold"):
+        model_bench.transistor_held(ramp_table(np.zeros(20), clock_from=200 * NS), 0.9, 20)
 
 
 def test_record_short_of_the_last_hold_is_refused():
     with pytest.raises(MeasureError):
-        model_bench.transistor_held(ramp_table(np.zeros(20), stop=6.2 * US), 0.9, 20)
+        model_bench.transistor_held(ramp_table(np.zeros(20), stop=5.0 * US), 0.9, 20)
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -105,3 +105,16 @@ def test_start_up_is_left_out(tmp_path):
 def test_bias_ok_check_after_the_record_is_refused(tmp_path):
     write_psrr(tmp_path, [[], [], [], []])
     assert_refused(run_post("psrr_post.py", tmp_path, "--after", f"{PSRR_AFTER:g}", "--ok-from", "2e-6"))
+
+
+# GAIN OF TWO
+
+def test_error_at_gain_two_is_referred_to_the_input(tmp_path):
+    write_psrr(tmp_path, BASE_SPIKES, gains={number: 2 for number in range(5)})
+    assert measured(run_post("psrr_post.py", tmp_path, *AFTER))["err_mv"] == pytest.approx(0.05, rel=1e-6)
+
+
+@pytest.mark.parametrize("run", [0, 3])
+def test_runs_at_different_gains_are_refused(tmp_path, run):
+    write_psrr(tmp_path, BASE_SPIKES, gains={run: 2})
+    assert_refused(run_post("psrr_post.py", tmp_path, *AFTER))

@@ -3,13 +3,15 @@ import shutil
 import pytest
 
 from records import NS, US, assert_refused, drop_column, garble, measured, run_main, run_post, truncate
-from scenarios import (ENABLE_AT, FALL_AT, PSRR_AFTER, RAMP_AT, write_loop, write_match, write_psrr, write_ramp,
-                       write_sim, write_startup_pair, write_wake)
+from scenarios import (ENABLE_AT, FALL_AT, GAIN_AFTER, MATCH_AFTER, PSRR_AFTER, RAMP_AT, write_gain, write_loop,
+                       write_match, write_mode, write_psrr, write_ramp, write_sim, write_startup_pair, write_wake)
 
 # bench: (writer, script, arguments, file to spoil, needed column, a stop that leaves too little to measure)
 BENCHES = {
     "sim": (write_sim, "sim_post.py", [], "sim.txt", "v(outn)", 2.5 * US),
-    "match": (write_match, "match_post.py", [], "match.txt", "v(sinn)", 1.5 * US),
+    "match": (write_match, "match_post.py", ["--after", f"{MATCH_AFTER:g}"], "match.txt", "v(sinn)", 1.5 * US),
+    "gain": (write_gain, "gain_post.py", ["--after", f"{GAIN_AFTER:g}"], "gain.txt", "v(gain)", 1.4 * US),
+    "mode": (write_mode, "mode_post.py", [], "mode.txt", "v(gain2)", 2.0 * US),
     "wake": (write_wake, "wake_post.py", [], "wake.txt", "v(en)", 1.2 * US),
     "psrr": (lambda folder: write_psrr(folder, [[(2, 95 * NS, 1e-4)]] * 4), "psrr_post.py",
              ["--after", f"{PSRR_AFTER:g}"], "psrr0.txt", "v(clk)", 240 * NS),

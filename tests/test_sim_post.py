@@ -4,7 +4,7 @@ import pytest
 
 import sim_post
 import waves
-from records import NS, assert_refused, measured, run_post
+from records import NS, assert_refused, drop_column, measured, run_post
 from scenarios import SIM_LONG, sim_expected_idd_ma, sim_holds, write_sim
 
 SETTLE_PCT = 100 * math.exp(-90 / 12)      # slower of the two stretched holds, tau 12 ns
@@ -105,3 +105,48 @@ def test_one_stretched_hold_is_too_few(tmp_path):
 def test_supply_must_be_given(tmp_path):
     write_sim(tmp_path)
     assert_refused(run_post("sim_post.py", tmp_path, vdd=None))
+
+
+# GAIN OF TWO
+
+def test_hold_error_at_gain_two_is_referred_to_the_input(tmp_path):
+    write_sim(tmp_path, gain=2, errors={6: 0.004}, taus={3: 3 * NS, 4: 3 * NS})
+    assert figures_of(tmp_path)["hold_error_mv"] == pytest.approx(2.0, rel=1e-5)
+
+
+def test_settling_and_common_mode_do_not_scale_with_the_gain(tmp_path):
+    write_sim(tmp_path, gain=2, cms={7: 0.006})
+    found = figures_of(tmp_path)
+    assert found["settle_pct"] == pytest.approx(SETTLE_PCT, rel=1e-6)
+    assert found["vocm_err_mv"] == pytest.approx(6.0, rel=1e-6)
+
+
+def test_unity_record_read_at_gain_two_shows_half_the_output(tmp_path):
+    # The output holds the input at unity while the record says gain two.
+    write_sim(tmp_path, gain=2)
+    table = waves.read(tmp_path / "sim.txt", sim_post.COLUMNS)
+    table["v(sinp)"], table["v(sinn)"] = 0.9 + (table["v(sinp)"] - 0.9) * 2, 0.9 + (table["v(sinn)"] - 0.9) * 2
+    assert sim_post.measure(table, 0.9)["hold_error_mv"] == pytest.approx(250, rel=1e-3)
+
+
+@pytest.mark.parametrize("value", [1.5, 0.0, -2.0], ids=["between", "zero", "negative"])
+def test_gain_other_than_one_or_two_is_refused(tmp_path, value):
+    write_sim(tmp_path)
+    table = waves.read(tmp_path / "sim.txt", sim_post.COLUMNS)
+    table["v(gain)"] = 0 * table["v(gain)"] + value
+    with pytest.raises(waves.MeasureError, match="v\\(gain\\)"):
+        sim_post.measure(table, 0.9)
+
+
+def test_gain_changing_in_the_record_is_refused(tmp_path):
+    write_sim(tmp_path)
+    table = waves.read(tmp_path / "sim.txt", sim_post.COLUMNS)
+    table["v(gain)"][len(table["time"]) // 2:] = 2.0
+    with pytest.raises(waves.MeasureError, match="v\\(gain\\)"):
+        sim_post.measure(table, 0.9)
+
+
+def test_record_without_the_gain_is_refused(tmp_path):
+    write_sim(tmp_path)
+    drop_column(tmp_path / "sim.txt", "v(gain)")
+    assert_refused(run_post("sim_post.py", tmp_path))

@@ -38,6 +38,7 @@ FIGURES = [
     ("ramp", "sequence_edges", 0, "7 min"),
     ("ramp", "clear_v", 3, "printed"),
     ("burst", "sleep_ua", 3, "0.5"),
+    ("mode", "switch_mv", 4, "1"),
     ("model", "error_mv", 3, "1"),
     ("model", "error_25ns_mv", 3, "printed"),
     ("model", "error_40ns_mv", 3, "printed"),
@@ -45,6 +46,22 @@ FIGURES = [
     ("model", "cm_offset_mv", 2, "printed"),
     ("model", "sndr_db", 1, "62 min at tt"),
 ]
+# The same at gain two, errors referred to the input
+GAIN2_FIGURES = [
+    ("sim", "settle_pct", None, "0.1"),
+    ("sim", "hold_error_mv", 3, "5"),
+    ("sim", "vocm_err_mv", 2, "30"),
+    ("sim", "idd_ma", 3, "1 at tt"),
+    ("gain", "gain_error_pct", 3, "0.5"),
+    ("gain", "hold_error_mv", 3, "5"),
+    ("psrr", "err_mv", 3, "0.5"),
+    ("psrr", "ok_min_pct", 2, "90 min"),
+    ("model", "error_mv", 3, "1"),
+    ("model", "error_40ns_mv", 3, "printed"),
+    ("model", "beta", 3, "printed"),
+    ("model", "ratio", 4, "printed"),
+]
+GAIN2_RUNS = "_gain2_1.0"  # run folder of a corner at gain2=1
 BROWNOUT = [
     ("bad_holds", "sum", 0, "0"),
     ("trip_v", "max", 3, "printed"),
@@ -81,12 +98,12 @@ def cell(value, decimals):
     return f"{value:.{decimals}f}"
 
 
-def figures_table(run, names):
+def figures_table(run, names, figures=FIGURES, suffix=""):
     lines = ["| Figure | " + " | ".join(names) + " | Limit |", "|---|" + "---|" * len(names) + "---|"]
-    for bench, figure, decimals, limit in FIGURES:
+    for bench, figure, decimals, limit in figures:
         cells = []
         for corner in names:
-            found = printed(run / "spec" / bench / corner)
+            found = printed(run / "spec" / bench / f"{corner}{suffix}")
             if figure not in found:
                 raise TableError(f"{bench} at {corner}: no {figure}")
             cells.append(cell(found[figure], decimals))
@@ -161,6 +178,7 @@ def main(argv=None):
     parser.add_argument("--run", default=str(ROOT / "build/crossings"))
     parser.add_argument("--brownout", default=str(ROOT / "build/crossings_brownout"))
     parser.add_argument("--ripple", default=str(ROOT / "build/crossings_ripple"))
+    parser.add_argument("--gain2", default=str(ROOT / "build/crossings_gain2"))
     parser.add_argument("--commit", default="HEAD", help="commit that make crossings ran on (default HEAD)")
     args = parser.parse_args(argv)
     try:
@@ -171,6 +189,8 @@ def main(argv=None):
         text = fill(text, "crossings_brownout", brownout_table(Path(args.brownout), names) + "\n\n" + source,
                     DOCUMENT)
         text = fill(text, "crossings_ripple", ripple_table(Path(args.ripple), names) + "\n\n" + source, DOCUMENT)
+        text = fill(text, "crossings_gain2",
+                    figures_table(Path(args.gain2), names, GAIN2_FIGURES, GAIN2_RUNS) + "\n\n" + source, DOCUMENT)
     except (TableError, DatasheetError) as error:
         print(f"crossings_table: {error}", file=sys.stderr)
         return 1

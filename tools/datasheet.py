@@ -31,6 +31,18 @@ MODEL_PARAMETERS = [
     ("error_mv", "model against transistors, read at 90 ns", "mV"),
 ]
 READ_POINTS = [(25, "error_25ns_mv"), (40, "error_40ns_mv"), (60, "error_60ns_mv"), (90, "error_mv")]
+GAIN_TWO = 2
+INPUT_OFFSET = "input_offset_mv"
+MODEL_GAIN2_PARAMETERS = [
+    ("beta", "feedback factor β", ""),
+    ("ratio", "capacitor ratio Cs2/Cs1", ""),
+    ("bandwidth_mhz", "loop unity-gain frequency", "MHz"),
+    ("slew_v_per_us", "differential slew rate", "V/us"),
+    ("offset_mv", "differential output offset", "mV"),
+    (INPUT_OFFSET, "differential offset referred to the input, output offset over two", "mV"),
+    ("cm_offset_mv", "output common-mode offset", "mV"),
+    *[parameter for parameter in MODEL_PARAMETERS if parameter[0] in dict(READ_POINTS).values()],
+]
 AGREEMENT = "model.error_mv"
 BROWNOUT = "brownout.bad_holds"
 RIPPLE_VCM = "bias_ripple.ok_min_pct"
@@ -45,6 +57,8 @@ SOURCES = {
     "wake": "transistors, OTA extracted",
     "ramp": "transistors, OTA extracted",
     "psrr": "transistors, OTA extracted",
+    "gain": "transistors, OTA extracted",
+    "mode": "transistors, OTA extracted",
     "loop": "transistors, OTA extracted",
     "startup": "transistors, OTA extracted",
     "brownout": "transistors, OTA extracted",
@@ -98,10 +112,12 @@ def corners_of(config):
     return corners
 
 
-def row_with(config, figure):
-    found = [row for row in rows_of(config) if row.get("figure") == figure]
+def row_with(config, figure, gain2=False):
+    """The one row of the figure, at unity or at gain two: the gain-two rows run the same figures again."""
+    found = [row for row in rows_of(config) if row.get("figure") == figure and bool(row.get("at", {}).get("gain2")) == gain2]
     if len(found) != 1:
-        raise DatasheetError(f"{config}: {len(found)} rows with figure {figure}, and one is needed")
+        mode = "at gain two" if gain2 else "at unity"
+        raise DatasheetError(f"{config}: {len(found)} rows with figure {figure} {mode}, and one is needed")
     return found[0]
 
 
@@ -305,31 +321,47 @@ def rows_table(run, configs, pending):
     return "\n".join(lines)
 
 
-def model_figures(run, corners):
-    figures = {corner: printed_figures(run / f"dahsampler/spec/model/{corner}/command.log") for corner in corners}
-    for key, _, _ in MODEL_PARAMETERS:
+def model_figures(run, corners, folders=None, keys=None, label="model"):
+    folders = folders or {corner: corner for corner in corners}
+    figures = {corner: printed_figures(run / f"dahsampler/spec/model/{folders[corner]}/command.log") for corner in corners}
+    for key in keys or [key for key, _, _ in MODEL_PARAMETERS]:
         if missing := [corner for corner in corners if key not in figures[corner]]:
-            raise DatasheetError(f"model: no {key} at {', '.join(missing)}")
+            raise DatasheetError(f"{label}: no {key} at {', '.join(missing)}")
     return figures
 
 
-def model_table(figures, corners):
+def model_gain2_figures(run, row, corners):
+    """The model bench's figures in the runs of the row at gain two, and the differential output
+    offset referred to the input."""
+    conditions = conditions_of(row)
+    if len(conditions) != 1:
+        raise DatasheetError(f"{row['name']}: {len(conditions)} combinations of conditions, and one is needed")
+    folders = {corner: run_folder(corner, conditions[0]) for corner in corners}
+    keys = [key for key, _, _ in MODEL_GAIN2_PARAMETERS if key != INPUT_OFFSET]
+    figures = model_figures(run, corners, folders, keys, "model at gain two")
+    for corner in corners:
+        figures[corner][INPUT_OFFSET] = figures[corner]["offset_mv"] / GAIN_TWO
+    return figures
+
+
+def model_table(figures, corners, parameters=MODEL_PARAMETERS):
     lines = ["| Parameter | Unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
-    for key, label, unit in MODEL_PARAMETERS:
+    for key, label, unit in parameters:
         lines.append(f"| {label} | {unit} | " + " | ".join(number(figures[corner][key]) for corner in corners) + " |")
     return "\n".join(lines)
 
 
-def read_point_sentence(figures, corners, limit):
+def read_point_sentence(figures, corners, limit, mode=""):
     """The earliest read point from which the model agrees within limit at every corner, later points included."""
+    model = f"The model {mode}" if mode else "The model"
     earliest = None
     for delay, key in reversed(READ_POINTS):
         if any(abs(figures[corner][key]) > limit for corner in corners):
             break
         earliest = delay
     if earliest is None:
-        return f"The model is not within {limit:g} mV of the transistors at every corner at any read point, 90 ns included."
-    return f"The model is within {limit:g} mV of the transistors at every corner from the {earliest} ns read point on."
+        return f"{model} is not within {limit:g} mV of the transistors at every corner at any read point, 90 ns included."
+    return f"{model} is within {limit:g} mV of the transistors at every corner from the {earliest} ns read point on."
 
 
 def brownout_table(run, config, values, pending):
@@ -445,11 +477,17 @@ def main(argv=None):
         figures = model_figures(run, corners)
         model = "\n\n".join([model_table(figures, corners), line,
                              read_point_sentence(figures, corners, row_with(macro, AGREEMENT)["max"])])
+        gain2_row = row_with(macro, AGREEMENT, gain2=True)
+        gain2_corners = row_corners(gain2_row, corners)
+        figures = model_gain2_figures(run, gain2_row, gain2_corners)
+        model_gain2 = "\n\n".join([model_table(figures, gain2_corners, MODEL_GAIN2_PARAMETERS), line,
+                                   read_point_sentence(figures, gain2_corners, gain2_row["max"], "at gain two")])
         brownout = brownout_table(run, macro, values_of(run, Path(macro).stem), pending[macro]) + "\n\n" + line
         flow = flow_table(run) + "\n\n" + line
 
         text = DATASHEET.read_text()
-        for section, table in (("rows", rows), ("model", model), ("brownout", brownout), ("flow", flow)):
+        for section, table in (("rows", rows), ("model", model), ("model_gain2", model_gain2), ("brownout", brownout),
+                               ("flow", flow)):
             text = fill(text, section, table)
         readme = fill(fill(README.read_text(), "rows", rows, README), "brownout", brownout, README)
     except DatasheetError as error:

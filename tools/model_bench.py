@@ -20,13 +20,14 @@ INVERTER = "sky130_fd_sc_hd__inv_1"
 
 VCM = 0.9
 PERIOD = 200e-9
-FIRST_HOLD = 2.5e-6     # rising clock edge of the first compared hold
-RAMP_LEVELS = np.linspace(-0.5, 0.5, 20)
+FIRST_HOLD = 1.3e-6     # rising clock edge of the first compared hold on transistors, the first after the reset
+RAMP_LEVELS = np.linspace(-0.5, 0.5, 20)   # at unity; divided by the gain at gain two
 READ_NS = round(waves.READ_DELAY * 1e9)  # read point of the transistor rows
 READS_NS = (25, 40, 60, READ_NS)
 AGREEMENT = {READ_NS: "error_mv", 25: "error_25ns_mv", 40: "error_40ns_mv", 60: "error_60ns_mv"}
 STEP_FROM = 1.25e-6     # holds of the step deck after the common-mode reset
 BETA_AT = 1e6           # frequency at which the feedback factor is read
+SWING_V = 0.5           # output split of the swing gain, as in the model
 END_MARGIN = 2e-9
 
 SNDR_SAMPLES = 1024
@@ -51,13 +52,19 @@ def kit_inverter(pdk_root):
     return match[0] + "\n"
 
 
-def prepare(deck, header, netlist, inverter):
-    """The deck with signoff's header and netlist in place of its own copies of the leaf cells."""
+def prepare(deck, header, netlist, inverter, params=None):
+    """The deck with signoff's header and netlist in place of its own copies of the leaf cells, and
+    its own .param lines of the names in params set to their values."""
     lines = Path(deck).read_text().splitlines()
     if not lines or lines[0].startswith("."):
         raise MeasureError(f"{deck}: no title line")
+    params = dict(params or {})
     body = []
     for line in lines[1:]:
+        match = re.fullmatch(r"\s*\.param\s+(\w+)\s*=.*", line, re.IGNORECASE)
+        if match and match[1] in params:
+            body.append(f".param {match[1]}={params.pop(match[1])}")
+            continue
         match = re.fullmatch(r"\s*\.include\s+(\S+)\s*", line, re.IGNORECASE)
         if match and match[1].startswith("../"):
             target = (Path(deck).parent / match[1]).resolve()
@@ -65,6 +72,8 @@ def prepare(deck, header, netlist, inverter):
                 continue
             line = f".include {target}"
         body.append(line)
+    if params:
+        raise MeasureError(f"{deck}: no .param line for {', '.join(params)}")
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", inverter.rstrip(), *body]) + "\n"
 
 
@@ -131,15 +140,15 @@ def loop_parameters(folder):
 
 # STEP: OFFSETS AND SLEW
 
-def step_parameters(table, level):
+def step_parameters(table, level, gain=1):
     t = table["time"]
     vd = table["v(outp)"] - table["v(outn)"]
     vin = table["v(sinp)"] - table["v(sinn)"]
     vocm = (table["v(outp)"] + table["v(outn)"]) / 2
     holds = [(start, end) for start, end in waves.holds(t, table["v(clk)"], level) if start > STEP_FROM]
 
-    zero = [hold for hold in holds if abs(waves.value_at(t, vin, hold[0])) < 0.05]
-    steps = [hold for hold in holds if abs(waves.value_at(t, vin, hold[0])) > 0.4]
+    zero = [hold for hold in holds if abs(waves.value_at(t, vin, hold[0])) * gain < 0.05]
+    steps = [hold for hold in holds if abs(waves.value_at(t, vin, hold[0])) * gain > 0.4]
     if len(zero) != 2 or len(steps) != 2:
         raise MeasureError(f"{len(zero)} holds at zero input and {len(steps)} at full scale, 2 and 2 expected")
 
@@ -156,7 +165,36 @@ def step_parameters(table, level):
         late = waves.first_crossing(t[inside], sign * vd[inside], 0.75 * abs(held), "output at 75 %")
         rates.append(0.5 * abs(held) / (late - early) / 1e6)
 
-    return {"offset_mv": 1000 * offset, "cm_offset_mv": 1000 * common, "slew_v_per_us": float(np.mean(rates))}
+    figures = {"offset_mv": 1000 * offset, "cm_offset_mv": 1000 * common, "slew_v_per_us": float(np.mean(rates))}
+    if gain != 1:
+        # Held output and sampled input at the end of each full-scale hold, for the capacitor ratio
+        figures["full_scale"] = [(waves.value_at(t, vd, end - END_MARGIN), waves.value_at(t, vin, start))
+                                 for start, end in steps]
+    return figures
+
+
+def capacitor_ratio(full_scale, gain_db, gain_swing_db, beta, offset_mv, swing=SWING_V):
+    """Cs2 over Cs1 from the held output at full scale each way, with the model's own loop error.
+
+    The model holds v = (1 + ratio) vin - eps(v) / beta + offset, with eps(v) = (v + c v^3 / 3) / A,
+    so the two full-scale holds give the ratio, the offset cancelling in their difference.
+    """
+    if len(full_scale) != 2:
+        raise MeasureError(f"{len(full_scale)} full-scale holds, 2 expected")
+    (high, vin_high), (low, vin_low) = sorted(full_scale, key=lambda pair: -pair[1])
+    if not vin_high > 0 > vin_low:
+        raise MeasureError("the full-scale holds are not one each way")
+    gain = 10 ** (gain_db / 20)
+    curvature = (10 ** ((gain_db - gain_swing_db) / 20) - 1) / swing ** 2
+
+    def eps(v):
+        v = v - offset_mv / 1000
+        return (v + curvature * v ** 3 / 3) / gain
+
+    ratio = (high - low + (eps(high) - eps(low)) / beta) / (vin_high - vin_low) - 1
+    if not 0 < ratio < 3:
+        raise MeasureError(f"capacitor ratio of {ratio:.4g}")
+    return ratio
 
 
 # RAMP: TRANSISTORS AGAINST THE MODEL
@@ -177,9 +215,6 @@ def transistor_held(table, level, count):
     """Differential output of each compared hold at every read point, by read point in ns."""
     t, clk = table["time"], table["v(clk)"]
     vd = table["v(outp)"] - table["v(outn)"]
-    ready = waves.first_crossing(t, table["v(ready)"], level, "v(ready)")
-    if ready > FIRST_HOLD:
-        raise MeasureError(f"ready at {ready * 1e9:.1f} ns, after the first compared hold")
     holds = waves.holds(t, clk, level)
     held = {delay: [] for delay in READS_NS}
     for index in range(count):
@@ -291,15 +326,30 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def gain2_setting():
+    """0 for unity, 1 for gain two; the bench runs at unity unless a row sets gain2."""
+    text = os.environ.get("SIGNOFF_GAIN2", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_GAIN2 is not a number: {text}") from None
+    if value not in (0, 1):
+        raise MeasureError(f"SIGNOFF_GAIN2 of {text}, 0 or 1 expected")
+    return int(value)
+
+
 def measure(loop_only=False):
     env = environment()
+    gain2 = gain2_setting()
+    gain = 1 + gain2
     folder = Path(env["SIGNOFF_DIR"])
     level = waves.logic_level()
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     inverter = kit_inverter(pdk_root)
 
     def block(name, deck):
-        return ngspice(folder / name, prepare(BENCHES / deck, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], inverter))
+        return ngspice(folder / name, prepare(BENCHES / deck, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], inverter,
+                                              {"gain2": gain2}))
 
     # Gain, feedback factor and bandwidth from the hold loop
     block("loop", "loop.sp")
@@ -307,41 +357,48 @@ def measure(loop_only=False):
     if loop_only:
         return figures
 
-    # Offsets and slew from the core
+    # Offsets, slew and at gain two the capacitor ratio from the core
     block("step", "model_step.sp")
-    figures.update(step_parameters(waves.read(folder / "step/step.txt",
-                                              ("v(clk)", "v(sinp)", "v(sinn)", "v(outp)", "v(outn)")), level))
+    step = step_parameters(waves.read(folder / "step/step.txt", ("v(clk)", "v(sinp)", "v(sinn)", "v(outp)", "v(outn)")),
+                           level, gain)
+    if gain2:
+        step["ratio"] = capacitor_ratio(step.pop("full_scale"), figures["gain_db"], figures["gain_swing_db"],
+                                        figures["beta"], step["offset_mv"])
+    figures.update(step)
 
-    # Noise estimate for the SNDR draws
-    figures["noise_uv"] = printed(block("noise", "noise.sp"), "total_uv")
+    # Noise estimate for the SNDR draws, which run at unity only
+    if not gain2:
+        figures["noise_uv"] = printed(block("noise", "noise.sp"), "total_uv")
 
     # The ramp on the whole macro and on the model
+    levels = RAMP_LEVELS / gain
     (folder / "ramp").mkdir(parents=True, exist_ok=True)
-    (folder / "ramp/ramp_input.spice").write_text(ramp_source(RAMP_LEVELS))
+    (folder / "ramp/ramp_input.spice").write_text(ramp_source(levels))
     block("ramp", "model_ramp.sp")
-    transistor = transistor_held(waves.read(folder / "ramp/ramp.txt", ("v(clk)", "v(ready)", "v(outp)", "v(outn)")),
-                                 level, len(RAMP_LEVELS))
-    parameters = {
-        "VDD": float(env["SIGNOFF_VDD"]),
-        "GAIN_DB": figures["gain_db"],
-        "GAIN_SWING_DB": figures["gain_swing_db"],
-        "BETA": figures["beta"],
-        "BANDWIDTH_MHZ": figures["bandwidth_mhz"],
-        "SLEW_V_PER_US": figures["slew_v_per_us"],
-        "OFFSET_MV": figures["offset_mv"],
-        "CM_OFFSET_MV": figures["cm_offset_mv"],
-    }
-    model = model_run(folder / "model", "ramp", RAMP_LEVELS, parameters, pdk_root)
+    transistor = transistor_held(waves.read(folder / "ramp/ramp.txt", ("v(clk)", "v(outp)", "v(outn)")),
+                                 level, len(levels))
+    parameters = {"VDD": float(env["SIGNOFF_VDD"]), "GAIN_DB": figures["gain_db"], "GAIN_SWING_DB": figures["gain_swing_db"]}
+    if gain2:
+        parameters.update(GAIN2=1, BETA2=figures["beta"], RATIO=figures["ratio"], BANDWIDTH2_MHZ=figures["bandwidth_mhz"],
+                          SLEW2_V_PER_US=figures["slew_v_per_us"], OFFSET2_MV=figures["offset_mv"],
+                          CM_OFFSET2_MV=figures["cm_offset_mv"])
+    else:
+        parameters.update(BETA=figures["beta"], BANDWIDTH_MHZ=figures["bandwidth_mhz"],
+                          SLEW_V_PER_US=figures["slew_v_per_us"], OFFSET_MV=figures["offset_mv"],
+                          CM_OFFSET_MV=figures["cm_offset_mv"])
+    model = model_run(folder / "model", "ramp", levels, parameters, pdk_root)
     figures.update(agreement_mv(transistor, model))
     with open(folder / "comparison.txt", "w") as handle:
         handle.write("level transistor model\n")
-        for row in zip(RAMP_LEVELS, transistor[READ_NS], model[READ_NS]):
+        for row in zip(levels, transistor[READ_NS], model[READ_NS]):
             handle.write(" ".join(f"{value:.9f}" for value in row) + "\n")
     with open(folder / "comparison_reads.txt", "w") as handle:
         handle.write("level " + " ".join(f"transistor_{delay}ns model_{delay}ns" for delay in READS_NS) + "\n")
-        for index, level in enumerate(RAMP_LEVELS):
+        for index, level in enumerate(levels):
             row = [level] + [side[delay][index] for delay in READS_NS for side in (transistor, model)]
             handle.write(" ".join(f"{value:.9f}" for value in row) + "\n")
+    if gain2:
+        return figures
 
     # SNDR with the noise drawn per sample and the gain's compression
     parameters.update(NOISE_UV=figures["noise_uv"], SEED=1)

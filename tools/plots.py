@@ -14,7 +14,7 @@ import waves
 import brownout_post
 from loop_post import phase_margin_deg
 from model_bench import SNDR_CYCLES, SNDR_SAMPLES, error_mv, sndr_db, unity_mhz
-from sim_post import END_MARGIN, LONG_HOLD
+from sim_post import END_MARGIN, LONG_HOLD, held_gain
 from waves import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,12 +22,15 @@ DOC = ROOT / "doc"
 SIGNOFF_RUN = ROOT / "build/signoff/dahsampler/spec"
 CORNER = "tt"
 BROWNOUT_RUN = "ff_dip_1.5"  # the corner where holds fail first, through a dip well under the trip
+GAIN2_RUN = f"{CORNER}_gain2_1"  # as the rows write gain2 = 1; signoff sim --at gain2=1 names its runs gain2_1.0
 
 SIZE = (6, 3.5)  # inches
 DPI = 100
 CLOCK_HZ = 5e6
 FULL_SCALE = 0.5  # differential peak, 0 dBFS
 SETTLE_PCT = 0.1
+STEP_V = 1.0  # differential input step at unity; the deck divides it by the gain
+STEP_PLOTS = {1: "plot_step.png", 2: "plot_step_gain2.png"}
 STEP_LEAD = 100e-9  # shown ahead of the hold
 TAIL_SPAN = 200e-9
 TAIL_FLOOR_PCT = 1e-6
@@ -93,9 +96,19 @@ def save(figure, name, source):
 
 # STEP
 
-def load_step(folder):
+def load_step(folder, gain=1):
     path = table_path(folder, "sim.txt")
-    table = waves.read(path, ("v(clk)", "v(outp)", "v(outn)"))
+    table = waves.read(path, ("v(clk)", "v(outp)", "v(outn)") + (("v(gain)",) if gain != 1 else ()))
+
+    # Runs from before the gain-two mode have no v(gain) column, and were all at unity.
+    if "v(gain)" in table:
+        try:
+            found = held_gain(table)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+        if found != gain:
+            raise MeasureError(f"{path}: a run at a gain of {found}, and the plot is of a gain of {gain}")
+
     t = table["time"]
     holds = waves.holds(t, table["v(clk)"], clock_level(table))
     long_holds = [(start, end) for start, end in holds if end - start > LONG_HOLD]
@@ -109,24 +122,29 @@ def load_step(folder):
     if final == 0:
         raise MeasureError(f"{path}: zero held output at the end of the step's hold")
     read = waves.read_time(start, end)
-    return {"source": path, "t": t, "vd": vd, "start": start, "end": end, "final": final,
+    return {"source": path, "gain": gain, "t": t, "vd": vd, "start": start, "end": end, "final": final,
             "read": read, "early": waves.value_at(t, vd, read)}
 
 
+def load_step_gain2(folder):
+    return load_step(folder, gain=2)
+
+
 def plot_step(data):
-    t, vd, start, end = data["t"], data["vd"], data["start"], data["end"]
+    t, vd, start, end, gain = data["t"], data["vd"], data["start"], data["end"], data["gain"]
     window = (t >= start - STEP_LEAD) & (t <= end)
     hold = (t >= start) & (t <= end)
     read_ns = (data["read"] - start) * 1e9
     settle = 100 * abs(data["early"] - data["final"]) / abs(data["final"])
+    step = f"{STEP_V:g} V differential step" if gain == 1 else f"Gain two, {STEP_V / gain:g} V differential input step"
 
     figure, (output, tail) = plt.subplots(1, 2, figsize=SIZE, layout="constrained")
-    figure.suptitle(f"1 V differential step: {settle:.2g} % off the final value at {read_ns:.0f} ns", fontsize=9)
+    figure.suptitle(f"{step}: {settle:.2g} % off the final value at {read_ns:.0f} ns", fontsize=9)
 
     output.plot((t[window] - start) * 1e9, vd[window])
     output.axvline(0, color="0.5", linestyle=":", label="hold starts")
     output.set_xlabel("time from hold start (ns)")
-    output.set_ylabel("differential output (V)")
+    output.set_ylabel("differential output (V)" if gain == 1 else "differential output at gain two (V)")
     output.legend(loc="center right")
 
     # The table holds 9 digits, so errors under about 1e-6 % are rounding. They are left
@@ -141,7 +159,7 @@ def plot_step(data):
     tail.set_xlim(0, TAIL_SPAN * 1e9)
     tail.set_ylim(TAIL_FLOOR_PCT, 1e3)
     tail.legend(loc="upper right")
-    save(figure, "plot_step.png", data["source"])
+    save(figure, STEP_PLOTS[gain], data["source"])
 
 
 # LOOP
@@ -327,12 +345,14 @@ def plot_brownout(data):
 
 BENCHES = {
     "sim": (load_step, (plot_step,)),
+    "sim_gain2": (load_step_gain2, (plot_step,)),
     "loop": (load_loop, (plot_loop,)),
     "wake": (load_wake, (plot_wake,)),
     "model": (load_model, (plot_model_ramp, plot_sndr)),
     "brownout": (load_brownout, (plot_brownout,)),
 }
-RUNS = {"brownout": BROWNOUT_RUN}
+RUNS = {"brownout": ("brownout", BROWNOUT_RUN), "sim_gain2": ("sim", GAIN2_RUN)}
+ABOUT = {"sim_gain2": "the sim bench at gain two"}
 
 
 def main(argv=None):
@@ -341,7 +361,8 @@ def main(argv=None):
                     f"is drawn from the last sign-off run at {CORNER} ({shown(SIGNOFF_RUN)}/BENCH/{CORNER}); "
                     "otherwise only the plots of the folders given.")
     for name in BENCHES:
-        parser.add_argument(f"--{name}", type=Path, metavar="DIR", help=f"run folder of the {name} bench")
+        parser.add_argument(f"--{name.replace('_', '-')}", dest=name, type=Path, metavar="DIR",
+                            help=f"run folder of {ABOUT.get(name, f'the {name} bench')}")
     args = parser.parse_args(argv)
 
     program = os.path.basename(sys.argv[0])
@@ -351,7 +372,7 @@ def main(argv=None):
             print(f"{program}: no sign-off run in {shown(SIGNOFF_RUN)}; run 'signoff run signoff/dahsampler.toml' "
                   "or give the run folders", file=sys.stderr)
             return 1
-        folders = {name: SIGNOFF_RUN / name / RUNS.get(name, CORNER) for name in BENCHES}
+        folders = {name: SIGNOFF_RUN.joinpath(*RUNS.get(name, (name, CORNER))) for name in BENCHES}
 
     # Every table is read before the first plot is drawn, so a failed run leaves no partial set.
     try:

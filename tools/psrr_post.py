@@ -5,10 +5,11 @@ import sys
 
 import numpy as np
 
+import sim_post
 import waves
 from waves import MeasureError
 
-COLUMNS = ("v(clk)", "v(outp)", "v(outn)", "v(vdd)", "v(bias_ok)")
+COLUMNS = ("v(clk)", "v(outp)", "v(outn)", "v(vdd)", "v(bias_ok)", "v(gain)")
 RIPPLED_RUNS = 4
 
 
@@ -30,10 +31,14 @@ def read_windows(run, level, after):
 
 
 def err_mv(quiet, rippled_runs, level, after):
+    """Worst held error that the ripple adds, over the gain, so referred to the input."""
     windows = read_windows(quiet, level, after)
+    gains = {sim_post.held_gain(run) for run in (quiet, *rippled_runs)}
+    if len(gains) != 1:
+        raise MeasureError(f"the runs hold at gains {sorted(gains)}")
     for run in rippled_runs:
         read_windows(run, level, after)
-    return 1000 * max(peak_error(quiet, run, start, end) for run in rippled_runs for start, end in windows)
+    return 1000 * max(peak_error(quiet, run, start, end) for run in rippled_runs for start, end in windows) / gains.pop()
 
 
 def ok_min_pct(runs, start):

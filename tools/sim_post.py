@@ -2,13 +2,16 @@
 import argparse
 import sys
 
+import numpy as np
+
 import waves
 from waves import MeasureError
 
-COLUMNS = ("v(clk)", "v(ready)", "v(sinp)", "v(sinn)", "v(outp)", "v(outn)", "idd")
+COLUMNS = ("v(clk)", "v(ready)", "v(sinp)", "v(sinn)", "v(outp)", "v(outn)", "v(gain)", "idd")
 LONG_HOLD = 0.9e-6  # the two stretched holds after the 1 V steps
 END_MARGIN = 2e-9   # final value taken this far ahead of the falling clk crossing
 VOCM = 0.9
+GAINS = (1, 2)
 
 
 def settle_pct(t, holds, vd):
@@ -25,9 +28,19 @@ def settle_pct(t, holds, vd):
     return worst
 
 
-def hold_error_mv(t, holds, vd, vin):
-    return max(1000 * abs(waves.value_at(t, vd, waves.read_time(start, end)) - waves.value_at(t, vin, start))
+def hold_error_mv(t, holds, vd, vin, gain=1):
+    """Held output over the gain, off the sampled input: the error referred to the input."""
+    return max(1000 * abs(waves.value_at(t, vd, waves.read_time(start, end)) / gain - waves.value_at(t, vin, start))
                for start, end in holds)
+
+
+def held_gain(table):
+    """The gain that the deck sets, one or two, written as a constant column."""
+    gain = table["v(gain)"]
+    for nominal in GAINS:
+        if np.all(np.abs(gain - nominal) < 1e-6):
+            return nominal
+    raise MeasureError(f"v(gain) runs from {gain.min():.6g} to {gain.max():.6g}, not a constant {' or '.join(map(str, GAINS))}")
 
 
 def vocm_err_mv(t, holds, vcm):
@@ -61,6 +74,7 @@ def outputs(table):
 def measure(table, level):
     t, clk = table["time"], table["v(clk)"]
     vd, vin, vcm = outputs(table)
+    gain = held_gain(table)
     holds = waves.holds(t, clk, level)
     valid = valid_holds(table, holds, level)
     first = valid[0][0]
@@ -68,7 +82,7 @@ def measure(table, level):
 
     return {
         "settle_pct": settle_pct(t, holds, vd),
-        "hold_error_mv": hold_error_mv(t, valid, vd, vin),
+        "hold_error_mv": hold_error_mv(t, valid, vd, vin, gain),
         "vocm_err_mv": vocm_err_mv(t, valid, vcm),
         "idd_ma": idd_ma(t, table["idd"], rises[rises >= first]),
     }

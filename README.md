@@ -6,34 +6,37 @@ devices. It samples a differential input of ±0.5 V around 0.9 V on a 5 MHz cloc
 value 90 ns into each hold phase, from 1.7 to 1.9 V and from -40 to 105 C. The output common mode
 is set by a switched-capacitor common-mode feedback of MIM capacitors and transmission gates, with
 no continuous-time common-mode amplifier. Between bursts the macro sleeps, and on en it wakes
-through a sequencer in a fixed number of clocks. The OTA with its sampling capacitors is drawn,
-and every bench simulates it from its extracted layout.
+through a sequencer in a fixed number of clocks. A pin gain2 selects a held gain of two for inputs
+of half the range. The OTA with its sampling capacitors is drawn, and every bench simulates it from
+its extracted layout.
 
 ## Blocks
 
 ```
-             vcmi                               vcm     vbref
-              |                                  |        |
- inp ──[sha: input TG]──botp──┤Cs├──topp──┐  ┌──[cmfb: Cc, Cr, TGs]──┐
- inn ──[sha: input TG]──botn──┤Cs├──topn──┤  │          │ ctrl        │
-        botp/botn flip to outp/outn in ph2│  │          v             │
-                                        [ota: folded cascode]──outp/outn──> SAR, 1 pF a side
- clk ──[clkgen]── ph1 ph1e ph2 (and bars) ──> sha, cmfb        ^ vbn vbp vcasn vcasp
-         ^ clk_en                                              |
- en ──[sequencer]── bias_en ──────────────────────────────> [bias] ── vbref
-      ^  |── cm_rst ──> cmfb                                  |
-      |  └── ready                                            |
-      └─────────────────────── bias_ok ───────────────────────┘
+             vcmi                                        vcm     vbref
+              |                                           |        |
+ inp ──[sha: input TGs]──bot1p──┤Cs1├──┬──topp──┐    ┌──[cmfb: Cc, Cr, TGs]──┐
+                      └──bot2p──┤Cs2├──┘        │    │          │ ctrl        │
+ inn ──[sha: input TGs]──bot1n, bot2n ──topn────┤    │          v             │
+                                                └─[ota: folded cascode]──outp/outn──> SAR, 1 pF a side
+ bot1 flips to its output in ph2; bot2 flips in ph2u at unity        ^ vbn vbp vcasn vcasp
+ and is shorted to its partner in ph2g at gain two                   |
+ clk ──[clkgen]── ph1 ph1e ph2 ph2u ph2g (and bars) ──> sha, cmfb    |
+         ^ clk_en, g2                                                |
+ en, gain2 ──[sequencer]── bias_en ────────────────────────────> [bias] ── vbref
+      ^  |── cm_rst ──> cmfb                                         |
+      |  └── ready                                                   |
+      └──────────────────────────── bias_ok ─────────────────────────┘
 ```
 
 | Block | File | Content |
 |---|---|---|
 | bias | `ip/bias.spice` | constant-gm core on res_high_po, start-up branch cut off by bias_en, bias_ok from a supply-headroom sense and from a replica of the OTA output stage compared with vcm, every node of it held off in power-down, cascode bias, a copy of an OTA half as the sink replica for vbref, rails pulled in power-down |
-| ota | `ip/ota.spice`, drawn by `layout/ota.py` | folded cascode with an nfet_01v8_lvt pair, PMOS sources and cascodes, NMOS cascodes and sinks driven by ctrl, the two 2 pF sampling capacitors and a 600 fF differential hold load |
+| ota | `ip/ota.spice`, drawn by `layout/ota.py` | folded cascode with an nfet_01v8_lvt pair, PMOS sources and cascodes, NMOS cascodes and sinks driven by ctrl, the sampling capacitors (Cs1 and Cs2 of 1 pF a side, each two 0.5 pF units drawn A B B A) and a 600 fF differential hold load |
 | cmfb | `ip/cmfb.spice` | sense capacitors Cc (600 fF) and refresh capacitors Cr (150 fF), lvt switches, reset and power-down switches, 600 fF decoupling on vbref |
-| sha | `ip/sha.spice` | input, top-plate, flip and output-short transmission gates |
-| clkgen | `ip/clkgen.spice` | NAND gate on clk_en, non-overlapping ph1, ph1e and ph2 with their complements |
-| sequencer | `rtl/sequencer.sv` | wake-up sequence behind one kit clock gate, cleared while en or bias_ok is low, synthesised to sky130_fd_sc_hd cells by `scripts/synth_sequencer.py` |
+| sha | `ip/sha.spice` | input, top-plate, flip and output-short transmission gates, and the Cs2 short at gain two |
+| clkgen | `ip/clkgen.spice` | NAND gate on clk_en, non-overlapping ph1, ph1e and ph2 with their complements, and ph2 gated by g2 into ph2u (Cs2 flips, unity) and ph2g (Cs2 shorted, gain two) with ph2's edges |
+| sequencer | `rtl/sequencer.sv` | wake-up sequence behind one kit clock gate, cleared while en or bias_ok is low, gain2 latched into g2 at each falling clock edge, synthesised to sky130_fd_sc_hd cells by `scripts/synth_sequencer.py` |
 
 `ip/dahsampler_core.spice` wires the five analog blocks and `ip/dahsampler.spice` adds the
 sequencer. Clock low is the sampling phase (ph1) and clock high the hold phase (ph2).
@@ -41,12 +44,13 @@ sequencer. Clock low is the sampling phase (ph1) and clock high the hold phase (
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
-| inp, inn | input | differential input, ±0.5 V around 0.9 V |
+| inp, inn | input | differential input around 0.9 V, ±0.5 V at unity and ±0.25 V at gain two |
 | outp, outn | output | held differential output, 1 pF a side |
 | vcm | input | output common-mode reference, 0.9 V ± 15 mV |
 | vcmi | input | top-plate common mode, 0.9 V |
 | clk | input | 5 MHz sampling clock |
 | en | input | enable; low powers the macro down |
+| gain2 | input | high for a held gain of two, taken at each falling clock edge for the hold after it |
 | ready | output | high from the first valid hold after enable |
 
 ## Results
@@ -133,8 +137,10 @@ The supply current is held at tt only. The sim bench of the same sign-off run dr
 runs the OTA and its replicas hardest there.
 
 The drawn OTA has its own configuration, `signoff/ota.toml`: no DRC error in the kit's KLayout
-deck or in Magic's rules, an LVS match of its 15 devices, and the gain row met at every corner with
-the cell extracted. The cell is 86.1 x 117.1 um (10,080 um2) and is drawn in `doc/ota_layout.png`.
+deck or in Magic's rules, an LVS match of its 21 devices, and the gain row met at every corner with
+the cell extracted. The cell is 152.8 x 102.8 um (15,715 um2) and is drawn in `doc/ota_layout.png`.
+Each side's Cs1 and Cs2 are two 0.5 pF units each, in one row in the order Cs1 Cs2 Cs2 Cs1, so the
+ratio that sets the gain of two has a common centroid.
 The routed sequencer is described in `doc/datasheet.md`. Runs at the other corners that the ranges
 allow are recorded in `doc/crossings.md`.
 

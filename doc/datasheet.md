@@ -208,6 +208,9 @@ From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 95b77dd0d490
 The model is within 1 mV of the transistors at every corner from the 40 ns read point on.
 <!-- /model -->
 
+<!-- model_gain2 -->
+<!-- /model_gain2 -->
+
 The slew is the 25 % to 75 % rate of a 0.5 V differential step at the output, and the bandwidth
 is the unity-gain frequency of the differential hold loop. The SNDR run holds a 0.49 V sine in bin
 101 of 1024 samples, with the noise estimate drawn per sample from seeded normal draws.

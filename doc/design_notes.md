@@ -113,6 +113,27 @@ schematic unless an entry says otherwise.
   at the OTA's slew rate, so at 5 V/us a hold started 2 mV off zero. In the macro the output short
   is a switch, so the model now shorts the outputs with a 1 ns time constant of their own.
 
+## Gain of two
+
+- **Phase expressions in the noise deck.** The noise deck's gated hold phases were first written
+  with `|`, `&` and `!` inside braces. ngspice's parameter expressions know none of them, and the
+  deck stopped with a fatal error. The phases are products of `sampling` and `gain2` now.
+- **Gated phase ending early at ss.** The first ph2g chain, sized like the ph1e chain and with a
+  0.15 um NMOS on ph2_loop_b, ended ph2g 99 to 115 ps ahead of ph2 at ss, over the 100 ps that the
+  gated phases may stray from ph2. That NMOS is 0.25 um long now, and every gated edge is within
+  71 ps of ph2's at the five corners (scratch deck of the clock generator with the sha and cmfb
+  switches as load, outside CI).
+- **Gain error on the match bench.** gain2_gain_error first read the match bench at gain two: 94 s
+  of CPU a sample, 8 samples at two corners, a quarter of the sign-off's time again. The gain needs
+  only full scale each way after the reset, so it reads the core with its enables from the bench
+  (`benches/gain.sp`, 1.62 us), 17 s a sample. Both gave the same spread at tt over 8 samples
+  (0.096 to 0.155 % on the match bench, 0.100 to 0.157 % on the gain bench; the two decks hold
+  different device lists, so the seeds draw other samples).
+- **A comment that claimed too much.** The planted latch fault's entry first said that a rising-edge
+  latch still applies any change to the next sample. That holds for a change made in the hold. A
+  change made in the sampling phase is taken at the rising edge that starts the hold. The comment
+  says so now, and the logic bench changes gain2 in both phases.
+
 ## Power-on clear
 
 bias_ok clears every flip-flop of the sequencer, as en does. The ramp bench dips the supply to
