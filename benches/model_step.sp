@@ -28,8 +28,8 @@ vgain2 gain2_b 0 {vdd * (1 - gain2)}
 xg2 gain2_b 0 0 vdd_bench vdd_bench g2 sky130_fd_sc_hd__inv_1
 
 * INPUT
-* Holds at 1.3, 1.5, 1.7 and 1.9 us take 0, +0.5 V, -0.5 V and 0 differential, each level set
-* in the middle of its sampling phase.
+* Holds at 1.3, 1.5, 1.7 and 1.9 us take 0, +0.5 V, -0.5 V and 0 differential at unity and half
+* that at gain two, each level set in the middle of its sampling phase.
 * The levels are offsets from 0.9 V written for unity, divided by the gain, so the held
 * output spans the same range in both modes.
 vlevelp levelp 0 pwl(

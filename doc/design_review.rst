@@ -261,17 +261,22 @@ means the covering part is not built.
      - A 31 us brownout deck would take about 25 minutes at ss, and doubling every row at gain two
        would add about 380 core-minutes to CI.
      - major
-     - One brownout deck a dip level, 8 us each as the ramp bench. The gain-two rows are not built
-       yet.
-     - CI time in the README
+     - One brownout deck a dip level, 8 us each as the ramp bench. At gain two only settling,
+       function, output common mode and the supply current rerun on the sim bench, the ripple at
+       tt and ss without samples, the gain error and the held error over 8 samples on a 1.62 us
+       core deck of their own, the noise estimate (stretch) and the model's agreement; mode_switch
+       has a 4.4 us deck. With the
+       gain-two rows the sign-off took 216 CPU minutes, so the mismatch rows and the model's
+       transistor ramp moved to the analog core with the sequencer's edges from the bench.
+     - CI time in the README; every bench's time in ``doc/design_notes.md``
    * - R32
      - Raising the OTA's current at gain two would move the sinks' gate voltage by about 30 mV
        against the replica, the whole output_cm row, or settle through the bias lines over about
        five clocks, which mode_switch forbids. It isn't needed, because gain two settles in about
        70 ns at ss with the built loads of about 3 pF a side.
      - major
-     - One bias in both modes. Only the clock generator's gated hold phases and the Cs2 switches
-       know the mode.
+     - One bias in both modes. Only the sequencer's latch, the clock generator's gated hold phases
+       and the Cs2 switches know the mode.
      - ``gain2_settling`` at ss; ``mode_switch`` at every corner
    * - R33
      - The sign-off was over its time. A clean-clone CI of the brown-out landing took 40 minutes on

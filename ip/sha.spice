@@ -37,7 +37,7 @@ xflip2nn bot2n ph2u outn vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.35 nf=2 ad=1.5
 xflip2np bot2n ph2ub outn vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=6 ad=4.06 as=5.413 pd=29.74 ps=39.65 $ as xflip1pp
 
 * CS2 SHORT AT GAIN TWO
-* The plates sit near the input common mode, mid-rail, and carry Cs2's differential charge.
+* The shorted plates settle at the output common mode, mid-rail, and carry Cs2's differential charge.
 xshort2n bot2p ph2g bot2n vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.35 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ 850 ohm at 0.9 V at ss with xshort2p, 0.4 ns on Cs2
 xshort2p bot2p ph2gb bot2n vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ odd finger count loads both plates alike
 

@@ -89,7 +89,7 @@ module sequencer #(
 
     // GAIN MODE
     // gain2 is taken as the sampling phase starts, so each mode holds through that phase and the
-    // hold after it, and g2 never moves while clk is high.
+    // hold after it, and g2 moves only on a falling edge or with the clear.
     always_ff @(negedge gated_clk or negedge clear_n)
         if (!clear_n)
             g2 <= 1'b0;

@@ -107,3 +107,8 @@ def test_missing_record_is_refused(tmp_path):
 def test_supply_must_be_given(tmp_path):
     write_gain(tmp_path)
     assert_refused(run_post("gain_post.py", tmp_path, *AFTER, vdd=None))
+
+
+def test_after_instant_must_be_given(tmp_path):
+    write_gain(tmp_path)
+    assert_refused(run_post("gain_post.py", tmp_path))

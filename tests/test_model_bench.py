@@ -141,6 +141,77 @@ def test_step_record_without_its_last_hold_is_refused(tmp_path):
         step_of(tmp_path)
 
 
+# STEP AT GAIN TWO
+
+def test_step_at_gain_two_takes_half_scale_input_as_full_scale(tmp_path):
+    # The held output steps 0.5 V each way while the input steps 0.25 V.
+    write_step(tmp_path)
+    table = waves.read(tmp_path / "step.txt")
+    table["v(sinp)"], table["v(sinn)"] = VCM + (table["v(sinp)"] - VCM) / 2, VCM + (table["v(sinn)"] - VCM) / 2
+    found = model_bench.step_parameters(table, 0.9, gain=2)
+    assert found["offset_mv"] == pytest.approx(0.3, rel=1e-6)
+    assert found["slew_v_per_us"] == pytest.approx(50.0, rel=1e-2)
+    assert sorted(vin for _, vin in found["full_scale"]) == pytest.approx([-0.25, 0.25], abs=1e-9)
+    assert sorted(held for held, _ in found["full_scale"]) == pytest.approx([-0.5, 0.5], abs=1e-9)
+
+
+def test_step_at_gain_two_refuses_unity_input(tmp_path):
+    # At gain two the zero holds are those under 25 mV in, so a 0.5 V input is not full scale twice over.
+    write_step(tmp_path)
+    table = waves.read(tmp_path / "step.txt")
+    table["v(sinp)"], table["v(sinn)"] = VCM + (table["v(sinp)"] - VCM) / 20, VCM + (table["v(sinn)"] - VCM) / 20
+    with pytest.raises(MeasureError, match="full scale"):
+        model_bench.step_parameters(table, 0.9, gain=2)
+
+
+def test_step_at_unity_gives_no_full_scale_pairs(tmp_path):
+    write_step(tmp_path)
+    assert "full_scale" not in step_of(tmp_path)
+
+
+# CAPACITOR RATIO
+
+def held_at_gain_two(vin, ratio, gain_db, gain_swing_db, beta, offset_mv):
+    """The model's own gain-two hold, v = (1 + ratio) vin - eps(v) / beta + offset, solved closely."""
+    gain = 10 ** (gain_db / 20)
+    curvature = (10 ** ((gain_db - gain_swing_db) / 20) - 1) / 0.25
+    v = (1 + ratio) * vin
+    for _ in range(200):
+        v = (1 + ratio) * vin - (v + curvature * v ** 3 / 3) / (gain * beta)
+    return v + offset_mv / 1000
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["high_first", "low_first"])
+@pytest.mark.parametrize("ratio", [0.9985, 1.004])
+def test_capacitor_ratio_inverts_the_models_hold(ratio, order):
+    # 40 dB and a feedback factor of 0.45 leave 2 % of loop error, so a slip in it would show.
+    conditions = dict(gain_db=40.0, gain_swing_db=37.0, beta=0.45, offset_mv=1.5)
+    pairs = [(held_at_gain_two(vin, ratio, **conditions), vin) for vin in (0.25, -0.25)][::order]
+    assert model_bench.capacitor_ratio(pairs, **conditions) == pytest.approx(ratio, abs=1e-9)
+
+
+def test_capacitor_ratio_counts_the_loop_error_once():
+    # Read as the held span over the input span alone, the ratio would be 2 % low.
+    conditions = dict(gain_db=40.0, gain_swing_db=40.0, beta=0.45, offset_mv=0.0)
+    pairs = [(held_at_gain_two(vin, 1.0, **conditions), vin) for vin in (0.25, -0.25)]
+    naive = (pairs[0][0] - pairs[1][0]) / 0.5 - 1
+    assert naive < 0.98
+    assert model_bench.capacitor_ratio(pairs, **conditions) == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("pairs", [[(0.5, 0.25)], [(0.5, 0.25), (0.49, 0.24)], [(-0.5, -0.25), (-0.49, -0.24)]],
+                         ids=["one_hold", "both_high", "both_low"])
+def test_capacitor_ratio_needs_one_hold_each_way(pairs):
+    with pytest.raises(MeasureError):
+        model_bench.capacitor_ratio(pairs, 68.0, 67.0, 0.45, 0.0)
+
+
+def test_capacitor_ratio_out_of_reason_is_refused():
+    # Held at unity while the bench ran at gain two
+    with pytest.raises(MeasureError, match="ratio"):
+        model_bench.capacitor_ratio([(0.25, 0.25), (-0.25, -0.25)], 68.0, 67.0, 0.45, 0.0)
+
+
 # RAMP
 
 def pwl_points(text, name):
@@ -313,6 +384,35 @@ def test_deck_without_a_title_is_refused(tmp_path):
     deck.write_text(".include ../ip/ota.spice\n.end\n")
     with pytest.raises(MeasureError):
         model_bench.prepare(deck, "h", "n", "")
+
+
+def test_deck_parameter_is_set_to_its_value():
+    text = model_bench.prepare(model_bench.BENCHES / "model_step.sp", "h", "n", "", {"gain2": 1})
+    assert ".param gain2=1" in text.splitlines()
+    assert ".param gain2=0" not in text.splitlines()
+
+
+def test_deck_without_the_parameter_is_refused(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param other=0\n.end\n")
+    with pytest.raises(MeasureError, match="gain2"):
+        model_bench.prepare(deck, "h", "n", "", {"gain2": 1})
+
+
+@pytest.mark.parametrize("text, value", [(None, 0), ("0", 0), ("1", 1), ("1.0", 1), ("0.0", 0)])
+def test_gain2_setting(monkeypatch, text, value):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_GAIN2", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_GAIN2", text)
+    assert model_bench.gain2_setting() == value
+
+
+@pytest.mark.parametrize("text", ["2", "0.5", "-1", "one", ""])
+def test_gain2_setting_other_than_zero_or_one_is_refused(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_GAIN2", text)
+    with pytest.raises(MeasureError, match="SIGNOFF_GAIN2"):
+        model_bench.gain2_setting()
 
 
 def test_printed_figure():

@@ -43,7 +43,7 @@ def measure(table, level, after):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Held gain from full scale each way, off its nominal value, and the held error referred to the input.")
-    parser.add_argument("--after", type=float, default=0.0, help="first hold start read, seconds")
+    parser.add_argument("--after", type=float, required=True, help="start of the first hold read, after the reset, seconds")
     parser.add_argument("--vdd", type=float, help="supply in volts (default SIGNOFF_VDD)")
     args = parser.parse_args(argv)
     return waves.report(lambda: measure(waves.read(waves.run_file("gain.txt"), COLUMNS),

@@ -192,8 +192,8 @@ def capacitor_ratio(full_scale, gain_db, gain_swing_db, beta, offset_mv, swing=S
         return (v + curvature * v ** 3 / 3) / gain
 
     ratio = (high - low + (eps(high) - eps(low)) / beta) / (vin_high - vin_low) - 1
-    if not 0 < ratio < 3:
-        raise MeasureError(f"capacitor ratio of {ratio:.4g}")
+    if not 0.5 < ratio < 2:
+        raise MeasureError(f"capacitor ratio of {ratio:.4g}, where the two halves are drawn equal")
     return ratio
 
 
@@ -370,7 +370,7 @@ def measure(loop_only=False):
     if not gain2:
         figures["noise_uv"] = printed(block("noise", "noise.sp"), "total_uv")
 
-    # The ramp on the whole macro and on the model
+    # The ramp on the core and on the model
     levels = RAMP_LEVELS / gain
     (folder / "ramp").mkdir(parents=True, exist_ok=True)
     (folder / "ramp/ramp_input.spice").write_text(ramp_source(levels))

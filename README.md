@@ -61,7 +61,9 @@ their commit and their verdicts. The same table is in `doc/datasheet.md`. A blan
 at which the row is not held, and the margin is the distance to the limit in the row's unit. Rows
 with mismatch give the worst of their 8 fixed-seed samples and, in parentheses, the spread
 (standard deviation) of the 8 figures. brownout_bad_holds is the sum over its five dip levels.
-Every transistor bench simulates the OTA and its capacitors from their extracted layout
+The rows whose names begin with gain2 run the same benches with gain2 high, with the held errors
+referred to the input, and mode_switch compares the first hold after each change of mode with the
+second. Every transistor bench simulates the OTA and its capacitors from their extracted layout
 (capacitance only) and the other blocks from their schematics. The noise figure is an estimate
 from .noise.
 
@@ -122,15 +124,19 @@ From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 95b77dd0d490
 
 The project's own rows are the two mismatch rows, supply_dip_sequence, bias_ok_ripple,
 bias_ok_ripple_vcm, supply_sleep_after_burst (the current 1 to 2 us after en falls, after a
-burst, on `benches/burst.sp`), brownout_bad_holds and model_gain, which holds the gain that the
-model derives to the specification's 60 dB. The mismatch rows read the first holds after the common-mode reset on a
-deck of their own (`benches/match.sp`), whose input is the sim bench's up to those holds and then
-full scale each way, because the reset's residue and the full-scale levels set their worst case.
-model_gain reads the model's derivation from its loop block run alone (bench model_loop). All six
-planted faults of the two configurations were caught in the same runs: the OTA's cascodes at
+burst, on `benches/burst.sp`), brownout_bad_holds, model_gain, which holds the gain that the
+model derives to the specification's 60 dB, and the rows of the gain-two mode: gain2_settling,
+gain2_function, gain2_output_cm and gain2_supply_active on the sim bench, gain2_gain_error and
+gain2_hold_error_mismatch over 8 samples on `benches/gain.sp`, gain2_supply_ripple, gain2_noise
+(stretch), mode_switch on `benches/mode.sp` and model_agreement_gain2. The mismatch rows read the
+first holds after the common-mode reset on a deck of their own (`benches/match.sp`), the analog
+core with the sequencer's edges from the bench, whose input is the sim bench's around the reset and
+then full scale each way, because the reset's residue and the full-scale levels set their worst
+case. model_gain reads the model's derivation from its loop block run alone (bench model_loop). All
+seven planted faults of the two configurations were caught in the same runs: the OTA's cascodes at
 0.15 um (failing ota_gain and model_gain), the flip switches on the wrong phase, bias_ok left out of
-the sequencer's clear, cm_rst released after ready, and one input-pair finger wired to the wrong
-side in the layout (LVS).
+the sequencer's clear, cm_rst released after ready, gain2 latched on the rising clock edge (failing
+the logic bench), and one input-pair finger wired to the wrong side in the layout (LVS).
 
 The supply current is held at tt only. The sim bench of the same sign-off run drew 0.92 mA at ff
 (1.9 V, 105 C, `build/signoff/dahsampler/spec/sim/ff`, OTA extracted), because the constant-gm bias
@@ -153,16 +159,21 @@ line is SIGNOFF PASS is signed off. Open items are listed in `signoff/pending`.
 
 ```
 make sim CORNER=ss TEMP=-40    # whole macro on transistors: settling, output common mode, supply current
+make sim GAIN2=1               # the same at gain two
+make mode CORNER=ff TEMP=105   # the mode changing every second sample
 make wake CORNER=ff TEMP=105   # power-down, release and the first valid sample
 make layout extract            # draw the OTA, extract it and run the whole macro on it again
 make model logic               # the model against the transistors, then the sequencer's benches and flow
 make test                      # measurement tests, then signoff run on every configuration
 ```
 
-`make loop`, `make psrr`, `make match` (with its 8 mismatch samples), `make startup`, `make noise`,
+`make loop`, `make psrr`, `make match` (with its 8 mismatch samples), `make gain GAIN2=1` (the gain
+from full scale each way at gain two, with its 8 mismatch samples), `make startup`, `make noise`,
 `make ramp`, `make burst` (the current right after a burst), `make brownout` (at its five dip
 levels) and `make bias_ripple` (the bias woken under the ripple at 1.7 V, vcm at either end of its
-range) run the other benches the same way, and `make layout-png` renders the layout picture. CORNER and TEMP default to tt and 27.
+range) run the other benches the same way, and `make layout-png` renders the layout picture. CORNER
+and TEMP default to tt and 27, and GAIN2=1 runs sim, match, gain, loop, psrr, noise and model at
+gain two.
 Every simulation target builds the GDS first, because the benches simulate the drawn OTA.
 
 A clean-clone `.ci/run` of commit 456b396 took 22.7 minutes and 141 CPU minutes (user plus system,
@@ -175,8 +186,8 @@ the CI of the new rows before the transient decks moved to KLU took 24.3 and 26.
 runs. Each bench's share of the time is in `doc/design_notes.md`.
 
 `make model` compiles the real-number model and runs its bench at CORNER: block runs on
-transistors give the model its parameters, and the model and the whole macro then hold the same
-20-level ramp. `make logic` synthesises the sequencer, runs its self-checking testbench around the
+transistors give the model its parameters, and the model and the analog core then hold the same
+20-level ramp (GAIN2=1 runs it at gain two). `make logic` synthesises the sequencer, runs its self-checking testbench around the
 model and its reset test in Icarus, and takes it through the stock OpenROAD flow under
 `FLOW_HOME`. After a sign-off run, `make plots` renders the datasheet's plots and
 `python3 tools/datasheet.py` writes its tables and this README's.

@@ -112,6 +112,16 @@ bias_ok's driver.
 From `make crossings` on commit a954bccd925c.
 <!-- /crossings_ripple -->
 
+## Gain of two
+
+The benches of the gain-two rows ran at each crossing with gain2 high (`signoff sim
+benches/crossings.toml sim gain psrr model --at gain2=1`), without mismatch samples, and the mode
+bench ran with the other benches above. The held errors are referred to the input, as in the
+rows.
+
+<!-- crossings_gain2 -->
+<!-- /crossings_gain2 -->
+
 ## Second wake and supply dip
 
 `wake_twice` sleeps the macro at 3.5 us and enables it again at 4.3 us, and the table above gives

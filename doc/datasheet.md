@@ -5,19 +5,21 @@ the SAR of a telemetry channel. It samples a differential input of ±0.5 V aroun
 clock and holds it on the SAR's 1 pF a side. The held output comes within 0.1 % of its final value
 90 ns into each hold phase, from 1.7 to 1.9 V and from -40 to 105 C. The output common mode is set
 by a switched-capacitor common-mode feedback of MIM capacitors and transmission gates. Between
-bursts the macro sleeps with the clock running, and on en it wakes in a fixed number of clocks.
+bursts the macro sleeps with the clock running, and on en it wakes in a fixed number of clocks. A
+pin gain2 selects a held gain of two, for inputs that span half the range or less.
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V, shared by the analog blocks, the clock generator and the sequencer |
-| inp, inn | input | differential input, ±0.5 V around 0.9 V |
+| inp, inn | input | differential input around 0.9 V, ±0.5 V at unity and ±0.25 V at gain two |
 | outp, outn | output | held differential output, for 1 pF a side |
 | vcm | input | output common-mode reference, 0.9 V ± 15 mV |
 | vcmi | input | common mode of the OTA inputs while sampling, 0.9 V |
 | clk | input | 5 MHz sampling clock, low to sample and high to hold |
 | en | input | enable, asynchronous to clk; low powers the macro down |
+| gain2 | input | gain select, synchronous to clk; high for a held gain of two, taken at each falling clock edge |
 | ready | output | high from the first valid hold after enable |
 
 ## Operating conditions
@@ -27,14 +29,15 @@ bursts the macro sleeps with the clock running, and on en it wakes in a fixed nu
 | Supply | 1.7 to 1.9 V |
 | Temperature | -40 to 105 C |
 | Clock | 5 MHz, 50 % duty cycle |
-| Input | ±0.5 V differential around 0.9 V, from up to 500 ohm a side |
+| Input | ±0.5 V differential around 0.9 V at unity, ±0.25 V at gain two, from up to 500 ohm a side |
+| gain2 | steady from 2 ns before to 2 ns after each falling clock edge |
 | vcm | 0.9 V ± 15 mV, from up to 200 ohm |
 | vcmi | 0.9 V, from up to 200 ohm |
 | Load | 1 pF a side to vss |
 | Read point | 90 ns after the rising clock edge |
 
-The benches feed every input through these impedances with 1 ns edges, and drive clk and en
-through a kit inverter.
+The benches feed every input through these impedances with 1 ns edges, and drive clk, en and
+gain2 through a kit inverter.
 
 vcm's range is 0.9 V ± 15 mV because the output common mode follows vcm one for one: the
 specification holds the output common mode within 30 mV of 0.9 V, and the plan gives the macro's
@@ -43,13 +46,46 @@ bias_ok_ripple_vcm holds it at both ends of the range.
 
 ## Operation
 
-The clock is low for sampling and high for holding. While sampling, the bottom plates of the two
-2 pF sampling capacitors follow inp and inn, the top plates sit at vcmi and the outputs are shorted
+The clock is low for sampling and high for holding. While sampling, the bottom plates of the
+sampling capacitors follow inp and inn, the top plates sit at vcmi and the outputs are shorted
 together, so every hold starts from zero differential. At the rising clock edge the top plates are
 released first, then the inputs, and each bottom plate flips to the output of its own side. The
-OTA then drives outp minus outn to the sampled inp minus inn. The held value has no memory of the
-previous sample. The output common mode settles to vcm plus the small difference between the
+OTA then drives outp minus outn to the sampled inp minus inn (at gain two only one half of each
+sampling capacitor flips, as below). The held value has no memory of the previous sample. The output common mode settles to vcm plus the small difference between the
 control voltage that the OTA needs and the replica's vbref.
+
+## Gain of two
+
+Each side's 2 pF sampling capacitor is two halves of 1 pF, Cs1 and Cs2, with their own bottom
+plates. Both halves sample the input in both modes, so the sampled charge and its kT/C are those of
+2 pF. In hold, Cs1 flips to its output. At unity Cs2 flips too, and the gain does not depend on the
+ratio of the halves. At gain two the bottom plates of the two Cs2 are shorted together instead, so
+Cs2 hands its charge to Cs1 and the held difference is (Cs1 + Cs2) / Cs1 times the input. The short
+draws no charge from vcmi and leaves the top plates' common mode as it is at unity. The OTA, its
+bias and the common-mode feedback are the same in both modes. Only the sequencer's latch, the clock
+generator's gated hold phases and the Cs2 switches know the mode.
+
+At gain two the feedback factor is about half that at unity, so the hold loop is about half as
+fast and the OTA's offset and noise reach the output about twice. The held output spans ±0.5 V in
+both modes. The held error rows at gain two are therefore read referred to the input, that is the
+held output over two against the input. The output common mode, the mode switch and the model's
+agreement are read at the output. The gain error is read from full scale each way, so the offset
+cancels in it. It holds the loop's finite gain and the mismatch of the two capacitor halves, each
+two units of one shape drawn in common centroid (A B B A), and is held over 8 mismatch samples. The
+input-referred noise at gain two is the stretch row gain2_noise and the held error over mismatch,
+offset included, the row gain2_hold_error_mismatch, both in the results. The model's table at gain
+two gives the offset without mismatch, at the output and referred to the input.
+
+The sequencer takes gain2 into g2 at each falling clock edge, at the start of sampling, so the mode
+holds through that sampling phase and the hold after it. gain2 may change at any time in the hold
+before and must be steady from 2 ns before to 2 ns after the falling edge. A change never reaches
+the hold in progress. g2 is cleared with the rest of the sequencer, so the first sample after a
+wake is at unity unless gain2 is high at the falling edge before it. The clock generator forms the
+gated hold phases from ph2's own chain, from the node that also ends ph2, so a g2 edge that races
+the end of a hold can shorten a gated phase but not hold it past ph2. Their edges and their gaps to
+ph1 were measured on a scratch deck of the clock generator with the switches as load, outside CI,
+at the five corners in both modes: every gated edge within 71 ps of ph2's, and at least 0.568 ns of
+non-overlap (ff_cold). No row holds them yet.
 
 ## Wake sequence
 
@@ -115,8 +151,13 @@ run leaves pending, and the plots by `tools/plots.py`. A blank cell is a corner 
 not held. The margin is the distance to the limit in the row's unit, positive when the row is met.
 Rows with mismatch give the worst of their 8 fixed-seed samples and, in parentheses, the spread
 (sigma) of the 8 figures, which are magnitudes. hold_error_mismatch and output_cm_mismatch read the
-first holds after the common-mode reset on `benches/match.sp`, whose input is the sim bench's up to
-those holds and then full scale each way. brownout_bad_holds is the sum over its five dip levels.
+first holds after the common-mode reset on `benches/match.sp`, the analog core with the
+sequencer's edges from the bench, whose input is the sim bench's around the reset and then full
+scale each way. brownout_bad_holds is the sum over its five dip levels. The rows whose names begin
+with gain2 run the same benches with gain2 high, and their held errors are referred to the input.
+gain2_gain_error and gain2_hold_error_mismatch read two full-scale holds each way on
+`benches/gain.sp`, the core as on the match bench. mode_switch holds each level twice with the mode
+changing at every level, and compares the first hold after each change with the second.
 
 Every transistor bench simulates the OTA and its capacitors from their extracted layout
 (capacitance only), and the bias, the CMFB, the switches, the clock generator and the sequencer
@@ -174,14 +215,18 @@ so the wake timing is the RTL's. In each hold the output approaches the sampled 
 loop's finite gain, slews at the derived slew rate and then settles with the derived time constant.
 The output offset and the common-mode offset are added to it. The gain compresses over the output
 swing as A(v) = A0 / (1 + k v²), fitted to the gain at zero and at 0.5 V differential. The held
-value then solves v = vin - (v + k v³ / 3) / (A0 β).
+value then solves v = vin - (v + k v³ / 3) / (A0 β) at unity, and v = (1 + r) vin - (v + k v³ / 3) /
+(A0 β2) at gain two, where r is Cs2 over Cs1 and β2 the feedback factor with only Cs1 in the loop.
+Each hold takes its mode from g2 at the rising clock edge, which g2 never moves on, and each mode
+has its own time constant, slew rate and offsets.
 
 The model bench (`tools/model_bench.py`) derives these parameters at each corner from short block
 runs on transistors, with the OTA extracted: the loop bench gives the gain, the feedback factor β
 and the loop's unity-gain frequency, a run of the analog core with its enables from the bench gives
-the offsets and the slew, and the noise bench gives the noise. The whole macro and the model then
-hold the same 20 levels from -0.5 to +0.5 V, and the worst difference of the held differential
-output at the read point is model_agreement. The model bench also compares the two 25, 40 and
+the offsets and the slew, and the noise bench gives the noise. The analog core, with the
+sequencer's edges from the bench as on the match bench, and the model then hold the same 20 levels
+from -0.5 to +0.5 V, and the worst difference of the held differential output at the read point is
+model_agreement. The model bench also compares the two 25, 40 and
 60 ns into each hold, where the transistors are still settling, and the sentence under the table
 gives the earliest read point from which the model holds 1 mV. model_gain holds the derived gain to
 60 dB. It reads the same derivation on the loop block run alone (bench model_loop), so a faulty
@@ -207,6 +252,12 @@ From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 95b77dd0d490
 
 The model is within 1 mV of the transistors at every corner from the 40 ns read point on.
 <!-- /model -->
+
+At gain two (model_agreement_gain2) the same runs are made with gain2 high and the 20 levels run
+from -0.25 to +0.25 V. The loop bench then gives β2 and the loop's unity-gain frequency at gain
+two, and the core's run gives the offsets, the slew and r. r is solved from the held outputs at the
+end of the two full-scale holds, with the loop's error eps(v) / β2 added back, so the offset
+cancels and the loop gain is not counted twice. No noise or SNDR is derived at gain two.
 
 <!-- model_gain2 -->
 <!-- /model_gain2 -->
@@ -238,9 +289,12 @@ From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 95b77dd0d490
 
 The violations are the detailed router's remaining DRC count, the antenna check of the final
 database, and the slew, capacitance and fanout counts at both corners. The kit's KLayout DRC deck
-has not been run on the routed GDS. The worst setup path is clk_en, launched on the falling edge
-and due 20 ns before the next rising edge, and the worst hold path is the synchroniser's second
-stage at the fast corner.
+has not been run on the routed GDS. The constraints give gain2 an input delay of 198 ns at most
+and 2 ns at least after the falling clock edge, which is the 2 ns setup and hold window of the
+operating conditions. The worst setup path is gain2 into g2, so the setup slack is what the
+sequencer leaves of that window. The worst hold path is the synchroniser's second stage at the fast
+corner. clk_en, cm_rst and g2 are launched on the falling edge and due 20 ns before the next rising
+edge.
 
 ## Plots
 
@@ -248,6 +302,8 @@ The plots are rendered by `tools/plots.py` from the tt run folders of the sign-o
 above. The layout is rendered from the GDS by `layout/render.py`.
 
 ![1 V differential step and its settling tail](plot_step.png)
+
+![Gain two, 0.5 V differential input step and its settling tail](plot_step_gain2.png)
 
 ![Loop gain and phase of the differential and common-mode loops](plot_loop.png)
 

@@ -119,10 +119,10 @@ schematic unless an entry says otherwise.
   with `|`, `&` and `!` inside braces. ngspice's parameter expressions know none of them, and the
   deck stopped with a fatal error. The phases are products of `sampling` and `gain2` now.
 - **Gated phase ending early at ss.** The first ph2g chain, sized like the ph1e chain and with a
-  0.15 um NMOS on ph2_loop_b, ended ph2g 99 to 115 ps ahead of ph2 at ss, over the 100 ps that the
-  gated phases may stray from ph2. That NMOS is 0.25 um long now, and every gated edge is within
-  71 ps of ph2's at the five corners (scratch deck of the clock generator with the sha and cmfb
-  switches as load, outside CI).
+  0.15 um NMOS on ph2_loop_b, ended ph2g 99 to 115 ps ahead of ph2 at ss, where the other gated
+  edges were within about 40 ps of ph2's. That NMOS is 0.25 um long now, and every gated edge is
+  within 71 ps of ph2's at the five corners (scratch deck of the clock generator with the sha and
+  cmfb switches as load, outside CI).
 - **Gain error on the match bench.** gain2_gain_error first read the match bench at gain two: 94 s
   of CPU a sample, 8 samples at two corners, a quarter of the sign-off's time again. The gain needs
   only full scale each way after the reset, so it reads the core with its enables from the bench
@@ -615,6 +615,62 @@ of the held value, the mismatch rows by at most 3.1 uV, model_agreement by at mo
 current after a burst by at most 0.3 nA. wake_first_error moved within the simulator's resolution,
 as before. No count, gain, margin, time or share moved.
 
+### With the gain-two rows
+
+The gain-two rows first ran with the mismatch rows on the match bench as it was, the whole macro
+from enable for 3.25 us, and the model's transistor ramp on the whole macro for 6.45 us. That
+`signoff run signoff/dahsampler.toml` on the working tree (SIGNOFF PASS, 37 of 37 rows, 6 of 6
+faults) took 33.1 minutes and 216 CPU minutes on 8 cores, with 1652 s of rows and 334 s of faults,
+before the tests and the OTA's configuration.
+
+<!-- times_gain2_first -->
+| Bench | Runs | Simulated a run (us) | Run time (min) | Share |
+|---|---|---|---|---|
+| brownout | 25 | 8.00 | 60.7 | 27 % |
+| match | 40 | 3.25 | 44.1 | 20 % |
+| model | 10 | 8.50 | 28.1 | 13 % |
+| psrr | 18 | 6.00 | 26.4 | 12 % |
+| sim | 10 | 6.25 | 16.1 | 7 % |
+| ramp, fault fault_power_on_clear | 5 | 8.00 | 9.9 | 4 % |
+| mode | 5 | 4.40 | 7.7 | 3 % |
+| wake | 5 | 4.80 | 5.6 | 3 % |
+| ramp | 5 | 8.00 | 5.5 | 2 % |
+| burst | 5 | 4.60 | 5.5 | 2 % |
+| gain | 16 | 1.62 | 3.8 | 2 % |
+| bias_ripple | 16 | 2.20 | 2.1 | 1 % |
+| sim, fault sha_flip_phase | 1 | 6.25 | 1.4 | 1 % |
+| model_loop, fault fault_model_gain | 5 | 0.00 | 1.4 | 1 % |
+| loop, fault ota_cascode_length | 5 | 0.00 | 1.3 | 1 % |
+| flow | 1 | 0.00 | 1.2 | 1 % |
+| startup | 5 | 20.50 | 1.2 | 1 % |
+| loop | 5 | 0.00 | 0.7 | 0 % |
+| model_loop | 5 | 0.00 | 0.7 | 0 % |
+| noise | 10 | 0.00 | 0.5 | 0 % |
+| logic, fault fault_gain2_latch_edge | 1 | 0.00 | 0.0 | 0 % |
+| logic, fault fault_sequencer_cm_rst | 1 | 0.00 | 0.0 | 0 % |
+| logic | 1 | 0.00 | 0.0 | 0 % |
+| all | 200 | | 223.9 | 100 % |
+
+From `signoff run signoff/dahsampler.toml` on the working tree before 001f84e, whose match and model ramp decks were still the whole macro (SIGNOFF PASS), written by `tools/run_times.py`.
+<!-- /times_gain2_first -->
+
+The gain-two rows added about 37 CPU minutes: the sim bench at five corners, the mode bench, the
+gain bench's 16 samples, two ripple runs and the model bench at five corners. The rest grew with
+the circuit: the split capacitors, their switches and the gated phases add 43 devices to the 454
+of a whole-macro deck, and the OTA's extraction has eight capacitor units in place of two. The
+sequencer's cells are 388 of the 880 elements of such a deck, and its clock runs in every deck, so
+the match bench and the model's transistor ramp now simulate the analog core with the sequencer's
+edges from kit inverters on the bench, as the model's step run and the ripple bench already did:
+the bias from 50 ns, clk_en and cm_rst on the falling edge at 800 ns, cm_rst released two clocks
+later, so the hold at 1.3 us is the first after the reset. The match bench keeps the sim bench's
+input around the reset and its first levels after it, then full scale each way, 2.25 us in all.
+The ramp's 20 levels start at 1.3 us and the record ends at 5.25 us; the model keeps its own wake
+and its first hold at 2.5 us. In design runs the match bench's 16 samples at tt and ss_rc_low took
+15 s each against about 66 s, with the worst held error 3.27 mV (3.35 mV on the whole macro) and
+output common mode 8.29 mV (9.12 mV), other samples being drawn because the sequencer's devices
+are gone from the list. The model bench took 84 s a run against about 230 s, with model_agreement
+0.0230 mV at tt against 0.0226 mV.
+
 ## Open
 
 - **Held error over mismatch.** The input pair alone is about 1.4 mV sigma, and a 30-seed
@@ -640,6 +696,12 @@ as before. No count, gain, margin, time or share moved.
   49d7b7b, outside CI). Every figure is inside the 30 mV row, but ss_rc_low passes the plan's
   15 mV budget for the worst of 8 samples. The rows keep the sim bench's input, and the mend (no
   differential input into the OTA while cm_rst is high) is not made yet.
+- **Gated hold phases held by no row.** ph2u and ph2g end with ph2 because they share its chain
+  from ph2_loop_b on, and their edges and gaps to ph1 were measured only on a scratch deck of the
+  clock generator outside CI (at least 0.568 ns of non-overlap, at ff_cold, every gated edge within
+  71 ps of ph2's). ph1's non-overlap gate waits on ph2 alone, so a gated driver sized slower than
+  ph2's would overlap ph1 with no row failing. The clock generator's own row, once it is drawn,
+  holds the gated phases' non-overlap too.
 
 ## Noise attempts
 
