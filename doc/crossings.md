@@ -7,10 +7,9 @@ supply and temperature ranges allow, with passives against transistors. The conf
 `benches/crossings.toml` and the command is `make crossings`. The tables below are written by
 `tools/crossings_table.py` from one run of `make crossings`, with the OTA simulated from its
 extracted layout and the other blocks from their schematics. No mismatch was drawn in these runs
-but the bias_ripple bench's. The runs were made on a954bcc, before the transient decks moved from
-SPARSE to KLU; in the sign-off that change moved the held values and the output common mode by at
-most 3.1 uV and the currents by at most 0.3 nA, and no count or time, as the design notes record
-under "Sign-off time".
+but the bias_ripple bench's. The runs were made on 001f84e, the circuits of the gain-two mode. The
+commits after it changed only comments in the circuit files, the model bench's refusal of an
+implausible capacitor ratio, and tests and documents.
 
 | Corner | Devices | Supply | Temperature | R and C |
 |---|---|---|---|---|
@@ -32,31 +31,32 @@ comes closest to the supply.
 | startup start_ns | 203.9 | 175.9 | 224.7 | 215.1 | 251.0 | 180.0 | 600 |
 | startup stop_v | 1.582 | 1.624 | 1.584 | 1.584 | 1.592 | 1.584 | printed |
 | loop gain_db | 68.03 | 65.15 | 66.16 | 65.95 | 68.02 | 67.19 | 60 min |
-| loop pm_dm_deg | 82.8 | 83.7 | 84.9 | 83.9 | 80.4 | 84.7 | 55 min |
-| loop pm_cm_deg | 95.1 | 97.0 | 94.6 | 95.7 | 95.0 | 95.7 | 45 min |
+| loop pm_dm_deg | 83.3 | 84.3 | 85.3 | 84.3 | 81.0 | 85.1 | 55 min |
+| loop pm_cm_deg | 95.1 | 97.0 | 94.5 | 95.7 | 94.9 | 95.6 | 45 min |
 | loop gain_swing_db | 67.02 | 60.63 | 64.25 | 63.40 | 67.14 | 65.57 | printed |
-| sim settle_pct | 2.2e-05 | 2.8e-05 | 1.7e-04 | 5.7e-05 | 3.9e-05 | 1.9e-05 | 0.1 |
-| sim hold_error_mv | 0.251 | 0.411 | 0.315 | 0.328 | 0.261 | 0.270 | 5 |
-| sim vocm_err_mv | 0.17 | 2.42 | 4.49 | 4.97 | 4.45 | 5.16 | 30 |
-| sim idd_ma | 0.597 | 0.908 | 0.576 | 0.622 | 0.555 | 0.648 | 1 at tt |
-| wake sleep_ua | 0.034 | 0.057 | 0.057 | 0.033 | 0.031 | 0.039 | 2 at ff |
-| wake ready_ns | 1595.5 | 1395.4 | 1595.4 | 1595.6 | 1595.5 | 1395.5 | 2000 |
+| sim settle_pct | 2.4e-05 | 2.7e-05 | 1.7e-04 | 5.8e-05 | 4.0e-05 | 2.1e-05 | 0.1 |
+| sim hold_error_mv | 0.252 | 0.413 | 0.320 | 0.326 | 0.261 | 0.272 | 5 |
+| sim vocm_err_mv | 0.19 | 2.45 | 4.46 | 4.99 | 4.40 | 5.18 | 30 |
+| sim idd_ma | 0.598 | 0.908 | 0.576 | 0.623 | 0.555 | 0.649 | 1 at tt |
+| wake sleep_ua | 0.034 | 0.059 | 0.059 | 0.033 | 0.030 | 0.039 | 2 at ff |
+| wake ready_ns | 1595.5 | 1395.5 | 1595.5 | 1595.7 | 1595.5 | 1395.5 | 2000 |
 | wake first_ns | 1685 | 1485 | 1685 | 1685 | 1685 | 1485 | 2000 |
-| wake first_error_pct | 4.0e-05 | 6.0e-04 | 3.6e-04 | 8.6e-05 | 3.7e-04 | 2.4e-04 | 0.1 |
-| wake_twice ready_first_ns | 1595.5 | 1395.4 | 1595.4 | 1595.6 | 1595.5 | 1395.5 | 2000 |
-| wake_twice ready_second_ns | 1595.5 | 1395.4 | 1595.4 | 1595.6 | 1595.5 | 1395.5 | 2000 |
+| wake first_error_pct | 4.9e-06 | 1.9e-03 | 4.3e-05 | 2.0e-04 | 5.1e-05 | 4.2e-05 | 0.1 |
+| wake_twice ready_first_ns | 1595.5 | 1395.5 | 1595.5 | 1595.7 | 1595.5 | 1395.5 | 2000 |
+| wake_twice ready_second_ns | 1595.5 | 1395.5 | 1595.5 | 1595.7 | 1595.5 | 1395.5 | 2000 |
 | wake_twice held_second_v | 0.3998 | 0.3997 | 0.3998 | 0.3997 | 0.3998 | 0.3998 | printed |
 | ramp sequence_edges | 7 | 7 | 7 | 7 | 7 | 7 | 7 min |
-| ramp clear_v | 1.649 | 1.680 | 1.649 | 1.650 | 1.654 | 1.658 | printed |
-| burst sleep_ua | 0.049 | 0.068 | 0.068 | 0.044 | 0.046 | 0.049 | 0.5 |
-| model error_mv | 0.022 | 0.029 | 0.027 | 0.021 | 0.029 | 0.016 | 1 |
-| model error_25ns_mv | 0.423 | 0.042 | 5.575 | 4.840 | 0.958 | 1.982 | printed |
-| model error_40ns_mv | 0.021 | 0.028 | 0.028 | 0.036 | 0.032 | 0.021 | printed |
+| ramp clear_v | 1.649 | 1.680 | 1.649 | 1.650 | 1.654 | 1.657 | printed |
+| burst sleep_ua | 0.049 | 0.069 | 0.069 | 0.044 | 0.046 | 0.050 | 0.5 |
+| mode switch_mv | 0.0005 | 0.0014 | 0.0015 | 0.0018 | 0.0063 | 0.0019 | 1 |
+| model error_mv | 0.023 | 0.030 | 0.023 | 0.020 | 0.027 | 0.016 | 1 |
+| model error_25ns_mv | 0.468 | 0.053 | 5.498 | 4.677 | 0.811 | 1.893 | printed |
+| model error_40ns_mv | 0.022 | 0.028 | 0.020 | 0.035 | 0.030 | 0.024 | printed |
 | model gain_db | 68.03 | 65.15 | 66.16 | 65.95 | 68.02 | 67.19 | 60 min |
-| model cm_offset_mv | -0.02 | 1.90 | -4.08 | 4.83 | -4.69 | 5.15 | printed |
-| model sndr_db | 69.9 | 68.2 | 69.3 | 69.1 | 70.7 | 69.1 | 62 min at tt |
+| model cm_offset_mv | 0.10 | 2.01 | -3.97 | 4.90 | -4.52 | 5.24 | printed |
+| model sndr_db | 69.9 | 68.2 | 69.3 | 69.2 | 70.7 | 69.1 | 62 min at tt |
 
-From `make crossings` on commit a954bccd925c.
+From `make crossings` on commit 001f84e982d8.
 <!-- /crossings -->
 
 Nothing broke. The closest case is fast and hot at 1.7 V with low R and C. There bias_ok fell at
@@ -64,12 +64,12 @@ Nothing broke. The closest case is fast and hot at 1.7 V with low R and C. There
 of the ripple row, and it came back at 1.680 V on the ramp bench's return. The OTA's gain with the
 outputs 0.25 V apart a side is 60.6 dB there (56.9 dB before the cascode bias gave the output more
 headroom), because its top output is close to the end of its headroom, yet the held error stays at
-0.41 mV and the settling at 2.8e-5 %. bias_ok waits for the headroom replica, and it rose before
+0.41 mV and the settling at 2.7e-5 %. bias_ok waits for the headroom replica, and it rose before
 the wake bench's clock edge at 1.5 us only at ff_hot_low_rc_low and ss_hot_high, so the first wake
 took 1395.5 ns there and one clock more, 1595.5 ns, at the other crossings, against 2000 ns. The model
-bench's agreement at 25 ns reaches 5.6 mV at the hot crossings with high R and C, where the
-transistors are still slewing, and it is within 0.036 mV from 40 ns on everywhere. The current
-1 to 2 us after a burst is at most 0.068 uA.
+bench's agreement at 25 ns reaches 5.5 mV at the hot crossings with high R and C, where the
+transistors are still slewing, and it is within 0.035 mV from 40 ns on everywhere. The current
+1 to 2 us after a burst is at most 0.069 uA.
 
 ## Brown-out
 
@@ -85,7 +85,7 @@ ready high was within 0.1 % of the last hold before the dip.
 | brownout trip_v (max over the levels) | 1.571 | 1.625 | 1.576 | 1.578 | 1.600 | 1.566 | printed |
 | brownout valid_v (min over the levels) | 1.566 | 1.605 | 1.582 | 1.582 | 1.583 | 1.584 | printed |
 
-From `make crossings` on commit a954bccd925c.
+From `make crossings` on commit 001f84e982d8.
 <!-- /crossings_brownout -->
 
 No hold with ready high was more than 0.1 % off at any crossing. The trip spans 1.57 to 1.63 V over
@@ -98,10 +98,8 @@ The bias_ripple bench ran at each crossing's own supply with vcm at both ends of
 (`signoff sim benches/crossings.toml bias_ripple --at vcm=0.885,0.915 --samples 8`), over 8
 fixed-seed mismatch samples. The figure is the lowest bias_ok from 800 ns after the bias wakes
 under the 50 mV ripple, as a share of the supply, worst of the samples. Mismatch samples run at the
-typical corner unless the corners are named, so the first run of `make crossings` gave these at tt
-alone; the table is from its third command run again with the crossings named, as the Makefile now
-does. bias_ok rose and stayed up in every run; the lowest figures are the ripple's own edges on
-bias_ok's driver.
+typical corner unless the corners are named, so the Makefile names the crossings. bias_ok rose and
+stayed up in every run; the lowest figures are the ripple's own edges on bias_ok's driver.
 
 <!-- crossings_ripple -->
 | Figure | tt | ff_hot_low_rc_low | ff_hot_low_rc_high | ss_hot | ff_cold_low | ss_hot_high | Limit |
@@ -109,7 +107,7 @@ bias_ok's driver.
 | bias_ripple ok_min_pct, vcm 0.885 V (min over 8 samples) | 99.80 | 99.77 | 99.77 | 99.73 | 99.79 | 99.80 | 90 min |
 | bias_ripple ok_min_pct, vcm 0.915 V (min over 8 samples) | 99.80 | 99.77 | 99.77 | 99.73 | 99.79 | 99.80 | 90 min |
 
-From `make crossings` on commit a954bccd925c.
+From `make crossings` on commit 001f84e982d8.
 <!-- /crossings_ripple -->
 
 ## Gain of two
@@ -120,7 +118,29 @@ bench ran with the other benches above. The held errors are referred to the inpu
 rows.
 
 <!-- crossings_gain2 -->
+| Figure | tt | ff_hot_low_rc_low | ff_hot_low_rc_high | ss_hot | ff_cold_low | ss_hot_high | Limit |
+|---|---|---|---|---|---|---|---|
+| sim settle_pct | 8.5e-05 | 3.2e-05 | 2.4e-04 | 6.6e-05 | 1.3e-04 | 2.8e-05 | 0.1 |
+| sim hold_error_mv | 0.302 | 0.464 | 0.358 | 0.371 | 0.312 | 0.317 | 5 |
+| sim vocm_err_mv | 0.33 | 1.63 | 4.61 | 4.98 | 5.20 | 5.16 | 30 |
+| sim idd_ma | 0.597 | 0.907 | 0.576 | 0.622 | 0.555 | 0.648 | 1 at tt |
+| gain gain_error_pct | 0.121 | 0.186 | 0.143 | 0.148 | 0.124 | 0.127 | 0.5 |
+| gain hold_error_mv | 0.302 | 0.465 | 0.358 | 0.371 | 0.311 | 0.317 | 5 |
+| psrr err_mv | 0.048 | 0.064 | 0.037 | 0.056 | 0.041 | 0.054 | 0.5 |
+| psrr ok_min_pct | 99.83 | 99.82 | 99.82 | 99.78 | 99.83 | 99.83 | 90 min |
+| model error_mv | 0.002 | 0.008 | 0.011 | 0.006 | 0.012 | 0.003 | 1 |
+| model error_40ns_mv | 0.048 | 0.007 | 0.646 | 0.822 | 0.047 | 0.566 | printed |
+| model beta | 0.451 | 0.444 | 0.456 | 0.456 | 0.443 | 0.457 | printed |
+| model ratio | 0.9994 | 0.9993 | 0.9994 | 0.9995 | 0.9993 | 0.9995 | printed |
+
+From `make crossings` on commit 001f84e982d8.
 <!-- /crossings_gain2 -->
+
+Nothing broke at gain two either. The gain error is largest fast and hot at 1.7 V with low R and
+C, 0.19 % against 0.5 %, where the OTA's gain is lowest, and the capacitor ratio that the model
+bench derives is 0.9993 to 0.9995 everywhere. The model's agreement is within 0.013 mV at the read
+point; at 40 ns into the hold it reaches 0.82 mV at the hot crossings with high R and C, where the
+loop at gain two is slowest. The mode switch leaves at most 6.3 uV from one hold to the next.
 
 ## Second wake and supply dip
 
