@@ -2,7 +2,9 @@ dahsampler held error under a 20 MHz supply square wave
 
 * Five transients share one mismatch draw: no ripple, then a rising and a falling ripple edge
 * centred on the sampling instant (1 ns after the rising clock edge) and on the 90 ns read
-* point. The ripple is locked to the clock, so one waveform can't put an edge on both.
+* point. The ripple is locked to the clock, so one waveform can't put an edge on both. The step is
+* capped at 1 ns; the ripple's and the clock's edges are breakpoints, so the solver still steps
+* through each of them.
 .param ripple=0
 .param ripple_delay=0.5n
 .param gain2=0
@@ -49,28 +51,28 @@ set wr_vecnames
 option numdgt=9
 save clk outp outn vdd bias_ok gain
 
-tran 0.1n 1.2u 0 0.2n
+tran 0.1n 1.2u 0 1n
 wrdata psrr0.txt v(clk) v(outp) v(outn) v(vdd) v(bias_ok) v(gain)
 
 alterparam ripple=0.05
 alterparam ripple_delay=0.5n
 reset
-tran 0.1n 1.2u 0 0.2n
+tran 0.1n 1.2u 0 1n
 wrdata psrr1.txt v(clk) v(outp) v(outn) v(vdd) v(bias_ok) v(gain)
 
 alterparam ripple_delay=25.5n
 reset
-tran 0.1n 1.2u 0 0.2n
+tran 0.1n 1.2u 0 1n
 wrdata psrr2.txt v(clk) v(outp) v(outn) v(vdd) v(bias_ok) v(gain)
 
 alterparam ripple_delay=39.5n
 reset
-tran 0.1n 1.2u 0 0.2n
+tran 0.1n 1.2u 0 1n
 wrdata psrr3.txt v(clk) v(outp) v(outn) v(vdd) v(bias_ok) v(gain)
 
 alterparam ripple_delay=14.5n
 reset
-tran 0.1n 1.2u 0 0.2n
+tran 0.1n 1.2u 0 1n
 wrdata psrr4.txt v(clk) v(outp) v(outn) v(vdd) v(bias_ok) v(gain)
 .endc
 .end

@@ -133,6 +133,12 @@ schematic unless an entry says otherwise.
   latch still applies any change to the next sample. That holds for a change made in the hold. A
   change made in the sampling phase is taken at the rising edge that starts the hold. The comment
   says so now, and the logic bench changes gain2 in both phases.
+- **A comment edit that broke a planted fault.** The comment above the g2 flip-flop was reworded
+  after the latch fault's patch had been written against it, so the clean-clone CI of 9d60f9e could
+  not apply `tests/faults/gain2_latch_edge.patch` and ended in SIGNOFF FAIL with 5 of 6 faults
+  caught. The patch carries the new comment as context now, and the three other patches that
+  applied only with an offset or fuzz were written again against the current files, so every
+  patch applies exactly (`git apply --check`).
 
 ## Power-on clear
 
@@ -670,6 +676,20 @@ and its first hold at 2.5 us. In design runs the match bench's 16 samples at tt 
 output common mode 8.29 mV (9.12 mV), other samples being drawn because the sequencer's devices
 are gone from the list. The model bench took 84 s a run against about 230 s, with model_agreement
 0.0230 mV at tt against 0.0226 mV.
+
+The clean-clone CI of 9d60f9e, with these two benches on the core, took 30.4 minutes and 185 CPU
+minutes, with 1337 s of rows and 411 s of faults, and stopped there on the broken fault patch
+above, before `signoff/ota.toml`. The fault stage is set by fault_power_on_clear, whose five ramp
+runs with the clear broken took 2.5 minutes each, two at a time, on an otherwise idle machine. Two
+more changes followed:
+
+- The ripple bench's transients cap the step at 1 ns in place of 0.2 ns. The ripple's and the
+  clock's edges are breakpoints, so each edge is still stepped through. In design runs of the
+  bench at tt and ss over 2 samples it took 5.1 CPU minutes against 8.2, and the figures moved by
+  at most 3.8 uV (0.0527 against 0.0556 mV at ss at gain two; 0.0752 to 0.1105 mV against 0.0764
+  to 0.1073 mV over the samples at unity), against the 0.5 mV row.
+- `make signoff` runs the two configurations side by side, so the OTA's configuration runs while
+  the macro's rows do.
 
 ## Open
 
