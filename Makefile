@@ -87,18 +87,13 @@ plots:
 pytest:
 	python3 -m pytest -q tests
 
-# The configurations run side by side, and beside the tests in make test, each with its output
-# kept together.
-SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
-
 signoff: $(BUILT)
-	$(MAKE) -j $(words $(SIGNOFF_RUNS)) -O $(SIGNOFF_RUNS)
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
 
-signoff-%: $(BUILT)
-	signoff run signoff/$*.toml
-
-test: $(BUILT)
-	$(MAKE) -j $(words pytest $(SIGNOFF_RUNS)) -O pytest $(SIGNOFF_RUNS)
+test: pytest signoff
 
 clean:
 	rm -rf build

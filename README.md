@@ -164,7 +164,7 @@ make mode CORNER=ff TEMP=105   # the mode changing every second sample
 make wake CORNER=ff TEMP=105   # power-down, release and the first valid sample
 make layout extract            # draw the OTA, extract it and run the whole macro on it again
 make model logic               # the model against the transistors, then the sequencer's benches and flow
-make test                      # measurement tests and signoff run on every configuration, side by side
+make test                      # measurement tests, then signoff run on every configuration
 ```
 
 `make loop`, `make psrr`, `make match` (with its 8 mismatch samples), `make gain GAIN2=1` (the gain

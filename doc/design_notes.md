@@ -688,8 +688,12 @@ more changes followed:
   bench at tt and ss over 2 samples it took 5.1 CPU minutes against 8.2, and the figures moved by
   at most 3.8 uV (0.0527 against 0.0556 mV at ss at gain two; 0.0752 to 0.1105 mV against 0.0764
   to 0.1073 mV over the samples at unity), against the 0.5 mV row.
-- `make signoff` runs the two configurations side by side, so the OTA's configuration runs while
-  the macro's rows do.
+
+The clean-clone CI of 9f4b841 ran the tests and the two configurations side by side. It took
+30.8 minutes and 199 CPU minutes, because the machine was already busy with the rows, and the
+stock flow of the sequencer failed at its floorplan: the parent make's jobserver reached the
+flow's own make through MAKEFLAGS, and the flow ran its stages in parallel, which it does not
+allow. `make test` runs the tests and the configurations one after the other again.
 
 ## Open
 
