@@ -680,8 +680,8 @@ are gone from the list. The model bench took 84 s a run against about 230 s, wit
 The clean-clone CI of 9d60f9e, with these two benches on the core, took 30.4 minutes and 185 CPU
 minutes, with 1337 s of rows and 411 s of faults, and stopped there on the broken fault patch
 above, before `signoff/ota.toml`. The fault stage is set by fault_power_on_clear, whose five ramp
-runs with the clear broken took 2.5 minutes each, two at a time, on an otherwise idle machine. Two
-more changes followed:
+runs with the clear broken took 58 to 201 s each (against 52 to 87 s with the clear), two at a
+time, on an otherwise idle machine. One more change followed:
 
 - The ripple bench's transients cap the step at 1 ns in place of 0.2 ns. The ripple's and the
   clock's edges are breakpoints, so each edge is still stepped through. In design runs of the
