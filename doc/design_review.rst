@@ -244,7 +244,7 @@ means the covering part is not built.
        sampling phase: g2 moves only just after a falling edge, equals gain2 at the last falling
        edge, sets the mode of the next hold and never of the current one, and clears with the
        sequence. The planted fault ``fault_gain2_latch_edge`` latches on the rising edge.
-     - ``logic_bench`` with the fault: 33 failures of 499 checks in a design run, 0 without it
+     - ``logic_bench`` with the fault: 33 failures in the clean-clone CI of b2bae53, 0 without it
    * - R30
      - A threshold sense trips lowest where holds fail first. It spans 1.20 V (ff hot) to 1.36 V
        (ss cold), while at ff and 105 C a 1.15 V output is already 0.1 % low at 1.62 V, so no such
@@ -268,7 +268,8 @@ means the covering part is not built.
        has a 4.4 us deck. With the
        gain-two rows the sign-off took 216 CPU minutes, so the mismatch rows and the model's
        transistor ramp moved to the analog core with the sequencer's edges from the bench.
-     - CI time in the README; every bench's time in ``doc/design_notes.md``
+     - CI time in the README: 39.2 minutes for b2bae53 and 30.4 minutes for 9d60f9e on this
+       machine, over the 30-minute aim; every bench's time in ``doc/design_notes.md``
    * - R32
      - Raising the OTA's current at gain two would move the sinks' gate voltage by about 30 mV
        against the replica, the whole output_cm row, or settle through the bias lines over about
@@ -277,7 +278,8 @@ means the covering part is not built.
      - major
      - One bias in both modes. Only the sequencer's latch, the clock generator's gated hold phases
        and the Cs2 switches know the mode.
-     - ``gain2_settling`` at ss; ``mode_switch`` at every corner
+     - ``gain2_settling`` at ss (3.2e-4 %) and ``mode_switch`` at every corner (at most 4.7 uV) in
+       the clean-clone CI of b2bae53
    * - R33
      - The sign-off was over its time. A clean-clone CI of the brown-out landing took 40 minutes on
        8 cores and 225 CPU minutes against the aim of 30 minutes, before the gain-of-two rows and

@@ -70,39 +70,49 @@ from .noise.
 <!-- rows -->
 | Row | Limit | tt | ss | ff | ff_cold | ss_rc_low | Worst | Margin | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| settling | at most 0.1 % | 2.24e-05 | 1.86e-05 | 1.41e-05 | 7.11e-06 | 2.01e-06 | 2.24e-05 | 0.09998 | transistors, OTA extracted |
+| settling | at most 0.1 % | 2.39e-05 | 2.55e-05 | 1.41e-05 | 7.98e-06 | 3.46e-06 | 2.55e-05 | 0.09997 | transistors, OTA extracted |
 | ota_gain | at least 60 dB | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 | 66.44 | 6.437 | transistors, OTA extracted |
-| phase_margin_dm | at least 55 deg | 82.8 | 79.5 | 84.6 | 81.68 | 77.16 | 77.16 | 22.16 | transistors, OTA extracted |
-| phase_margin_cm | at least 45 deg | 95.14 | 94.54 | 97.04 | 94.87 | 96.27 | 94.54 | 49.54 | transistors, OTA extracted |
-| output_cm | at most 30 mV | 0.1729 | 0.2467 | 3.143 | 3.944 | 5.121 | 5.121 | 24.88 | transistors, OTA extracted |
-| supply_ripple | at most 0.5 mV | 0.08491 (6.16e-03) | 0.0992 (6.29e-03) |  |  |  | 0.0992 | 0.4008 | transistors, OTA extracted |
+| phase_margin_dm | at least 55 deg | 83.29 | 79.93 | 85.12 | 82.24 | 77.7 | 77.7 | 22.7 | transistors, OTA extracted |
+| phase_margin_cm | at least 45 deg | 95.08 | 94.49 | 96.97 | 94.8 | 96.22 | 94.49 | 49.49 | transistors, OTA extracted |
+| output_cm | at most 30 mV | 0.1904 | 0.2672 | 3.18 | 3.917 | 5.123 | 5.123 | 24.88 | transistors, OTA extracted |
+| supply_ripple | at most 0.5 mV | 0.09756 (7.73e-03) | 0.126 (0.01023) |  |  |  | 0.126 | 0.374 | transistors, OTA extracted |
 | wake_ready | at most 2000 ns | 1595.5 | 1595.7 | 1395.4 | 1595.4 | 1595.7 | 1595.7 | 404.3 | transistors, OTA extracted |
 | wake_first_sample | at most 2000 ns | 1685.0 | 1685.0 | 1485.0 | 1685.0 | 1685.0 | 1685.0 | 315.0 | transistors, OTA extracted |
-| wake_first_error | at most 0.1 % | 1.89e-05 | 2.07e-04 | 1.40e-04 | 6.73e-06 | 1.31e-04 | 2.07e-04 | 0.09979 | transistors, OTA extracted |
-| supply_active | at most 1 mA | 0.5972 |  |  |  |  | 0.5972 | 0.4028 | transistors, OTA extracted |
-| supply_sleep | at most 2 uA |  |  | 0.06897 |  |  | 0.06897 | 1.931 | transistors, OTA extracted |
-| function_typical | at most 5 mV | 0.251 |  |  |  |  | 0.251 | 4.749 | transistors, OTA extracted |
-| function | at most 5 mV | 0.251 | 0.2627 | 0.3327 | 0.2245 | 0.2656 | 0.3327 | 4.667 | transistors, OTA extracted |
+| wake_first_error | at most 0.1 % | 4.93e-06 | 1.62e-04 | 9.83e-05 | 3.53e-05 | 1.24e-04 | 1.62e-04 | 0.09984 | transistors, OTA extracted |
+| supply_active | at most 1 mA | 0.5977 |  |  |  |  | 0.5977 | 0.4023 | transistors, OTA extracted |
+| supply_sleep | at most 2 uA |  |  | 0.07145 |  |  | 0.07145 | 1.929 | transistors, OTA extracted |
+| function_typical | at most 5 mV | 0.2525 |  |  |  |  | 0.2525 | 4.748 | transistors, OTA extracted |
+| function | at most 5 mV | 0.2525 | 0.2655 | 0.3321 | 0.2286 | 0.267 | 0.3321 | 4.668 | transistors, OTA extracted |
 | bias_startup | at most 600 ns | 203.9 | 310.2 | 138.9 | 209.1 | 225.5 | 310.2 | 289.8 | transistors, OTA extracted |
-| model_agreement | at most 1 mV | 0.02182 | 0.02207 | 0.03115 | 0.01639 | 0.02551 | 0.03115 | 0.9688 | model against transistors, OTA extracted |
+| model_agreement | at most 1 mV | 0.02302 | 0.02007 | 0.03014 | 0.01776 | 0.02532 | 0.03014 | 0.9699 | model against transistors, OTA extracted |
 | logic_bench | at most 0 | 0 |  |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
 | flow_violations | at most 0 | 0 |  |  |  |  | 0 | 0 | routed layout, OpenSTA |
-| flow_setup_slack | at least 0 ns | 77 |  |  |  |  | 77 | 77 | routed layout, OpenSTA |
-| flow_hold_slack | at least 0 ns | 0.2034 |  |  |  |  | 0.2034 | 0.2034 | routed layout, OpenSTA |
-| sndr (stretch) | at least 62 dB | 69.86 |  |  |  |  | 69.86 | 7.86 | model |
-| noise (stretch) | at most 150 uV | 113.0 | 92.57 | 137.4 | 103.1 | 106.2 | 137.4 | 12.62 | .noise estimate, OTA extracted |
-| hold_error_mismatch | at most 5 mV | 3.729 (1.025) | 3.718 (1.025) |  |  | 3.771 (1.03) | 3.771 | 1.229 | transistors, OTA extracted |
-| output_cm_mismatch | at most 30 mV | 3.473 (1.136) | 3.534 (1.097) | 6.871 (2.455) | 7.004 (2.096) | 8.931 (2.59) | 8.931 | 21.07 | transistors, OTA extracted |
+| flow_setup_slack | at least 0 ns | 1.956 |  |  |  |  | 1.956 | 1.956 | routed layout, OpenSTA |
+| flow_hold_slack | at least 0 ns | 0.204 |  |  |  |  | 0.204 | 0.204 | routed layout, OpenSTA |
+| sndr (stretch) | at least 62 dB | 69.89 |  |  |  |  | 69.89 | 7.886 | model |
+| noise (stretch) | at most 150 uV | 112.7 | 92.21 | 137.1 | 102.9 | 105.9 | 137.1 | 12.91 | .noise estimate, OTA extracted |
+| hold_error_mismatch | at most 5 mV | 3.214 (0.9225) | 3.256 (0.9383) |  |  | 3.266 (0.9453) | 3.266 | 1.734 | transistors, OTA extracted |
+| output_cm_mismatch | at most 30 mV | 5 (1.702) | 5.361 (1.85) | 5.915 (1.627) | 9.714 (2.953) | 8.29 (2.691) | 9.714 | 20.29 | transistors, OTA extracted |
 | supply_dip_sequence | at least 7 edges | 7 | 7 | 7 | 7 | 7 | 7 | 0 | transistors, OTA extracted |
-| bias_ok_ripple | at least 90 % | 99.83 (2.13e-03) | 99.79 (3.20e-03) |  |  |  | 99.79 | 9.792 | transistors, OTA extracted |
+| bias_ok_ripple | at least 90 % | 99.83 (1.80e-03) | 99.79 (2.11e-03) |  |  |  | 99.79 | 9.79 | transistors, OTA extracted |
 | bias_ok_ripple_vcm | at least 90 % |  |  | 99.77 (1.49e-03) |  |  | 99.77 | 9.774 | bias block with the OTA as load, OTA extracted |
-| supply_sleep_after_burst | at most 0.5 uA | 0.04921 | 0.04311 | 0.07898 | 0.05156 | 0.04373 | 0.07898 | 0.421 | transistors, OTA extracted |
+| supply_sleep_after_burst | at most 0.5 uA | 0.04931 | 0.04332 | 0.08109 | 0.05169 | 0.04329 | 0.08109 | 0.4189 | transistors, OTA extracted |
 | brownout_bad_holds | at most 0 holds | 0 | 0 | 0 | 0 | 0 | 0 | 0 | transistors, OTA extracted |
 | model_gain | at least 60 dB | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 | 66.44 | 6.437 | loop block run, OTA extracted |
+| gain2_settling | at most 0.1 % | 8.51e-05 | 3.20e-04 | 1.14e-05 | 6.22e-05 | 4.72e-05 | 3.20e-04 | 0.09968 | transistors, OTA extracted |
+| gain2_function | at most 5 mV | 0.3016 | 0.306 | 0.3864 | 0.2913 | 0.3199 | 0.3864 | 4.614 | transistors, OTA extracted |
+| gain2_output_cm | at most 30 mV | 0.331 | 0.5044 | 2.211 | 4.753 | 4.388 | 4.753 | 25.25 | transistors, OTA extracted |
+| gain2_supply_active | at most 1 mA | 0.5972 |  |  |  |  | 0.5972 | 0.4028 | transistors, OTA extracted |
+| gain2_gain_error | at most 0.5 % | 0.1575 (0.01719) | 0.165 (0.0202) |  |  |  | 0.165 | 0.335 | transistors, OTA extracted |
+| gain2_hold_error_mismatch | at most 5 mV | 3.225 (0.8989) | 3.255 (0.9124) |  |  |  | 3.255 | 1.745 | transistors, OTA extracted |
+| gain2_noise (stretch) | at most 150 uV | 87.67 | 71.16 | 106.4 | 80.89 | 81.09 | 106.4 | 43.58 | .noise estimate, OTA extracted |
+| gain2_supply_ripple | at most 0.5 mV | 0.04843 | 0.05266 |  |  |  | 0.05266 | 0.4473 | transistors, OTA extracted |
+| mode_switch | at most 1 mV | 5.43e-04 | 4.72e-03 | 3.37e-03 | 3.33e-03 | 2.03e-03 | 4.72e-03 | 0.9953 | transistors, OTA extracted |
+| model_agreement_gain2 | at most 1 mV | 2.04e-03 | 0.01203 | 4.73e-03 | 2.42e-03 | 2.58e-03 | 0.01203 | 0.988 | model against transistors, OTA extracted |
 | ota_gain (signoff/ota.toml) | at least 60 dB | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 | 66.44 | 6.437 | transistors, OTA extracted |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) and `signoff run signoff/ota.toml` (SIGNOFF PASS) on commit 95b77dd0d490.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) and `signoff run signoff/ota.toml` (SIGNOFF PASS) on commit b2bae534c474.
 <!-- /rows -->
 
 In a brown-out with en high, bias_ok falls before the OTA's top output runs out of headroom, so
@@ -119,7 +129,7 @@ bias woken under the ripple at 1.7 V with vcm at either end of its range of 0.9 
 | lowest supply of a valid hold with ready high | V | 1.566 | 1.544 | 1.605 | 1.584 | 1.582 |
 | lowest bias_ok under the ripple at 1.7 V, vcm 0.885 and 0.915 V, worst of 8 samples | % of the supply | not run | not run | 99.77 | not run | not run |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit 95b77dd0d490.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit b2bae534c474.
 <!-- /brownout -->
 
 The project's own rows are the two mismatch rows, supply_dip_sequence, bias_ok_ripple,
@@ -138,7 +148,7 @@ seven planted faults of the two configurations were caught in the same runs: the
 the sequencer's clear, cm_rst released after ready, gain2 latched on the rising clock edge (failing
 the logic bench), and one input-pair finger wired to the wrong side in the layout (LVS).
 
-The supply current is held at tt only. The sim bench of the same sign-off run drew 0.92 mA at ff
+The supply current is held at tt only. The sim bench of the same sign-off run drew 0.95 mA at ff
 (1.9 V, 105 C, `build/signoff/dahsampler/spec/sim/ff`, OTA extracted), because the constant-gm bias
 runs the OTA and its replicas hardest there.
 
@@ -176,14 +186,15 @@ and TEMP default to tt and 27, and GAIN2=1 runs sim, match, gain, loop, psrr, no
 gain two.
 Every simulation target builds the GDS first, because the benches simulate the drawn OTA.
 
-A clean-clone `.ci/run` of commit 456b396 took 22.7 minutes and 141 CPU minutes (user plus system,
-from `/usr/bin/time`) on 8 cores, of which the rows of `signoff/dahsampler.toml` took 1014 s and its
-planted faults 287 s. It gave the same `values.csv` as the CI of 95b77dd, the run of the results
-table, which took 21.2 minutes and 134 CPU minutes. The same CI of 49d7b7b, before the rows of
-bias_ok's margins, took 20.3 minutes and 122 CPU minutes, and of 42564ef, before the benches were
-made cheaper, 37.3 minutes and 211 CPU minutes. Run times on this machine vary from run to run:
-the CI of the new rows before the transient decks moved to KLU took 24.3 and 26.7 minutes in two
-runs. Each bench's share of the time is in `doc/design_notes.md`.
+A clean-clone `.ci/run` of commit b2bae53, the run of the results table, took 39.2 minutes and
+240 CPU minutes (user plus system, from `/usr/bin/time`) on 8 cores, of which the rows of
+`signoff/dahsampler.toml` took 1746 s and its planted faults 510 s. That is over the 30 minutes
+that the sign-off aims at. The CI of 9d60f9e, with the same benches but for the ripple bench's
+step cap, took 30.4 minutes and 185 CPU minutes, with 1337 s of rows, and stopped at a fault patch
+before `signoff/ota.toml`. Run times on this machine vary that much from run to run: the same
+brownout runs took 148 to 159 s in the one and 238 to 241 s in the other. Before the gain-two
+mode, the CI of 456b396 took 22.7 minutes and 141 CPU minutes. Each bench's share of the time is in
+`doc/design_notes.md`.
 
 `make model` compiles the real-number model and runs its bench at CORNER: block runs on
 transistors give the model its parameters, and the model and the analog core then hold the same

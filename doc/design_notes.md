@@ -695,6 +695,43 @@ stock flow of the sequencer failed at its floorplan: the parent make's jobserver
 flow's own make through MAKEFLAGS, and the flow ran its stages in parallel, which it does not
 allow. `make test` runs the tests and the configurations one after the other again.
 
+The clean-clone CI of b2bae53 (SIGNOFF PASS on both configurations) took 39.2 minutes and 240 CPU
+minutes, with 1746 s of rows and 510 s of faults. Its brownout runs took 238 to 241 s each where the
+same decks took 148 to 159 s in the CI of 9d60f9e, so the machine ran about 1.6 times slower than in
+that run; the sign-off's time on this machine is 30 to 39 minutes, over the 30 minutes that it aims
+at. The brownout bench, the whole macro for 8 us at each of five dip levels, has 44 % of it.
+
+<!-- times_gain2 -->
+| Bench | Runs | Simulated a run (us) | Run time (min) | Share |
+|---|---|---|---|---|
+| brownout | 25 | 8.00 | 106.6 | 44 % |
+| sim | 10 | 6.25 | 24.6 | 10 % |
+| psrr | 18 | 6.00 | 18.0 | 7 % |
+| ramp, fault fault_power_on_clear | 5 | 8.00 | 15.4 | 6 % |
+| model | 10 | 7.30 | 13.8 | 6 % |
+| match | 40 | 2.25 | 12.5 | 5 % |
+| burst | 5 | 4.60 | 11.1 | 5 % |
+| mode | 5 | 4.40 | 10.6 | 4 % |
+| wake | 5 | 4.80 | 8.7 | 4 % |
+| ramp | 5 | 8.00 | 7.7 | 3 % |
+| gain | 16 | 1.62 | 4.2 | 2 % |
+| sim, fault sha_flip_phase | 1 | 6.25 | 2.0 | 1 % |
+| bias_ripple | 16 | 2.20 | 1.9 | 1 % |
+| startup | 5 | 20.50 | 1.4 | 1 % |
+| loop, fault ota_cascode_length | 5 | 0.00 | 1.3 | 1 % |
+| flow | 1 | 0.00 | 1.3 | 1 % |
+| model_loop, fault fault_model_gain | 5 | 0.00 | 1.3 | 1 % |
+| loop | 5 | 0.00 | 0.8 | 0 % |
+| model_loop | 5 | 0.00 | 0.8 | 0 % |
+| noise | 10 | 0.00 | 0.5 | 0 % |
+| logic, fault fault_gain2_latch_edge | 1 | 0.00 | 0.0 | 0 % |
+| logic, fault fault_sequencer_cm_rst | 1 | 0.00 | 0.0 | 0 % |
+| logic | 1 | 0.00 | 0.0 | 0 % |
+| all | 200 | | 244.3 | 100 % |
+
+Wall time of each run from its run folder's file times, in `signoff run signoff/dahsampler.toml` of the clean-clone CI of b2bae53 (SIGNOFF PASS), written by `tools/run_times.py`.
+<!-- /times_gain2 -->
+
 ## Open
 
 - **Held error over mismatch.** The input pair alone is about 1.4 mV sigma, and a 30-seed
