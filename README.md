@@ -186,7 +186,10 @@ and TEMP default to tt and 27, and GAIN2=1 runs sim, match, gain, loop, psrr, no
 gain two.
 Every simulation target builds the GDS first, because the benches simulate the drawn OTA.
 
-A clean-clone `.ci/run` of commit b2bae53, the run of the results table, took 39.2 minutes and
+A clean-clone `.ci/run` of commit 3c72f52 took 32.4 minutes and 202 CPU minutes (user plus
+system, from `/usr/bin/time`) on 8 cores, with 1480 s of rows and 374 s of planted faults, SIGNOFF
+PASS on both configurations; it is over the 30 minutes that the sign-off aims at on 8 cores.
+The clean-clone `.ci/run` of commit b2bae53, the run of the results table, took 39.2 minutes and
 240 CPU minutes (user plus system, from `/usr/bin/time`) on 8 cores, of which the rows of
 `signoff/dahsampler.toml` took 1746 s and its planted faults 510 s. That is over the 30 minutes
 that the sign-off aims at. The CI of 9d60f9e, with the same benches but for the ripple bench's
