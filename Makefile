@@ -13,7 +13,7 @@ MODEL := build/model/model_tb.vvp
 
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer layout layout-png sim wake match gain mode loop psrr startup noise ramp brownout burst bias_ripple retention extract crossings model logic logic-bench flow plots test pytest signoff clean
+.PHONY: all sequencer layout layout-png sim wake match gain mode loop psrr startup noise ramp brownout bias_ripple retention extract crossings model logic logic-bench flow plots test pytest signoff clean
 
 all: sequencer layout
 
@@ -32,24 +32,33 @@ layout-png: doc/ota_layout.png
 doc/ota_layout.png: layout/render.py $(GDS)
 	python3 layout/render.py
 
+# signoff sim prints every row that reads the bench it runs, whatever the row's corners and
+# conditions, so each run first names the rows that it judges.
+JUDGED = python3 tools/judged_rows.py $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
+
 # Every bench simulates the drawn OTA from its extraction, so each waits for the GDS. The match
 # and gain benches draw the mismatch samples of their rows. GAIN2=1 runs a bench at gain two.
 sim match gain loop psrr noise: $(BUILT)
+	@$(JUDGED) --at gain2=$(GAIN2)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP) --at gain2=$(GAIN2)
 
-wake mode startup ramp burst retention: $(BUILT)
+wake mode startup ramp retention: $(BUILT)
+	@$(JUDGED)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
 
 brownout: $(BUILT)
+	@$(JUDGED) --at dip=1.6,1.5,1.4,1.3,1.2
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP) --at dip=1.6,1.5,1.4,1.3,1.2
 
 # The bias woken under the ripple at the range's lowest supply, vcm at either end of its range
 bias_ripple: $(BUILT)
+	@$(JUDGED) --at vdd=1.7 --at vcm=0.885,0.915
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP) --at vdd=1.7 --at vcm=0.885,0.915
 
 # Extraction of the drawn OTA, then the whole macro again on it
 extract: $(BUILT)
 	signoff extract signoff/ota.toml ota
+	@python3 tools/judged_rows.py $(CONFIG) sim --corner $(CORNER) --at temp=$(TEMP)
 	signoff sim $(CONFIG) sim --corner $(CORNER) --at temp=$(TEMP) --out build/extract
 
 # The model bench compiles the model again in each of its runs, with the parameters it derived
@@ -58,6 +67,7 @@ $(MODEL): $(MODEL_SOURCES)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ $(MODEL_SOURCES) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 model: $(MODEL) $(BUILT)
+	@$(JUDGED) --at gain2=$(GAIN2)
 	signoff sim $(CONFIG) model --corner $(CORNER) --at temp=$(TEMP) --at gain2=$(GAIN2)
 
 # The sequencer through the stock OpenROAD flow, judged at its slow and fast corners
@@ -75,7 +85,7 @@ logic: sequencer logic-bench flow
 # benches/crossings.toml.
 CROSSINGS = $(shell python3 -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('benches/crossings.toml', 'rb'))['corner']))")
 crossings: $(BUILT)
-	signoff sim benches/crossings.toml startup loop sim wake wake_twice ramp burst mode model -j 4 --out build/crossings
+	signoff sim benches/crossings.toml startup loop sim wake wake_twice ramp mode model -j 4 --out build/crossings
 	signoff sim benches/crossings.toml sim gain psrr model --at gain2=1 -j 4 --out build/crossings_gain2
 	signoff sim benches/crossings.toml brownout --at dip=1.6,1.5,1.4,1.3,1.2 -j 4 --out build/crossings_brownout
 	signoff sim benches/crossings.toml bias_ripple --corner $(CROSSINGS) --at vcm=0.885,0.915 --samples 8 -j 4 --out build/crossings_ripple

@@ -5,8 +5,11 @@ dahsampler bias_ok waking from power-down under supply ripple, with vcm moved
 .param vcm=0.9
 .include ../ip/bias.spice
 .include ../ip/ota.spice
+* The deck reads bias_ok against a bar at 90 % of the supply. It runs at ngspice's default relative
+* tolerance with device bypass and a 5 ns step cap (doc/design_notes.md, "Sign-off time"). Its
+* operating point is the powered-down bias block, which has one state only.
 * KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
-.options reltol=1e-4 method=gear klu
+.options reltol=1e-3 method=gear klu bypass=1
 
 * SUPPLY
 * The supply ripple row's 50 mV peak-to-peak 20 MHz square wave, on the bias and its load.
@@ -40,7 +43,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save vdd bias_en bias_ok
-tran 0.1n 2.2u 0 0.5n
+tran 0.1n 2.2u 0 5n
 wrdata bias_ripple.txt v(vdd) v(bias_en) v(bias_ok)
 .endc
 .end

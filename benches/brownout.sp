@@ -2,8 +2,11 @@ dahsampler brown-out: holds and ready through a supply dip with en high
 
 .include ../ip/dahsampler_core.spice
 .include ../ip/dahsampler.spice
+* The deck reads edges and holds against a 0.1 % bar. It runs at ngspice's default relative
+* tolerance with device bypass and a 5 ns step cap (doc/design_notes.md, "Sign-off time"). Its
+* operating point is the macro without a supply, which has one state only.
 * KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
-.options reltol=1e-4 method=gear klu
+.options reltol=1e-3 method=gear klu bypass=1
 
 * DIP LEVEL
 * The row's at sets dip for each run, and 1.3 V serves a run without it.
@@ -51,7 +54,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save vdd clk ready xdut.bias_ok outp outn
-tran 0.2n 8u 0 2n
+tran 0.2n 8u 0 5n
 wrdata brownout.txt v(vdd) v(clk) v(ready) v(xdut.bias_ok) v(outp) v(outn)
 .endc
 .end

@@ -2,16 +2,19 @@ dahsampler core with its enables from the bench, full scale each way for the hel
 
 .param gain2=0
 .include ../ip/dahsampler_core.spice
+* It runs at ngspice's default relative tolerance with a 5 ns step cap (doc/design_notes.md,
+* "Sign-off time"). It has no device bypass, because the bias starts in the operating point, and
+* bypass can move that point to the zero-current state.
 * KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
-.options reltol=1e-4 method=gear klu
+.options reltol=1e-3 method=gear klu
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
 * ENABLES, RESET, CLOCK AND GAIN FROM KIT INVERTERS
-* The bias and the clock run from the start and the common-mode reset ends at 600 ns, as on the
-* supply ripple bench, so the holds from 900 ns on are read.
+* The bias and the clock run from the start and the common-mode reset ends at 600 ns, so the holds
+* from 900 ns on are read.
 venable enable_b 0 0
 xbias_en enable_b 0 0 vdd_bench vdd_bench bias_en sky130_fd_sc_hd__inv_1
 xclk_en enable_b 0 0 vdd_bench vdd_bench clk_en sky130_fd_sc_hd__inv_1
@@ -48,7 +51,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save clk sinp sinn outp outn gain
-tran 0.2n 1.62u 0 2n
+tran 0.2n 1.62u 0 5n
 wrdata gain.txt v(clk) v(sinp) v(sinn) v(outp) v(outn) v(gain)
 .endc
 .end

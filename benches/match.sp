@@ -2,8 +2,12 @@ dahsampler core with its enables from the bench, first holds after the common-mo
 
 .param gain2=0
 .include ../ip/dahsampler_core.spice
+* It runs at ngspice's default relative tolerance with device bypass and a 5 ns step cap
+* (doc/design_notes.md, "Sign-off time"). Its operating point is the powered-down core, which has
+* one state only. The held error moved by under 0.03 mV and the output common mode by under 0.2 mV,
+* against margins of 1.7 and 20 mV.
 * KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
-.options reltol=1e-4 method=gear klu
+.options reltol=1e-3 method=gear klu bypass=1
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -28,16 +32,24 @@ vgain2 gain2_b 0 {vdd * (1 - gain2)}
 xg2 gain2_b 0 0 vdd_bench vdd_bench g2 sky130_fd_sc_hd__inv_1
 
 * INPUT
-* The sim bench's input around its reset: 0.2 V through the reset, then its first levels after
-* ready, then full scale with its sign changing every sample. Each level is set in the middle of
-* its sampling phase. The levels are offsets from 0.9 V written for unity, divided by the gain,
-* so the held output spans the same range in both modes.
+* Full scale through the reset, its sign changing in every sampling phase, then the sim bench's
+* first levels after ready, then full scale with its sign changing every sample. Each level is set
+* in the middle of its sampling phase. reset_swing=0 gives zero differential input through the
+* reset. The levels are offsets from 0.9 V written for unity, divided by the gain, so the held
+* output spans the same range in both modes.
+.param reset_swing=0.25
 vlevelp levelp 0 pwl(
-+ 0 0.1 1249.5n 0.1 1250.5n -0.125 1449.5n -0.125 1450.5n 0.125
++ 0 {reset_swing} 249.5n {reset_swing} 250.5n {-reset_swing} 449.5n {-reset_swing}
++ 450.5n {reset_swing} 649.5n {reset_swing} 650.5n {-reset_swing} 849.5n {-reset_swing}
++ 850.5n {reset_swing} 1049.5n {reset_swing} 1050.5n {-reset_swing} 1249.5n {-reset_swing}
++ 1250.5n -0.125 1449.5n -0.125 1450.5n 0.125
 + 1649.5n 0.125 1650.5n -0.25 1849.5n -0.25 1850.5n 0.25 2049.5n 0.25
 + 2050.5n -0.25 2249.5n -0.25 2250.5n 0.25)
 vleveln leveln 0 pwl(
-+ 0 -0.1 1249.5n -0.1 1250.5n 0.125 1449.5n 0.125 1450.5n -0.125
++ 0 {-reset_swing} 249.5n {-reset_swing} 250.5n {reset_swing} 449.5n {reset_swing}
++ 450.5n {-reset_swing} 649.5n {-reset_swing} 650.5n {reset_swing} 849.5n {reset_swing}
++ 850.5n {-reset_swing} 1049.5n {-reset_swing} 1050.5n {reset_swing} 1249.5n {reset_swing}
++ 1250.5n 0.125 1449.5n 0.125 1450.5n -0.125
 + 1649.5n -0.125 1650.5n 0.25 1849.5n 0.25 1850.5n -0.25 2049.5n -0.25
 + 2050.5n 0.25 2249.5n 0.25 2250.5n -0.25)
 vmid mid 0 0.9
@@ -65,7 +77,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save clk sinp sinn outp outn gain
-tran 0.2n 2.25u 0 2n
+tran 0.2n 2.25u 0 5n
 wrdata match.txt v(clk) v(sinp) v(sinn) v(outp) v(outn) v(gain)
 .endc
 .end

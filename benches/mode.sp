@@ -2,8 +2,12 @@ dahsampler whole macro from enable, the mode changing every second sample
 
 .include ../ip/dahsampler_core.spice
 .include ../ip/dahsampler.spice
+* It runs at ngspice's default relative tolerance with device bypass and a 5 ns step cap
+* (doc/design_notes.md, "Sign-off time"). Its operating point is the powered-down macro, which has
+* one state only. The figure then reads up to 0.12 mV where it read 0.005 mV at 1e-4, against a 1 mV
+* bar.
 * KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
-.options reltol=1e-4 method=gear klu
+.options reltol=1e-3 method=gear klu bypass=1
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -53,7 +57,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save clk ready gain2 sinp sinn outp outn
-tran 0.2n 4.4u 0 2n
+tran 0.2n 4.4u 0 5n
 wrdata mode.txt v(clk) v(ready) v(gain2) v(sinp) v(sinn) v(outp) v(outn)
 .endc
 .end

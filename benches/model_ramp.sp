@@ -2,8 +2,10 @@ dahsampler core with its enables from the bench, ramp of held levels for the mod
 
 .param gain2=0
 .include ../ip/dahsampler_core.spice
+* It runs at ngspice's default relative tolerance with a 5 ns step cap (doc/design_notes.md,
+* "Sign-off time"). Device bypass would move the model's agreement by up to 0.27 mV.
 * KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
-.options reltol=1e-4 method=gear klu
+.options reltol=1e-3 method=gear klu
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -52,7 +54,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save clk sinp sinn outp outn
-tran 0.2n 5.25u 0 2n
+tran 0.2n 5.25u 0 5n
 wrdata ramp.txt v(clk) v(sinp) v(sinn) v(outp) v(outn)
 .endc
 .end

@@ -2,8 +2,11 @@ dahsampler core with its enables from the bench, offset and slew holds
 
 .param gain2=0
 .include ../ip/dahsampler_core.spice
+* It runs at ngspice's default relative tolerance with a 1 ns step cap (doc/design_notes.md,
+* "Sign-off time"). The slew and the bandwidth moved by 0.5 % at most against a 0.2 ns cap. Device
+* bypass would move the model's agreement by up to 0.27 mV.
 * KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
-.options reltol=1e-4 method=gear klu
+.options reltol=1e-3 method=gear klu
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -63,7 +66,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save clk sinp sinn outp outn
-tran 0.1n 2.05u 0 0.2n
+tran 0.1n 2.05u 0 1n
 wrdata step.txt v(clk) v(sinp) v(sinn) v(outp) v(outn)
 .endc
 .end

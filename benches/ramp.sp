@@ -3,18 +3,20 @@ dahsampler supply ramp and dip with en high
 .include ../ip/dahsampler_core.spice
 .include ../ip/dahsampler.spice
 
-* The bench reads clock edges, ready and bias_ok's return alone, so it runs at ngspice's default
-* relative tolerance in place of the macro decks' 1e-4.
+* The deck reads clock edges, ready and bias_ok's return alone. It runs at ngspice's default
+* relative tolerance with device bypass and a 5 ns step cap (doc/design_notes.md, "Sign-off time").
+* Its operating point is the macro without a supply, which has one state only.
 * KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
-.options reltol=1e-3 method=gear klu
+.options reltol=1e-3 method=gear klu bypass=1
 
 * SUPPLIES
 * Ramp from 0 at 100 ns to the corner's supply at 1.1 us, fall to 0.9 V from 3 us to 3.1 us, hold
-* for 2 us and ramp back by 6.1 us. 0.9 V is below the supply at which bias_ok falls at every
-* corner, and the flip-flops keep their state there (doc/design_notes.md). The bench supply
-* follows, as it would on a shared rail.
-vsupply vdd 0 pwl(0 0 100n 0 1.1u {vdd} 3u {vdd} 3.1u 0.9 5.1u 0.9 6.1u {vdd})
-vbench vdd_bench 0 pwl(0 0 100n 0 1.1u {vdd} 3u {vdd} 3.1u 0.9 5.1u 0.9 6.1u {vdd})
+* for 0.5 us and ramp back by 4.6 us. 0.9 V is below the supply at which bias_ok falls at every
+* corner, and the flip-flops keep their state there (doc/design_notes.md). The bias stops within
+* nanoseconds of the fall, so a longer dip adds nothing but run time, which with a broken clear is
+* spent stepping the whole macro at 0.9 V. The bench supply follows, as it would on a shared rail.
+vsupply vdd 0 pwl(0 0 100n 0 1.1u {vdd} 3u {vdd} 3.1u 0.9 3.6u 0.9 4.6u {vdd})
+vbench vdd_bench 0 pwl(0 0 100n 0 1.1u {vdd} 3u {vdd} 3.1u 0.9 3.6u 0.9 4.6u {vdd})
 
 * CLOCK
 * Rising edges at 100 ns + k x 200 ns after the kit inverter, through the ramp and the dip.
@@ -49,7 +51,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save vdd clk ready xdut.bias_ok
-tran 0.2n 8u 0 2n
+tran 0.2n 6.5u 0 5n
 wrdata ramp.txt v(vdd) v(clk) v(ready) v(xdut.bias_ok)
 .endc
 .end

@@ -3,8 +3,11 @@ dahsampler whole macro from enable, steps and levels
 .param gain2=0
 .include ../ip/dahsampler_core.spice
 .include ../ip/dahsampler.spice
+* It runs at ngspice's default relative tolerance with a 5 ns step cap (doc/design_notes.md,
+* "Sign-off time"). Device bypass would save another third, but the settling figure then read up to
+* 0.012 % where it reads under 1e-4 % without it.
 * KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
-.options reltol=1e-4 method=gear klu
+.options reltol=1e-3 method=gear klu
 
 * SUPPLIES
 * Only the macro hangs on vsupply, so its current is the macro's alone.
@@ -82,7 +85,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save clk ready sinp sinn outp outn gain vsupply#branch
-tran 0.2n 6.25u 0 2n
+tran 0.2n 6.25u 0 5n
 let idd = -i(vsupply)
 wrdata sim.txt v(clk) v(ready) v(sinp) v(sinn) v(outp) v(outn) v(gain) idd
 .endc

@@ -7,7 +7,8 @@ plan and the specification (S1 and S2). The first landing was then read as a net
 outside CI (R11 to R16), and the changed plan was read once more (R17 to R21). The landing of the
 whole specification was read and run outside CI with the OTA extracted (R22 to R27), and the plan
 beyond the specification was read (R28, R30, R31 and R32 here, R29 with the drawn blocks). The
-brown-out landing was read and run outside CI (R33, R34, R40 and R41). The table gives
+brown-out landing was read and run outside CI (R33, R34, R40 and R41), and the gain-of-two
+landing (R42 and R43). The table gives
 the failing case, its severity, the fix, and the test or run that covers it. "Not yet covered"
 means the covering part is not built.
 
@@ -312,7 +313,8 @@ means the covering part is not built.
      - major
      - cmp_o and cmp_d are pulled to the supply while bias_en is low, so no device drives a
        power-down clamp. A row of the project's own reads the current 1 to 2 us after en falls,
-       at most 0.5 uA, on a short deck of its own (``benches/burst.sp``).
+       at most 0.5 uA, on a short deck of its own (``benches/burst.sp``, since merged into the wake
+       bench).
      - ``supply_sleep_after_burst`` at every corner: the landed circuit drew 1.48 uA (tt),
        0.75 uA (ss) and 5.60 uA (ff_cold) in design runs of the burst bench; 0.043 to 0.079 uA in
        the clean-clone CI of 95b77dd
@@ -333,3 +335,29 @@ means the covering part is not built.
        lost bias_ok in 2 of 8 samples at 0.915 V in a design run, the new one in none up to
        0.925 V, and its worst was 99.77 % of the supply in the clean-clone CI of 95b77dd;
        ``brownout_bad_holds`` 0 at every corner there; ``make crossings`` on a954bcc
+   * - R42
+     - CI can't land on a 2-core machine. The clean-clone CI of d2c013b took 48.9 minutes and 301
+       CPU minutes on 8 cores on a slow day; at 2 cores that is about 150 minutes against CI's 120.
+       The brownout bench had 35 % of the run time, psrr 10 %, sim 10 %, model 9 %, match 6 % and
+       the power-on-clear fault's ramps 6 %.
+     - major
+     - Every transient deck runs at ngspice's default relative tolerance with a 5 ns step cap, and
+       the decks whose operating point has one state add device bypass. The burst deck is merged
+       into the wake deck, the ramp's dip at 0.9 V lasts 0.5 us, the ripple deck's transients end
+       with their last read hold, and the model's step run caps its step at 1 ns. No limit, corner,
+       mismatch sample, dip level or planted fault was dropped.
+     - clean-clone CI of d2c013b and of the change, back to back on 8 cores, in the README; each
+       bench's time and every row compared in ``doc/design_notes.md``
+   * - R43
+     - The common-mode reset's residue depends on the input. With full scale through the reset,
+       its sign changing in every sampling phase, the worst output common mode of 8 samples was
+       13.33 mV at ss_rc_low and 10.07 mV at ff, against 7.44 and 5.82 mV with zero input,
+       because the OTA held each sample in feedback through the reset and its differential drive
+       flowed through the reset switches onto Cc.
+     - minor
+     - cm_rst is a third input of the clock generator's enable gate, so through the reset ph2 stays
+       off, ph1 on, and the OTA sees no differential input. The match deck drives full scale through
+       the reset.
+     - ``output_cm_mismatch`` on the match deck at every corner; full scale and zero through the
+       reset gave 8.77 and 8.73 mV at ss_rc_low and 7.92 and 7.92 mV at ff in design runs
+       (``doc/design_notes.md``, "Differential drive through the reset")

@@ -1,13 +1,21 @@
-.subckt clkgen vdd vss clk clk_en g2 ph1 ph1b ph1e ph1eb ph2 ph2b ph2u ph2ub ph2g ph2gb
+.subckt clkgen vdd vss clk clk_en cm_rst g2 ph1 ph1b ph1e ph1eb ph2 ph2b ph2u ph2ub ph2g ph2gb
 * Every PMOS is at least 0.2 um long. At 0.15 um the pfet_01v8 leaks about 85 nA/um at ff, 105 C,
 * which would put over 1 uA on the sleep current, and at 0.2 um it leaks about 0.13 nA/um.
 
 * ENABLE GATE
 * clk enters this NAND and nothing else, so in sleep no other node moves.
+* The common-mode reset holds ph2 off and ph1 on. The OTA then sees its top plates at vcmi and its
+* outputs shorted, so no differential drive flows through the reset switches and leaves its share
+* on Cc. A third input here costs four devices and no clock, where sampling vcmi through the reset
+* would need a gated phase of its own for the input switches.
 xm1 ph2_request_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two gate inputs only
 xm2 ph2_request_b clk_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the node high in sleep
-xm3 ph2_request_b clk gate_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clk on top, so in sleep it only stirs the stack node
-xm4 gate_stack clk_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two matches the PMOS pull-up
+xm91 ph2_request_b cm_rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the node high in the reset
+xm3 ph2_request_b clk gate_stack vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ clk on top, so in sleep it only stirs the stack node
+xm4 gate_stack clk_en reset_stack vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stack of three at 1.5 times the width of two, for the same fall
+xm92 reset_stack cm_rst_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ at the bottom, since cm_rst moves only while clk is low
+xm93 cm_rst_b cm_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xm94 cm_rst_b cm_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum at twice the NMOS
 
 * ph1 request, low while clk is low and clk_en is high
 xm5 ph1_request_b ph2_request_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same NAND as the enable gate
@@ -132,6 +140,8 @@ cw1 ph2_request_b vss 2f $ wire
 cw2 ph1_request_b vss 1.5f $ wire
 cw3 gate_stack vss 0.5f $ wire
 cw4 request_stack vss 0.5f $ wire
+cw36 reset_stack vss 0.5f $ wire
+cw37 cm_rst_b vss 1f $ wire
 cw5 ph1_nor_stack vss 0.5f $ wire
 cw6 ph2_nor_stack vss 0.5f $ wire
 cw7 ph1_loop vss 1.5f $ wire

@@ -4,7 +4,7 @@ xbias vdd vss bias_en vcm vbn vbp vcasn vcasp vbref bias_ok bias
 xota vdd vss topp topn bot1p bot1n bot2p bot2n outp outn ctrl vbn vbp vcasn vcasp ota
 xcmfb vdd vss outp outn ctrl vcm vbref ph1 ph1b ph2 ph2b cm_rst bias_en cmfb
 xsha vdd vss inp inn vcmi topp topn bot1p bot1n bot2p bot2n outp outn ph1 ph1b ph1e ph1eb ph2 ph2b ph2u ph2ub ph2g ph2gb sha
-xclkgen vdd vss clk clk_en g2 ph1 ph1b ph1e ph1eb ph2 ph2b ph2u ph2ub ph2g ph2gb clkgen
+xclkgen vdd vss clk clk_en cm_rst g2 ph1 ph1b ph1e ph1eb ph2 ph2b ph2u ph2ub ph2g ph2gb clkgen
 
 * WIRE LOADS
 * Phase lines run the length of the switch row; outputs and bottom plates cross the capacitor array.

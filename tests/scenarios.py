@@ -165,30 +165,41 @@ def write_gain(folder, gain=1, gain_error=0.0, errors=None, levels=GAIN_LEVELS, 
 # WAKE BENCH
 # Clock holds start at 100 ns and every 200 ns after. en rises at 1050 ns and ready just after the edge of
 # hold 7 (1500 ns), so hold 7 is the first valid one and its reference is hold 15 (3100 ns). Hold 6,
-# the last before ready, carries a large error that must not be read.
-WAKE_HOLDS = clock_holds(100 * NS, 17)
+# the last before ready, carries a large error that must not be read. en falls at 3305 ns and ready
+# with it. The current is 500 uA awake, then BURST_TAIL until 1 ns before the window 1 to 2 us after
+# en falls, BURST_SLEEP through it and BURST_LATE from 1 ns after it, so a window that strayed by a
+# few nanoseconds would read far more.
+WAKE_HOLDS = clock_holds(100 * NS, 27)
 WAKE_ENABLE = 1050 * NS
+WAKE_DISABLE = 3305 * NS
 WAKE_READY_HOLD = 7
 WAKE_READY_EDGE = WAKE_HOLDS[WAKE_READY_HOLD][0]
 WAKE_FIRST = WAKE_HOLDS[WAKE_READY_HOLD][0]
 WAKE_HELD = 0.3
 WAKE_SLEEP = 1.5e-6
 WAKE_SPIKE = 20e-15  # charge drawn at every sleeping clock period, 0.1 uA on average
+BURST_TAIL = 4e-6
+BURST_SLEEP = 0.2e-6
+BURST_LATE = 20e-6  # after the 2 us window
 
 
-def write_wake(folder, first_gain=8e-4, before_gain=1e-2, stop=3450 * NS, idd_sign=1.0):
-    holds = WAKE_HOLDS
+def write_wake(folder, first_gain=8e-4, before_gain=1e-2, stop=5400 * NS, idd_sign=1.0, disable=WAKE_DISABLE,
+               ready=True, clock_stop=None):
+    holds = [hold for hold in WAKE_HOLDS if clock_stop is None or hold[0] < clock_stop]
     t = grid(stop)
+    fall = math.inf if disable is None else disable
     gains = {WAKE_READY_HOLD - 1: before_gain, WAKE_READY_HOLD: first_gain, WAKE_READY_HOLD + 1: 5e-4}
-    targets = [WAKE_HELD * (1 + gains.get(index, 0.0)) if index >= WAKE_READY_HOLD - 1 else 0.0
-               for index in range(len(holds))]
+    targets = [WAKE_HELD * (1 + gains.get(index, 0.0)) if WAKE_READY_HOLD - 1 <= index and start < fall else 0.0
+               for index, (start, _) in enumerate(holds)]
     vd = settling(t, holds, targets, [3 * NS] * len(holds))
-    idd = np.select([t < 250 * NS, t < WAKE_ENABLE + 10 * NS], [10e-6, WAKE_SLEEP], 500e-6)
+    idd = np.select([t < 250 * NS, t < WAKE_ENABLE + 10 * NS, t < fall, t < fall + 1 * US - 1 * NS,
+                     t < fall + 2 * US + 1 * NS], [10e-6, WAKE_SLEEP, 500e-6, BURST_TAIL, BURST_SLEEP], BURST_LATE)
     idd += spikes(t, [start + 50 * NS for start, _ in holds if start < WAKE_ENABLE], WAKE_SPIKE)
 
     write_table(Path(folder) / "wake.txt", {
-        "time": t, "v(clk)": logic(t, holds), "v(en)": logic(t, [(WAKE_ENABLE, None)]),
-        "v(ready)": logic(t, [(WAKE_READY_EDGE + 0.3 * NS, None)]),
+        "time": t, "v(clk)": logic(t, holds), "v(en)": logic(t, [(WAKE_ENABLE, disable)]),
+        "v(ready)": logic(t, [(WAKE_READY_EDGE + 0.3 * NS, None if disable is None else disable + 1 * NS)])
+        if ready else np.zeros_like(t),
         "v(sinp)": np.full_like(t, VCM + WAKE_HELD / 2), "v(sinn)": np.full_like(t, VCM - WAKE_HELD / 2),
         "v(outp)": VCM + vd / 2, "v(outn)": VCM - vd / 2, "idd": idd_sign * idd,
     })
@@ -427,32 +438,6 @@ def write_brownout(folder, dip_level=1.2, errors=None, trip=None, ready_first=BR
     write_table(Path(folder) / "brownout.txt", {
         "time": t, "v(vdd)": vdd, "v(clk)": vdd * logic(t, holds, 1.0), "v(ready)": vdd * logic(t, ready, 1.0),
         "v(xdut.bias_ok)": vdd * logic(t, ok, 1.0), "v(outp)": VCM + vd / 2, "v(outn)": VCM - vd / 2,
-    })
-
-
-# BURST BENCH
-# en is high from 305 ns to 2505 ns, ready rises at 1900 ns, and the clock runs throughout. The
-# current is 300 uA awake, then BURST_TAIL until 1 ns before the window, BURST_SLEEP through it and
-# BURST_LATE from 1 ns after it, so a window that strayed by a few nanoseconds would read far more.
-BURST_HOLDS = clock_holds(100 * NS, 23)
-BURST_ENABLE = 305 * NS
-BURST_DISABLE = 2505 * NS
-BURST_READY = 1900.3 * NS
-BURST_TAIL = 4e-6
-BURST_SLEEP = 0.2e-6
-BURST_LATE = 20e-6  # after the 2 us window
-
-
-def write_burst(folder, enable=BURST_ENABLE, disable=BURST_DISABLE, ready=BURST_READY, stop=4600 * NS,
-                idd_sign=1.0, clock_stop=None):
-    t = grid(stop)
-    holds = [hold for hold in BURST_HOLDS if clock_stop is None or hold[0] < clock_stop]
-    idd = np.select([t < enable, t < disable, t < disable + 1 * US - 1 * NS, t < disable + 2 * US + 1 * NS],
-                    [BURST_SLEEP, 300e-6, BURST_TAIL, BURST_SLEEP], BURST_LATE)
-    write_table(Path(folder) / "burst.txt", {
-        "time": t, "v(clk)": logic(t, holds), "v(en)": logic(t, [(enable, disable)]),
-        "v(ready)": logic(t, [(ready, disable + 1 * NS)]) if ready is not None else np.zeros_like(t),
-        "idd": idd_sign * idd,
     })
 
 

@@ -62,7 +62,6 @@ SOURCES = {
     "loop": "transistors, OTA extracted",
     "startup": "transistors, OTA extracted",
     "brownout": "transistors, OTA extracted",
-    "burst": "transistors, OTA extracted",
     "bias_ripple": "bias block with the OTA as load, OTA extracted",
     "noise": ".noise estimate, OTA extracted",
     "model_loop": "loop block run, OTA extracted",

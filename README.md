@@ -22,7 +22,7 @@ its extracted layout.
  bot1 flips to its output in ph2; bot2 flips in ph2u at unity        ^ vbn vbp vcasn vcasp
  and is shorted to its partner in ph2g at gain two                   |
  clk ──[clkgen]── ph1 ph1e ph2 ph2u ph2g (and bars) ──> sha, cmfb    |
-         ^ clk_en, g2                                                |
+         ^ clk_en, cm_rst, g2                                        |
  en, gain2 ──[sequencer]── bias_en ────────────────────────────> [bias] ── vbref
       ^  |── cm_rst ──> cmfb                                         |
       |  └── ready                                                   |
@@ -35,7 +35,7 @@ its extracted layout.
 | ota | `ip/ota.spice`, drawn by `layout/ota.py` | folded cascode with an nfet_01v8_lvt pair, PMOS sources and cascodes, NMOS cascodes and sinks driven by ctrl, the sampling capacitors (Cs1 and Cs2 of 1 pF a side, each two 0.5 pF units drawn A B B A) and a 600 fF differential hold load |
 | cmfb | `ip/cmfb.spice` | sense capacitors Cc (600 fF) and refresh capacitors Cr (150 fF), lvt switches, reset and power-down switches, 600 fF decoupling on vbref |
 | sha | `ip/sha.spice` | input, top-plate, flip and output-short transmission gates, and the Cs2 short at gain two |
-| clkgen | `ip/clkgen.spice` | NAND gate on clk_en, non-overlapping ph1, ph1e and ph2 with their complements, and ph2 gated by g2 into ph2u (Cs2 flips, unity) and ph2g (Cs2 shorted, gain two) with ph2's edges |
+| clkgen | `ip/clkgen.spice` | NAND gate on clk_en and on cm_rst low, so that the common-mode reset runs in the sampling phase, non-overlapping ph1, ph1e and ph2 with their complements, and ph2 gated by g2 into ph2u (Cs2 flips, unity) and ph2g (Cs2 shorted, gain two) with ph2's edges |
 | sequencer | `rtl/sequencer.sv` | wake-up sequence behind one kit clock gate, cleared while en or bias_ok is low, gain2 latched into g2 at each falling clock edge, synthesised to sky130_fd_sc_hd cells by `scripts/synth_sequencer.py` |
 
 `ip/dahsampler_core.spice` wires the five analog blocks and `ip/dahsampler.spice` adds the
@@ -133,16 +133,16 @@ From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit b2bae534c474
 <!-- /brownout -->
 
 The project's own rows are the two mismatch rows, supply_dip_sequence, bias_ok_ripple,
-bias_ok_ripple_vcm, supply_sleep_after_burst (the current 1 to 2 us after en falls, after a
-burst, on `benches/burst.sp`), brownout_bad_holds, model_gain, which holds the gain that the
+bias_ok_ripple_vcm, supply_sleep_after_burst (the current 1 to 2 us after en falls, after the
+wake bench's burst of 3.8 us), brownout_bad_holds, model_gain, which holds the gain that the
 model derives to the specification's 60 dB, and the rows of the gain-two mode: gain2_settling,
 gain2_function, gain2_output_cm and gain2_supply_active on the sim bench, gain2_gain_error and
 gain2_hold_error_mismatch over 8 samples on `benches/gain.sp`, gain2_supply_ripple, gain2_noise
 (stretch), mode_switch on `benches/mode.sp` and model_agreement_gain2. The mismatch rows read the
 first holds after the common-mode reset on a deck of their own (`benches/match.sp`), the analog
-core with the sequencer's edges from the bench, whose input is the sim bench's around the reset and
-then full scale each way, because the reset's residue and the full-scale levels set their worst
-case. model_gain reads the model's derivation from its loop block run alone (bench model_loop). All
+core with the sequencer's edges from the bench, whose input is full scale through the reset with
+its sign changing in every sampling phase, then the sim bench's first levels and full scale each
+way, because the reset's residue and the full-scale levels set their worst case. model_gain reads the model's derivation from its loop block run alone (bench model_loop). All
 seven planted faults of the two configurations were caught in the same runs: the OTA's cascodes at
 0.15 um (failing ota_gain and model_gain), the flip switches on the wrong phase, bias_ok left out of
 the sequencer's clear, cm_rst released after ready, gain2 latched on the rising clock edge (failing
@@ -171,7 +171,7 @@ line is SIGNOFF PASS is signed off. Open items are listed in `signoff/pending`.
 make sim CORNER=ss TEMP=-40    # whole macro on transistors: settling, output common mode, supply current
 make sim GAIN2=1               # the same at gain two
 make mode CORNER=ff TEMP=105   # the mode changing every second sample
-make wake CORNER=ff TEMP=105   # power-down, release and the first valid sample
+make wake CORNER=ff TEMP=105   # power-down, release, the first valid sample and the sleep after it
 make layout extract            # draw the OTA, extract it and run the whole macro on it again
 make model logic               # the model against the transistors, then the sequencer's benches and flow
 make test                      # measurement tests, then signoff run on every configuration
@@ -179,12 +179,20 @@ make test                      # measurement tests, then signoff run on every co
 
 `make loop`, `make psrr`, `make match` (with its 8 mismatch samples), `make gain GAIN2=1` (the gain
 from full scale each way at gain two, with its 8 mismatch samples), `make startup`, `make noise`,
-`make ramp`, `make burst` (the current right after a burst), `make brownout` (at its five dip
-levels) and `make bias_ripple` (the bias woken under the ripple at 1.7 V, vcm at either end of its
-range) run the other benches the same way, and `make layout-png` renders the layout picture. CORNER
-and TEMP default to tt and 27, and GAIN2=1 runs sim, match, gain, loop, psrr, noise and model at
-gain two.
+`make ramp`, `make brownout` (at its five dip levels) and `make bias_ripple` (the bias woken under
+the ripple at 1.7 V, vcm at either end of its range) run the other benches the same way, and `make
+layout-png` renders the layout picture. CORNER and TEMP default to tt and 27, and GAIN2=1 runs sim,
+match, gain, loop, psrr, noise and model at gain two.
 Every simulation target builds the GDS first, because the benches simulate the drawn OTA.
+
+`signoff sim` prints every row that reads the bench it ran, as met or missed, whatever that row's
+corners and conditions. A run at unity therefore also prints the gain2 rows of its bench, and a
+run at ss prints the rows held at tt alone, from figures that those rows do not judge. Each
+simulation target first prints a line from `tools/judged_rows.py` that names the rows its run
+judges and, for every other row it prints, the corner or condition that the row needs. `make sim
+CORNER=ss TEMP=-40` judges settling, output_cm and function; the gain2 rows, supply_active and
+function_typical that it prints are not judged by that run. A row is judged only at its corner's
+own temperature, so TEMP must match CORNER (27 at tt, -40 at ss, ss_rc_low and ff_cold, 105 at ff).
 
 A clean-clone `.ci/run` of commit 3c72f52 took 32.4 minutes and 202 CPU minutes (user plus
 system, from `/usr/bin/time`) on 8 cores, with 1480 s of rows and 374 s of planted faults, SIGNOFF

@@ -51,8 +51,13 @@ sampling capacitors follow inp and inn, the top plates sit at vcmi and the outpu
 together, so every hold starts from zero differential. At the rising clock edge the top plates are
 released first, then the inputs, and each bottom plate flips to the output of its own side. The
 OTA then drives outp minus outn to the sampled inp minus inn (at gain two only one half of each
-sampling capacitor flips, as below). The held value has no memory of the previous sample. The output common mode settles to vcm plus the small difference between the
-control voltage that the OTA needs and the replica's vbref.
+sampling capacitor flips, as below). The held value has no memory of the previous sample. The
+output common mode settles to vcm plus the small difference between the control voltage that the
+OTA needs and the replica's vbref.
+
+While cm_rst is high after a wake, the clock generator keeps the sampling phase on and skips the
+holds, so the OTA gets no differential input while the common-mode reset ties its outputs to vcm.
+The residue that the reset leaves on Cc then does not depend on the input.
 
 ## Gain of two
 
@@ -97,7 +102,7 @@ Counted in rising clock edges from there:
 |---|---|
 | 1, 2 | en synchronised in two flip-flops |
 | 3, 4 | BIAS_WAIT of 2 clocks |
-| falling edge after 4 | clk_en and cm_rst rise, the clock generator starts and the CMFB is reset |
+| falling edge after 4 | clk_en and cm_rst rise, the clock generator starts in its sampling phase and the CMFB is reset |
 | falling edge after 6 | cm_rst falls after CM_RESET of 2 clocks |
 | 7 | ready rises, and this hold is the first valid sample |
 
@@ -152,8 +157,8 @@ not held. The margin is the distance to the limit in the row's unit, positive wh
 Rows with mismatch give the worst of their 8 fixed-seed samples and, in parentheses, the spread
 (sigma) of the 8 figures, which are magnitudes. hold_error_mismatch and output_cm_mismatch read the
 first holds after the common-mode reset on `benches/match.sp`, the analog core with the
-sequencer's edges from the bench, whose input is the sim bench's around the reset and then full
-scale each way. brownout_bad_holds is the sum over its five dip levels. The rows whose names begin
+sequencer's edges from the bench, whose input is full scale through the reset with its sign
+changing in every sampling phase, then the sim bench's first levels and full scale each way. brownout_bad_holds is the sum over its five dip levels. The rows whose names begin
 with gain2 run the same benches with gain2 high, and their held errors are referred to the input.
 gain2_gain_error and gain2_hold_error_mismatch read two full-scale holds each way on
 `benches/gain.sp`, the core as on the match bench. mode_switch holds each level twice with the mode

@@ -79,6 +79,29 @@ schematic unless an entry says otherwise.
 - **Slow ph1b edge.** A pass gate handed the slow edge of the long-channel delay line straight to
   the ph1b driver, so the ph1 to ph1b skew reached 163 ps at ss. A restoring inverter now ends the
   delay line, and the skew is at most 53 ps.
+- **Differential drive through the reset.** The clock ran through the common-mode reset, so the
+  OTA held each sample in feedback while its outputs were tied to vcm. Its differential drive then
+  flowed through the reset switches and left an input-dependent share on Cc. With full scale through
+  the reset, its sign changing in every sampling phase, the worst output common mode of 8 samples
+  was 13.33 mV at ss_rc_low, against 7.44 mV with zero input, past the 15 mV that the plan allows.
+  cm_rst is now a third input of the clock generator's enable gate, so through the reset ph2 stays
+  off and ph1 on. The OTA then sees its top plates at vcmi and its outputs shorted, the state of
+  every sampling phase. This costs four devices and no clock. Sampling vcmi through the reset would
+  have needed a gated phase of its own for the input switches. The wake keeps its count of clocks,
+  and the first hold after the reset is still the one that raises ready.
+
+  | Corner | Circuit | Full scale through the reset (mV) | Zero through the reset (mV) | Difference (mV) |
+  |---|---|---|---|---|
+  | ss_rc_low | clock through the reset | 13.33 | 7.44 | 5.89 |
+  | ss_rc_low | ph1 held through the reset | 8.77 | 8.73 | 0.04 |
+  | ff | clock through the reset | 10.07 | 5.82 | 4.25 |
+  | ff | ph1 held through the reset | 7.92 | 7.92 | 0.00 |
+
+  Worst output common mode off 0.9 V of the same 8 fixed-seed samples, from design runs of
+  `signoff sim signoff/dahsampler.toml match --corner ss_rc_low,ff --samples 8 --at
+  reset_swing=0.25` and `reset_swing=0` outside CI, the OTA extracted, at reltol 1e-4. The circuit
+  with the clock through the reset is that of d2c013b, run with the new match deck. The match deck
+  now drives full scale through the reset, so output_cm_mismatch reads the harder case.
 
 ## Sequencer
 
@@ -469,8 +492,9 @@ From `signoff run signoff/dahsampler.toml` in the clean-clone CI of 49d7b7b (SIG
 - **Full-scale input through the reset.** A first version of the match deck held the input at full
   scale from the start, through the common-mode reset. At tt the first hold after ready then sat
   about 3.3 mV higher in every one of the 8 samples, and the worst was 7.885 mV against 5.192 mV.
-  The mismatch rows keep the sim bench's input so that they judge what they judged before, and the
-  case is listed under Open with its figures at every corner.
+  The mismatch rows kept the sim bench's input so that they judged what they judged before, until
+  the reset was mended ("Differential drive through the reset" above); the match deck now drives
+  full scale through the reset.
 
 Every row at every corner, worst of its samples, before and after, from the two clean-clone runs:
 
@@ -732,6 +756,72 @@ at. The brownout bench, the whole macro for 8 us at each of five dip levels, has
 Wall time of each run from its run folder's file times, in `signoff run signoff/dahsampler.toml` of the clean-clone CI of b2bae53 (SIGNOFF PASS), written by `tools/run_times.py`.
 <!-- /times_gain2 -->
 
+### At half the CPU
+
+The clean-clone CI of d2c013b took 48.9 minutes and 301 CPU minutes on a slow day, and a later CI
+machine may have only 2 cores, so the sign-off's CPU is now its budget. Every row keeps its limit,
+corners, mismatch samples and dip levels, and every planted fault is still run. The cost went down
+in three ways.
+
+- **Tolerance.** Every transient deck of the macro ran at a relative tolerance of 1e-4 with its step
+  capped at 2 ns or less. Design runs of each deck at tt and ss, 8 at a time on 8 cores with the OTA
+  extracted, gave the CPU times and figures below (seconds of user plus system time of `signoff
+  sim` a run at tt, on the working tree with the mended reset).
+
+  | Deck | 1e-4 as landed | 1e-4, bypass | 1e-3, 5 ns cap | 1e-3, bypass, 5 ns cap | Figure at tt: 1e-4, 1e-4 bypass, 1e-3, 1e-3 bypass |
+  |---|---|---|---|---|---|
+  | sim | 155 | 117 | 82 | 52 | settling 2.4e-5, 2.2e-4, 2.2e-5, 1.4e-3 % |
+  | model | 116 | 83 | 62 | 59 | agreement at gain two 0.0025, 0.051, 0.012, 0.21 mV |
+  | mode | 130 | 75 | 64 | 46 | mode switch 0.0014, 0.0037, 0.018, 0.031 mV |
+  | match | 23 | 13 | 16 | 9 | held error 0.251, 0.251, 0.248, 0.222 mV |
+  | gain | 20 | 11 | 12 | 7 | gain error 0.121, 0.121, 0.119, 0.110 % |
+
+  ngspice's default tolerance of 1e-3 with a 5 ns cap halves most decks with little change. Device
+  bypass, which skips a device whose terminals moved by less than the tolerance, saves another
+  third, but it adds a numerical floor to figures that compare two holds: the model's agreement
+  read 0.21 to 0.28 mV, and the first sample after a wake at ff 0.014 % in place of 0.00014 %.
+  Bypass also moved the operating point of the ripple deck, whose bias starts in it, to the
+  zero-current state at ss, so bias_ok stayed low until 318 ns and the ripple deck read
+  -7.9 % of the supply. The brown-out, ramp, match, mode and bias ripple decks use bypass, because
+  their operating point is the powered-down macro or block or the macro without a supply, which has
+  one state only, and their figures stay far inside their bars. The sim deck would have saved
+  another third with it, but its settling figures read up to 0.012 % (gain2_settling at ff_cold in
+  a sign-off run on the working tree), so it runs without bypass, as do the ripple, gain, wake and
+  model decks. A brown-out run at tt with the dip to 1.5 V took 47 s with
+  bypass and 68 s without, with bias_ok falling at 1.5696 and 1.5712 V and every hold good.
+- **Shorter and fewer decks.** The burst deck is gone: the wake deck lets en fall after the
+  reference hold, whose latest start the 2 us wake rows set, and reads the sleep current 1 to 2 us
+  after that, 7.15 us in place of 4.8 and 4.6 us. The ramp deck holds its dip at 0.9 V for 0.5 us
+  in place of 2 us and ends at 6.5 us, because bias_ok falls within nanoseconds of the dip; with the
+  clear broken, the whole macro keeps switching at 0.9 V, so the faulted runs shrink the most. The
+  ripple deck's transients end 200 ns earlier, with the reset released at 400 ns, and gave the
+  same held error to 1e-6 mV over 3 samples at tt and ss. The model's step run caps its step at
+  1 ns in place of 0.2 ns; the slew and the bandwidth moved by 0.5 % at most.
+- **Settings that failed.** A truncation error factor (trtol) of 20 in place of 7 made the sim deck
+  hold 204 mV off at tt. The trapezoidal rule with a 5 ns cap left ready low before the dip in a
+  brown-out run. Neither is used.
+
+Not done: the brown-out row's five dip levels still run as five decks at each corner, as the plan
+has it. Two dips in one deck would save the power-up and the first wake of one deck in two, about
+a sixth of the bench's time, but the datasheet's brown-out table and the run comparison read each
+dip level from its own run.
+
+The sleep current reads higher at 1e-3: 0.103 uA at ff where the same deck gives 0.0715 uA at
+1e-4, and 0.114 uA after the burst against 0.082 uA. The clock generator's new inverter on cm_rst
+is not the cause, since a 0.5 um long pull-down in its place gave the same figures at both
+tolerances (design runs of the wake bench at ff). Both rows keep margins of 1.9 and 0.39 uA.
+
+<!-- times_half_before -->
+<!-- /times_half_before -->
+
+<!-- times_half_after -->
+<!-- /times_half_after -->
+
+Every row at every corner, worst of its samples, before and after, from the two clean-clone runs:
+
+<!-- figures_half -->
+<!-- /figures_half -->
+
 ## Open
 
 - **Held error over mismatch.** The input pair alone is about 1.4 mV sigma, and a 30-seed
@@ -748,15 +838,6 @@ Wall time of each run from its run folder's file times, in `signoff run signoff/
   differential mode, so each output drives about 3 pF in place of 1.65 pF. The step still settles
   in about 30 ns and the settling row keeps a worst of 2.4e-4 % against 0.1 %, so nothing was
   changed.
-- **Output common mode with full scale through the reset.** The residue that the common-mode reset
-  leaves on Cc depends on the input that the OTA samples while its outputs are tied to vcm. With
-  the input at full scale, its sign changing every sample, from 1.45 us on (so through the reset),
-  the worst of 8 samples was 7.885 mV at tt, 8.320 mV at ss, 12.90 mV at ff, 7.106 mV at ff_cold and
-  16.80 mV at ss_rc_low, against 5.192, 5.349, 8.079, 9.676 and 10.80 mV with the sim bench's input
-  (design runs of `signoff sim signoff/dahsampler.toml match` with that input, on the circuits of
-  49d7b7b, outside CI). Every figure is inside the 30 mV row, but ss_rc_low passes the plan's
-  15 mV budget for the worst of 8 samples. The rows keep the sim bench's input, and the mend (no
-  differential input into the OTA while cm_rst is high) is not made yet.
 - **Gated hold phases held by no row.** ph2u and ph2g end with ph2 because they share its chain
   from ph2_loop_b on, and their edges and gaps to ph1 were measured only on a scratch deck of the
   clock generator outside CI (at least 0.568 ns of non-overlap, at ff_cold, every gated edge within
