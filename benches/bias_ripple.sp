@@ -5,11 +5,11 @@ dahsampler bias_ok waking from power-down under supply ripple, with vcm moved
 .param vcm=0.9
 .include ../ip/bias.spice
 .include ../ip/ota.spice
-* The deck reads bias_ok against a bar at 90 % of the supply. It runs at ngspice's default relative
-* tolerance with device bypass and a 5 ns step cap (doc/design_notes.md, "Sign-off time"). Its
-* operating point is the powered-down bias block, which has one state only.
+* The deck reads bias_ok against a bar at 90 % of the supply, so it runs at ngspice's default
+* relative tolerance with a 5 ns step cap (doc/design_notes.md, "Sign-off time"). Like the other
+* decks whose supply moves, it has no device bypass.
 * KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
-.options reltol=1e-3 method=gear klu bypass=1
+.options reltol=1e-3 method=gear klu
 
 * SUPPLY
 * The supply ripple row's 50 mV peak-to-peak 20 MHz square wave, on the bias and its load.

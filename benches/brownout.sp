@@ -3,8 +3,10 @@ dahsampler brown-out: holds and ready through a supply dip with en high
 .include ../ip/dahsampler_core.spice
 .include ../ip/dahsampler.spice
 * The deck reads edges and holds against a 0.1 % bar. It runs at ngspice's default relative
-* tolerance with device bypass and a 5 ns step cap (doc/design_notes.md, "Sign-off time"). Its
-* operating point is the macro without a supply, which has one state only.
+* tolerance with device bypass, and its step stays capped at 2 ns (doc/design_notes.md, "Sign-off
+* time"): with a 5 or 10 ns cap the kit's flip-flops came out of the sequencer's clear with their
+* old state in some runs, so ready rose with bias_ok. Its operating point is the macro without a
+* supply, which has one state only.
 * KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
 .options reltol=1e-3 method=gear klu bypass=1
 
@@ -54,7 +56,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save vdd clk ready xdut.bias_ok outp outn
-tran 0.2n 8u 0 5n
+tran 0.2n 8u 0 2n
 wrdata brownout.txt v(vdd) v(clk) v(ready) v(xdut.bias_ok) v(outp) v(outn)
 .endc
 .end

@@ -4,8 +4,10 @@ dahsampler supply ramp and dip with en high
 .include ../ip/dahsampler.spice
 
 * The deck reads clock edges, ready and bias_ok's return alone. It runs at ngspice's default
-* relative tolerance with device bypass and a 5 ns step cap (doc/design_notes.md, "Sign-off time").
-* Its operating point is the macro without a supply, which has one state only.
+* relative tolerance with device bypass, and its step stays capped at 2 ns (doc/design_notes.md,
+* "Sign-off time"): with a 5 or 10 ns cap the kit's flip-flops came out of the sequencer's clear
+* with their old state in some runs, so ready rose with bias_ok. Its operating point is the macro
+* without a supply, which has one state only.
 * KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
 .options reltol=1e-3 method=gear klu bypass=1
 
@@ -51,7 +53,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save vdd clk ready xdut.bias_ok
-tran 0.2n 6.5u 0 5n
+tran 0.2n 6.5u 0 2n
 wrdata ramp.txt v(vdd) v(clk) v(ready) v(xdut.bias_ok)
 .endc
 .end

@@ -3,11 +3,12 @@ dahsampler whole macro from enable, steps and levels
 .param gain2=0
 .include ../ip/dahsampler_core.spice
 .include ../ip/dahsampler.spice
-* It runs at ngspice's default relative tolerance with a 5 ns step cap (doc/design_notes.md,
-* "Sign-off time"). Device bypass would save another third, but the settling figure then read up to
-* 0.012 % where it reads under 1e-4 % without it.
+* It runs at ngspice's default relative tolerance with device bypass and a 5 ns step cap
+* (doc/design_notes.md, "Sign-off time"). Its operating point is the powered-down macro, which has
+* one state only. The settling figures then read a numerical floor of up to about 0.012 %, where
+* they read under 1e-3 % at 1e-4, against a 0.1 % bar.
 * KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
-.options reltol=1e-3 method=gear klu
+.options reltol=1e-3 method=gear klu bypass=1
 
 * SUPPLIES
 * Only the macro hangs on vsupply, so its current is the macro's alone.

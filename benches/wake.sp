@@ -2,8 +2,8 @@ dahsampler power-down, wake-up, first valid sample and sleep after the burst
 
 .include ../ip/dahsampler_core.spice
 .include ../ip/dahsampler.spice
-* The deck reads edges, currents far below their bars and holds against a 0.1 % bar. It runs at
-* ngspice's default relative tolerance with a 5 ns step cap (doc/design_notes.md, "Sign-off time").
+* The deck reads edges, currents far below their bars and holds against a 0.1 % bar, so it runs at
+* ngspice's default relative tolerance with a 10 ns step cap (doc/design_notes.md, "Sign-off time").
 * Device bypass would add up to 0.014 % to the first sample's error.
 * KLU is about a fifth faster than SPARSE on the macro's decks, with the same figures; .noise can't use it.
 .options reltol=1e-3 method=gear klu
@@ -50,7 +50,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save clk en ready sinp sinn outp outn vsupply#branch
-tran 0.2n 7.15u 0 5n
+tran 0.2n 7.15u 0 10n
 let idd = -i(vsupply)
 wrdata wake.txt v(clk) v(en) v(ready) v(sinp) v(sinn) v(outp) v(outn) idd
 .endc

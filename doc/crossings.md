@@ -34,29 +34,29 @@ comes closest to the supply.
 | loop pm_dm_deg | 83.3 | 84.3 | 85.3 | 84.3 | 81.0 | 85.1 | 55 min |
 | loop pm_cm_deg | 95.1 | 97.0 | 94.5 | 95.7 | 94.9 | 95.6 | 45 min |
 | loop gain_swing_db | 67.02 | 60.63 | 64.25 | 63.40 | 67.14 | 65.57 | printed |
-| sim settle_pct | 2.4e-05 | 2.7e-05 | 1.7e-04 | 5.8e-05 | 4.0e-05 | 2.1e-05 | 0.1 |
-| sim hold_error_mv | 0.252 | 0.413 | 0.320 | 0.326 | 0.261 | 0.272 | 5 |
-| sim vocm_err_mv | 0.19 | 2.45 | 4.46 | 4.99 | 4.40 | 5.18 | 30 |
+| sim settle_pct | 2.2e-05 | 2.3e-05 | 1.6e-04 | 5.3e-05 | 3.6e-05 | 1.9e-05 | 0.1 |
+| sim hold_error_mv | 0.254 | 0.408 | 0.320 | 0.322 | 0.246 | 0.276 | 5 |
+| sim vocm_err_mv | 1.49 | 3.89 | 3.12 | 6.58 | 3.70 | 7.17 | 30 |
 | sim idd_ma | 0.598 | 0.908 | 0.576 | 0.623 | 0.555 | 0.649 | 1 at tt |
-| wake sleep_ua | 0.034 | 0.059 | 0.059 | 0.033 | 0.030 | 0.039 | 2 at ff |
-| wake ready_ns | 1595.5 | 1395.5 | 1595.5 | 1595.7 | 1595.5 | 1395.5 | 2000 |
+| wake sleep_ua | 0.044 | 0.072 | 0.072 | 0.038 | 0.039 | 0.054 | 2 at ff |
+| wake ready_ns | 1595.5 | 1395.4 | 1595.4 | 1595.6 | 1595.5 | 1395.5 | 2000 |
 | wake first_ns | 1685 | 1485 | 1685 | 1685 | 1685 | 1485 | 2000 |
-| wake first_error_pct | 4.9e-06 | 1.9e-03 | 4.3e-05 | 2.0e-04 | 5.1e-05 | 4.2e-05 | 0.1 |
+| wake first_error_pct | 9.2e-04 | 3.5e-04 | 9.9e-04 | 8.0e-03 | 1.2e-03 | 6.9e-05 | 0.1 |
+| wake burst_sleep_ua | 0.059 | 0.084 | 0.084 | 0.049 | 0.055 | 0.065 | 0.5 |
 | wake_twice ready_first_ns | 1595.5 | 1395.5 | 1595.5 | 1595.7 | 1595.5 | 1395.5 | 2000 |
 | wake_twice ready_second_ns | 1595.5 | 1395.5 | 1595.5 | 1595.7 | 1595.5 | 1395.5 | 2000 |
 | wake_twice held_second_v | 0.3998 | 0.3997 | 0.3998 | 0.3997 | 0.3998 | 0.3998 | printed |
-| ramp sequence_edges | 7 | 7 | 7 | 7 | 7 | 7 | 7 min |
-| ramp clear_v | 1.649 | 1.680 | 1.649 | 1.650 | 1.654 | 1.657 | printed |
-| burst sleep_ua | 0.049 | 0.069 | 0.069 | 0.044 | 0.046 | 0.050 | 0.5 |
-| mode switch_mv | 0.0005 | 0.0014 | 0.0015 | 0.0018 | 0.0063 | 0.0019 | 1 |
-| model error_mv | 0.023 | 0.030 | 0.023 | 0.020 | 0.027 | 0.016 | 1 |
-| model error_25ns_mv | 0.468 | 0.053 | 5.498 | 4.677 | 0.811 | 1.893 | printed |
-| model error_40ns_mv | 0.022 | 0.028 | 0.020 | 0.035 | 0.030 | 0.024 | printed |
+| ramp sequence_edges | 7 | 7 | 6 | 7 | 0 | 7 | 7 min |
+| ramp clear_v | 1.648 | 1.680 | 1.649 | 1.650 | 1.655 | 1.657 | printed |
+| mode switch_mv | 0.0308 | 0.0359 | 0.0368 | 0.0283 | 0.0691 | 0.0200 | 1 |
+| model error_mv | 0.022 | 0.024 | 0.023 | 0.016 | 0.024 | 0.020 | 1 |
+| model error_25ns_mv | 0.960 | 0.489 | 7.137 | 6.135 | 1.805 | 3.266 | printed |
+| model error_40ns_mv | 0.086 | 0.022 | 0.265 | 0.272 | 0.084 | 0.225 | printed |
 | model gain_db | 68.03 | 65.15 | 66.16 | 65.95 | 68.02 | 67.19 | 60 min |
-| model cm_offset_mv | 0.10 | 2.01 | -3.97 | 4.90 | -4.52 | 5.24 | printed |
+| model cm_offset_mv | 1.13 | 3.25 | -3.07 | 5.71 | -3.64 | 6.30 | printed |
 | model sndr_db | 69.9 | 68.2 | 69.3 | 69.2 | 70.7 | 69.1 | 62 min at tt |
 
-From `make crossings` on commit 001f84e982d8.
+From `make crossings` on commit 8336058e0927.
 <!-- /crossings -->
 
 Nothing broke. The closest case is fast and hot at 1.7 V with low R and C. There bias_ok fell at
@@ -81,11 +81,11 @@ ready high was within 0.1 % of the last hold before the dip.
 <!-- crossings_brownout -->
 | Figure | tt | ff_hot_low_rc_low | ff_hot_low_rc_high | ss_hot | ff_cold_low | ss_hot_high | Limit |
 |---|---|---|---|---|---|---|---|
-| brownout bad_holds (sum over the levels) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| brownout trip_v (max over the levels) | 1.571 | 1.625 | 1.576 | 1.578 | 1.600 | 1.566 | printed |
-| brownout valid_v (min over the levels) | 1.566 | 1.605 | 1.582 | 1.582 | 1.583 | 1.584 | printed |
+| brownout bad_holds (sum over the levels) | 0 | 1 | 0 | 0 | 0 | 0 | 0 |
+| brownout trip_v (max over the levels) | 1.570 | 1.624 | 1.576 | 1.577 | 1.600 | 1.566 | printed |
+| brownout valid_v (min over the levels) | 1.566 | 1.622 | 1.582 | 1.582 | 1.583 | 1.584 | printed |
 
-From `make crossings` on commit 001f84e982d8.
+From `make crossings` on commit 8336058e0927.
 <!-- /crossings_brownout -->
 
 No hold with ready high was more than 0.1 % off at any crossing. The trip spans 1.57 to 1.63 V over
@@ -104,10 +104,10 @@ stayed up in every run; the lowest figures are the ripple's own edges on bias_ok
 <!-- crossings_ripple -->
 | Figure | tt | ff_hot_low_rc_low | ff_hot_low_rc_high | ss_hot | ff_cold_low | ss_hot_high | Limit |
 |---|---|---|---|---|---|---|---|
-| bias_ripple ok_min_pct, vcm 0.885 V (min over 8 samples) | 99.80 | 99.77 | 99.77 | 99.73 | 99.79 | 99.80 | 90 min |
-| bias_ripple ok_min_pct, vcm 0.915 V (min over 8 samples) | 99.80 | 99.77 | 99.77 | 99.73 | 99.79 | 99.80 | 90 min |
+| bias_ripple ok_min_pct, vcm 0.885 V (min over 8 samples) | 99.79 | 99.77 | 99.77 | 99.73 | 99.79 | 99.79 | 90 min |
+| bias_ripple ok_min_pct, vcm 0.915 V (min over 8 samples) | 99.79 | 99.77 | 99.77 | 99.73 | 99.79 | 99.79 | 90 min |
 
-From `make crossings` on commit 001f84e982d8.
+From `make crossings` on commit 8336058e0927.
 <!-- /crossings_ripple -->
 
 ## Gain of two
@@ -120,20 +120,20 @@ rows.
 <!-- crossings_gain2 -->
 | Figure | tt | ff_hot_low_rc_low | ff_hot_low_rc_high | ss_hot | ff_cold_low | ss_hot_high | Limit |
 |---|---|---|---|---|---|---|---|
-| sim settle_pct | 8.5e-05 | 3.2e-05 | 2.4e-04 | 6.6e-05 | 1.3e-04 | 2.8e-05 | 0.1 |
-| sim hold_error_mv | 0.302 | 0.464 | 0.358 | 0.371 | 0.312 | 0.317 | 5 |
-| sim vocm_err_mv | 0.33 | 1.63 | 4.61 | 4.98 | 5.20 | 5.16 | 30 |
+| sim settle_pct | 5.7e-05 | 3.1e-05 | 3.0e-04 | 6.0e-05 | 1.2e-04 | 3.7e-05 | 0.1 |
+| sim hold_error_mv | 0.298 | 0.455 | 0.350 | 0.357 | 0.314 | 0.322 | 5 |
+| sim vocm_err_mv | 1.43 | 3.74 | 3.19 | 6.53 | 3.76 | 7.11 | 30 |
 | sim idd_ma | 0.597 | 0.907 | 0.576 | 0.622 | 0.555 | 0.648 | 1 at tt |
-| gain gain_error_pct | 0.121 | 0.186 | 0.143 | 0.148 | 0.124 | 0.127 | 0.5 |
-| gain hold_error_mv | 0.302 | 0.465 | 0.358 | 0.371 | 0.311 | 0.317 | 5 |
-| psrr err_mv | 0.048 | 0.064 | 0.037 | 0.056 | 0.041 | 0.054 | 0.5 |
-| psrr ok_min_pct | 99.83 | 99.82 | 99.82 | 99.78 | 99.83 | 99.83 | 90 min |
-| model error_mv | 0.002 | 0.008 | 0.011 | 0.006 | 0.012 | 0.003 | 1 |
-| model error_40ns_mv | 0.048 | 0.007 | 0.646 | 0.822 | 0.047 | 0.566 | printed |
+| gain gain_error_pct | 0.119 | 0.183 | 0.139 | 0.147 | 0.124 | 0.129 | 0.5 |
+| gain hold_error_mv | 0.299 | 0.459 | 0.351 | 0.370 | 0.311 | 0.324 | 5 |
+| psrr err_mv | 0.049 | 0.065 | 0.038 | 0.059 | 0.046 | 0.054 | 0.5 |
+| psrr ok_min_pct | 99.83 | 99.81 | 99.81 | 99.78 | 99.83 | 99.83 | 90 min |
+| model error_mv | 0.010 | 0.017 | 0.038 | 0.008 | 0.015 | 0.008 | 1 |
+| model error_40ns_mv | 0.337 | 0.204 | 0.455 | 0.439 | 0.086 | 0.482 | printed |
 | model beta | 0.451 | 0.444 | 0.456 | 0.456 | 0.443 | 0.457 | printed |
-| model ratio | 0.9994 | 0.9993 | 0.9994 | 0.9995 | 0.9993 | 0.9995 | printed |
+| model ratio | 0.9994 | 0.9993 | 0.9995 | 0.9995 | 0.9994 | 0.9995 | printed |
 
-From `make crossings` on commit 001f84e982d8.
+From `make crossings` on commit 8336058e0927.
 <!-- /crossings_gain2 -->
 
 Nothing broke at gain two either. The gain error is largest fast and hot at 1.7 V with low R and

@@ -761,7 +761,7 @@ Wall time of each run from its run folder's file times, in `signoff run signoff/
 The clean-clone CI of d2c013b took 48.9 minutes and 301 CPU minutes on a slow day, and a later CI
 machine may have only 2 cores, so the sign-off's CPU is now its budget. Every row keeps its limit,
 corners, mismatch samples and dip levels, and every planted fault is still run. The cost went down
-in three ways.
+as below.
 
 - **Tolerance.** Every transient deck of the macro ran at a relative tolerance of 1e-4 with its step
   capped at 2 ns or less. Design runs of each deck at tt and ss, 8 at a time on 8 cores with the OTA
@@ -779,16 +779,29 @@ in three ways.
   ngspice's default tolerance of 1e-3 with a 5 ns cap halves most decks with little change. Device
   bypass, which skips a device whose terminals moved by less than the tolerance, saves another
   third, but it adds a numerical floor to figures that compare two holds: the model's agreement
-  read 0.21 to 0.28 mV, and the first sample after a wake at ff 0.014 % in place of 0.00014 %.
-  Bypass also moved the operating point of the ripple deck, whose bias starts in it, to the
-  zero-current state at ss, so bias_ok stayed low until 318 ns and the ripple deck read
-  -7.9 % of the supply. The brown-out, ramp, match, mode and bias ripple decks use bypass, because
-  their operating point is the powered-down macro or block or the macro without a supply, which has
-  one state only, and their figures stay far inside their bars. The sim deck would have saved
-  another third with it, but its settling figures read up to 0.012 % (gain2_settling at ff_cold in
-  a sign-off run on the working tree), so it runs without bypass, as do the ripple, gain, wake and
-  model decks. A brown-out run at tt with the dip to 1.5 V took 47 s with
-  bypass and 68 s without, with bias_ok falling at 1.5696 and 1.5712 V and every hold good.
+  read 0.21 to 0.28 mV, the first sample after a wake at ff 0.014 % in place of 0.00014 %, and
+  gain2_settling 0.012 % at ff_cold in a sign-off run on the working tree. Bypass also moved the
+  operating point of the ripple deck, whose bias starts in it, to the zero-current state at ss, so
+  bias_ok stayed low until 318 ns and the deck read -7.9 % of the supply.
+- **Decks whose supply moves.** At 1e-3 the brown-out and ramp decks gave wrong answers with a
+  step cap above 2 ns or with bypass. With bypass and a 5 ns cap, a brown-out run at
+  ff_hot_low_rc_low with the dip to 1.2 V read the hold at 2.3 us 7.7 % off while ready was falling
+  through its threshold (0.001 % off without bypass, 0.04 % at 1e-4), and the ramp deck at
+  ff_cold_low raised ready with bias_ok right after its dip. Without bypass, a 10 ns cap did the
+  same on the ramp deck at ff_cold, and a 5 ns cap on the brown-out deck at ff_cold with the dip to
+  1.5 V gave 3 bad holds: when the clear was released, the flip-flops of ready and sync_1 came up
+  with the state they had before the dip, without a clock edge. The same run at 1e-4 with a 5 ns
+  cap, at 3e-4 with a 5 ns cap and at 1e-3 with a 2 or 1 ns cap restarted the sequence and gave no
+  bad hold. With bypass and a 2 ns cap every one of these cases came out right again (0 bad holds,
+  the valid supply at ff_hot_low_rc_low 1.6049 V as at 1e-4, 7 edges on both ramps), and a
+  brown-out run at ss with the dip to 1.6 V took 93 s against 144 s without bypass. The two decks
+  therefore keep their 2 ns cap, as the ramp deck had run since 1921149, at 1e-3 with bypass.
+- **Which deck runs how.** The match and mode decks use bypass with a 5 ns cap, because their
+  supply is steady, their operating point is the powered-down core or macro, which has one state
+  only, and their figures stay far inside their bars. The sim deck does too, at the cost of a
+  numerical floor of about 0.01 % on its settling figures, against the 0.1 % bar. The ripple, gain
+  and model decks run at 1e-3 with a 5 ns cap and no bypass, and the wake deck with a 10 ns cap,
+  which saved about a sixth on its two stretches of sleep with the same figures.
 - **Shorter and fewer decks.** The burst deck is gone: the wake deck lets en fall after the
   reference hold, whose latest start the 2 us wake rows set, and reads the sleep current 1 to 2 us
   after that, 7.15 us in place of 4.8 and 4.6 us. The ramp deck holds its dip at 0.9 V for 0.5 us
