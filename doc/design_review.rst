@@ -341,13 +341,16 @@ means the covering part is not built.
        The brownout bench had 35 % of the run time, psrr 10 %, sim 10 %, model 9 %, match 6 % and
        the power-on-clear fault's ramps 6 %.
      - major
-     - Every transient deck runs at ngspice's default relative tolerance with a 5 ns step cap, and
-       the decks whose operating point has one state add device bypass. The burst deck is merged
-       into the wake deck, the ramp's dip at 0.9 V lasts 0.5 us, the ripple deck's transients end
-       with their last read hold, and the model's step run caps its step at 1 ns. No limit, corner,
-       mismatch sample, dip level or planted fault was dropped.
-     - clean-clone CI of d2c013b and of the change, back to back on 8 cores, in the README; each
-       bench's time and every row compared in ``doc/design_notes.md``
+     - Every transient deck runs at ngspice's default relative tolerance, with a 5 or 10 ns step cap
+       where the supply is steady and 2 ns where it moves, because larger steps there let the
+       sequencer's flip-flops leave its clear in their old state. Device bypass is used where the
+       operating point has one state and the figures stay far inside their bars. The burst deck is
+       merged into the wake deck, the ramp's dip at 0.9 V lasts 0.5 us, the ripple deck's
+       transients end with their last read hold, and the model's step run caps its step at 1 ns.
+       No limit, corner, mismatch sample, dip level or planted fault was dropped.
+     - clean-clone CI of c5992ee (17.8 minutes, 88.8 CPU minutes) and of d2c013b right after it
+       (43.5 minutes, 252.4 CPU minutes) on 8 cores, in the README, with d2c013b's earlier run of
+       166.1 CPU minutes; each bench's time and every row compared in ``doc/design_notes.md``
    * - R43
      - The common-mode reset's residue depends on the input. With full scale through the reset,
        its sign changing in every sampling phase, the worst output common mode of 8 samples was

@@ -2,20 +2,7 @@ import pytest
 
 import judged_rows
 from datasheet import DatasheetError
-
-CORNERS = """
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 1.8
-temp = 27
-
-[[corner]]
-name = "ss"
-process = "ss"
-vdd = 1.7
-temp = -40
-"""
+from test_datasheet import LIMITS
 
 ROWS = """
 [[bench]]
@@ -80,7 +67,7 @@ at = {{gain2 = 1}}
 def config(tmp_path):
     (tmp_path / "sim.sp").write_text("sim deck\n.param gain2=0\n.param level={vdd / 2}\n.end\n")
     (tmp_path / "brownout.sp").write_text("brownout deck\n.PARAM dip=1.3\n.end\n")
-    (tmp_path / "corners.toml").write_text(CORNERS)
+    (tmp_path / "corners.toml").write_text(LIMITS)
     path = tmp_path / "macro.toml"
     path.write_text(f'include = "{tmp_path / "corners.toml"}"\n' + ROWS.format(folder=tmp_path))
     return str(path)

@@ -65,26 +65,28 @@ The rows whose names begin with gain2 run the same benches with gain2 high, with
 referred to the input, and mode_switch compares the first hold after each change of mode with the
 second. Every transistor bench simulates the OTA and its capacitors from their extracted layout
 (capacitance only) and the other blocks from their schematics. The noise figure is an estimate
-from .noise.
+from .noise. The transient benches run at ngspice's default relative tolerance, so figures that
+compare two nearly equal holds read a numerical floor: settling up to about 0.01 % and mode_switch
+about 0.1 mV (`doc/datasheet.md`, "Results").
 
 <!-- rows -->
 | Row | Limit | tt | ss | ff | ff_cold | ss_rc_low | Worst | Margin | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| settling | at most 0.1 % | 2.39e-05 | 2.55e-05 | 1.41e-05 | 7.98e-06 | 3.46e-06 | 2.55e-05 | 0.09997 | transistors, OTA extracted |
+| settling | at most 0.1 % | 1.41e-03 | 6.79e-04 | 2.14e-03 | 4.32e-03 | 1.80e-03 | 4.32e-03 | 0.09568 | transistors, OTA extracted |
 | ota_gain | at least 60 dB | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 | 66.44 | 6.437 | transistors, OTA extracted |
 | phase_margin_dm | at least 55 deg | 83.29 | 79.93 | 85.12 | 82.24 | 77.7 | 77.7 | 22.7 | transistors, OTA extracted |
 | phase_margin_cm | at least 45 deg | 95.08 | 94.49 | 96.97 | 94.8 | 96.22 | 94.49 | 49.49 | transistors, OTA extracted |
-| output_cm | at most 30 mV | 0.1904 | 0.2672 | 3.18 | 3.917 | 5.123 | 5.123 | 24.88 | transistors, OTA extracted |
-| supply_ripple | at most 0.5 mV | 0.09756 (7.73e-03) | 0.126 (0.01023) |  |  |  | 0.126 | 0.374 | transistors, OTA extracted |
-| wake_ready | at most 2000 ns | 1595.5 | 1595.7 | 1395.4 | 1595.4 | 1595.7 | 1595.7 | 404.3 | transistors, OTA extracted |
+| output_cm | at most 30 mV | 1.65 | 1.341 | 5.303 | 2.982 | 5.461 | 5.461 | 24.54 | transistors, OTA extracted |
+| supply_ripple | at most 0.5 mV | 0.1126 (0.01081) | 0.1296 (7.34e-03) |  |  |  | 0.1296 | 0.3704 | transistors, OTA extracted |
+| wake_ready | at most 2000 ns | 1595.5 | 1595.6 | 1395.4 | 1595.4 | 1595.6 | 1595.6 | 404.4 | transistors, OTA extracted |
 | wake_first_sample | at most 2000 ns | 1685.0 | 1685.0 | 1485.0 | 1685.0 | 1685.0 | 1685.0 | 315.0 | transistors, OTA extracted |
-| wake_first_error | at most 0.1 % | 4.93e-06 | 1.62e-04 | 9.83e-05 | 3.53e-05 | 1.24e-04 | 1.62e-04 | 0.09984 | transistors, OTA extracted |
-| supply_active | at most 1 mA | 0.5977 |  |  |  |  | 0.5977 | 0.4023 | transistors, OTA extracted |
-| supply_sleep | at most 2 uA |  |  | 0.07145 |  |  | 0.07145 | 1.929 | transistors, OTA extracted |
-| function_typical | at most 5 mV | 0.2525 |  |  |  |  | 0.2525 | 4.748 | transistors, OTA extracted |
-| function | at most 5 mV | 0.2525 | 0.2655 | 0.3321 | 0.2286 | 0.267 | 0.3321 | 4.668 | transistors, OTA extracted |
+| wake_first_error | at most 0.1 % | 9.36e-04 | 1.23e-03 | 1.44e-04 | 3.52e-04 | 1.46e-06 | 1.23e-03 | 0.09877 | transistors, OTA extracted |
+| supply_active | at most 1 mA | 0.5978 |  |  |  |  | 0.5978 | 0.4022 | transistors, OTA extracted |
+| supply_sleep | at most 2 uA |  |  | 0.1031 |  |  | 0.1031 | 1.897 | transistors, OTA extracted |
+| function_typical | at most 5 mV | 0.1902 |  |  |  |  | 0.1902 | 4.81 | transistors, OTA extracted |
+| function | at most 5 mV | 0.1902 | 0.2443 | 0.3335 | 0.2078 | 0.2619 | 0.3335 | 4.666 | transistors, OTA extracted |
 | bias_startup | at most 600 ns | 203.9 | 310.2 | 138.9 | 209.1 | 225.5 | 310.2 | 289.8 | transistors, OTA extracted |
-| model_agreement | at most 1 mV | 0.02302 | 0.02007 | 0.03014 | 0.01776 | 0.02532 | 0.03014 | 0.9699 | model against transistors, OTA extracted |
+| model_agreement | at most 1 mV | 0.02239 | 0.02061 | 0.0288 | 0.01793 | 0.02446 | 0.0288 | 0.9712 | model against transistors, OTA extracted |
 | logic_bench | at most 0 | 0 |  |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
 | flow_violations | at most 0 | 0 |  |  |  |  | 0 | 0 | routed layout, OpenSTA |
@@ -92,27 +94,27 @@ from .noise.
 | flow_hold_slack | at least 0 ns | 0.204 |  |  |  |  | 0.204 | 0.204 | routed layout, OpenSTA |
 | sndr (stretch) | at least 62 dB | 69.89 |  |  |  |  | 69.89 | 7.886 | model |
 | noise (stretch) | at most 150 uV | 112.7 | 92.21 | 137.1 | 102.9 | 105.9 | 137.1 | 12.91 | .noise estimate, OTA extracted |
-| hold_error_mismatch | at most 5 mV | 3.214 (0.9225) | 3.256 (0.9383) |  |  | 3.266 (0.9453) | 3.266 | 1.734 | transistors, OTA extracted |
-| output_cm_mismatch | at most 30 mV | 5 (1.702) | 5.361 (1.85) | 5.915 (1.627) | 9.714 (2.953) | 8.29 (2.691) | 9.714 | 20.29 | transistors, OTA extracted |
+| hold_error_mismatch | at most 5 mV | 3.187 (0.9292) | 3.243 (0.9393) |  |  | 3.255 (0.9392) | 3.255 | 1.745 | transistors, OTA extracted |
+| output_cm_mismatch | at most 30 mV | 4.416 (1.362) | 5.163 (1.655) | 8.041 (2.569) | 8.527 (2.77) | 8.725 (2.795) | 8.725 | 21.27 | transistors, OTA extracted |
 | supply_dip_sequence | at least 7 edges | 7 | 7 | 7 | 7 | 7 | 7 | 0 | transistors, OTA extracted |
-| bias_ok_ripple | at least 90 % | 99.83 (1.80e-03) | 99.79 (2.11e-03) |  |  |  | 99.79 | 9.79 | transistors, OTA extracted |
-| bias_ok_ripple_vcm | at least 90 % |  |  | 99.77 (1.49e-03) |  |  | 99.77 | 9.774 | bias block with the OTA as load, OTA extracted |
-| supply_sleep_after_burst | at most 0.5 uA | 0.04931 | 0.04332 | 0.08109 | 0.05169 | 0.04329 | 0.08109 | 0.4189 | transistors, OTA extracted |
+| bias_ok_ripple | at least 90 % | 99.83 (1.36e-03) | 99.79 (2.48e-03) |  |  |  | 99.79 | 9.788 | transistors, OTA extracted |
+| bias_ok_ripple_vcm | at least 90 % |  |  | 99.77 (1.48e-03) |  |  | 99.77 | 9.77 | bias block with the OTA as load, OTA extracted |
+| supply_sleep_after_burst | at most 0.5 uA | 0.05932 | 0.04549 | 0.1143 | 0.06572 | 0.04558 | 0.1143 | 0.3857 | transistors, OTA extracted |
 | brownout_bad_holds | at most 0 holds | 0 | 0 | 0 | 0 | 0 | 0 | 0 | transistors, OTA extracted |
 | model_gain | at least 60 dB | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 | 66.44 | 6.437 | loop block run, OTA extracted |
-| gain2_settling | at most 0.1 % | 8.51e-05 | 3.20e-04 | 1.14e-05 | 6.22e-05 | 4.72e-05 | 3.20e-04 | 0.09968 | transistors, OTA extracted |
-| gain2_function | at most 5 mV | 0.3016 | 0.306 | 0.3864 | 0.2913 | 0.3199 | 0.3864 | 4.614 | transistors, OTA extracted |
-| gain2_output_cm | at most 30 mV | 0.331 | 0.5044 | 2.211 | 4.753 | 4.388 | 4.753 | 25.25 | transistors, OTA extracted |
-| gain2_supply_active | at most 1 mA | 0.5972 |  |  |  |  | 0.5972 | 0.4028 | transistors, OTA extracted |
-| gain2_gain_error | at most 0.5 % | 0.1575 (0.01719) | 0.165 (0.0202) |  |  |  | 0.165 | 0.335 | transistors, OTA extracted |
-| gain2_hold_error_mismatch | at most 5 mV | 3.225 (0.8989) | 3.255 (0.9124) |  |  |  | 3.255 | 1.745 | transistors, OTA extracted |
+| gain2_settling | at most 0.1 % | 6.35e-03 | 2.45e-03 | 0.0103 | 0.01156 | 3.06e-03 | 0.01156 | 0.08844 | transistors, OTA extracted |
+| gain2_function | at most 5 mV | 0.291 | 0.257 | 0.349 | 0.3045 | 0.2927 | 0.349 | 4.651 | transistors, OTA extracted |
+| gain2_output_cm | at most 30 mV | 1.401 | 1.357 | 4.815 | 2.912 | 5.248 | 5.248 | 24.75 | transistors, OTA extracted |
+| gain2_supply_active | at most 1 mA | 0.5973 |  |  |  |  | 0.5973 | 0.4027 | transistors, OTA extracted |
+| gain2_gain_error | at most 0.5 % | 0.1583 (0.01843) | 0.1559 (0.02028) |  |  |  | 0.1583 | 0.3417 | transistors, OTA extracted |
+| gain2_hold_error_mismatch | at most 5 mV | 3.212 (0.8972) | 3.234 (0.9189) |  |  |  | 3.234 | 1.766 | transistors, OTA extracted |
 | gain2_noise (stretch) | at most 150 uV | 87.67 | 71.16 | 106.4 | 80.89 | 81.09 | 106.4 | 43.58 | .noise estimate, OTA extracted |
-| gain2_supply_ripple | at most 0.5 mV | 0.04843 | 0.05266 |  |  |  | 0.05266 | 0.4473 | transistors, OTA extracted |
-| mode_switch | at most 1 mV | 5.43e-04 | 4.72e-03 | 3.37e-03 | 3.33e-03 | 2.03e-03 | 4.72e-03 | 0.9953 | transistors, OTA extracted |
-| model_agreement_gain2 | at most 1 mV | 2.04e-03 | 0.01203 | 4.73e-03 | 2.42e-03 | 2.58e-03 | 0.01203 | 0.988 | model against transistors, OTA extracted |
+| gain2_supply_ripple | at most 0.5 mV | 0.04871 | 0.05279 |  |  |  | 0.05279 | 0.4472 | transistors, OTA extracted |
+| mode_switch | at most 1 mV | 0.03082 | 0.08896 | 0.1191 | 0.03196 | 0.01451 | 0.1191 | 0.8809 | transistors, OTA extracted |
+| model_agreement_gain2 | at most 1 mV | 9.97e-03 | 0.01175 | 5.36e-03 | 2.72e-03 | 5.10e-03 | 0.01175 | 0.9882 | model against transistors, OTA extracted |
 | ota_gain (signoff/ota.toml) | at least 60 dB | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 | 66.44 | 6.437 | transistors, OTA extracted |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) and `signoff run signoff/ota.toml` (SIGNOFF PASS) on commit b2bae534c474.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) and `signoff run signoff/ota.toml` (SIGNOFF PASS) on commit c5992ee197ca.
 <!-- /rows -->
 
 In a brown-out with en high, bias_ok falls before the OTA's top output runs out of headroom, so
@@ -125,11 +127,11 @@ bias woken under the ripple at 1.7 V with vcm at either end of its range of 0.9 
 <!-- brownout -->
 | Figure | Unit | tt | ss | ff | ff_cold | ss_rc_low |
 |---|---|---|---|---|---|---|
-| supply at which bias_ok falls | V | 1.571 | 1.548 | 1.614 | 1.6 | 1.575 |
+| supply at which bias_ok falls | V | 1.569 | 1.547 | 1.613 | 1.6 | 1.575 |
 | lowest supply of a valid hold with ready high | V | 1.566 | 1.544 | 1.605 | 1.584 | 1.582 |
 | lowest bias_ok under the ripple at 1.7 V, vcm 0.885 and 0.915 V, worst of 8 samples | % of the supply | not run | not run | 99.77 | not run | not run |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit b2bae534c474.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit c5992ee197ca.
 <!-- /brownout -->
 
 The project's own rows are the two mismatch rows, supply_dip_sequence, bias_ok_ripple,
@@ -194,18 +196,15 @@ CORNER=ss TEMP=-40` judges settling, output_cm and function; the gain2 rows, sup
 function_typical that it prints are not judged by that run. A row is judged only at its corner's
 own temperature, so TEMP must match CORNER (27 at tt, -40 at ss, ss_rc_low and ff_cold, 105 at ff).
 
-A clean-clone `.ci/run` of commit 3c72f52 took 32.4 minutes and 202 CPU minutes (user plus
-system, from `/usr/bin/time`) on 8 cores, with 1480 s of rows and 374 s of planted faults, SIGNOFF
-PASS on both configurations; it is over the 30 minutes that the sign-off aims at on 8 cores.
-The clean-clone `.ci/run` of commit b2bae53, the run of the results table, took 39.2 minutes and
-240 CPU minutes (user plus system, from `/usr/bin/time`) on 8 cores, of which the rows of
-`signoff/dahsampler.toml` took 1746 s and its planted faults 510 s. That is over the 30 minutes
-that the sign-off aims at. The CI of 9d60f9e, with the same benches but for the ripple bench's
-step cap, took 30.4 minutes and 185 CPU minutes, with 1337 s of rows, and stopped at a fault patch
-before `signoff/ota.toml`. Run times on this machine vary that much from run to run: the same
-brownout runs took 148 to 159 s in the one and 238 to 241 s in the other. Before the gain-two
-mode, the CI of 456b396 took 22.7 minutes and 141 CPU minutes. Each bench's share of the time is in
-`doc/design_notes.md`.
+A clean-clone `.ci/run` of commit c5992ee took 17.8 minutes and 88.8 CPU minutes (user plus
+system, from `/usr/bin/time`) on 8 cores, SIGNOFF PASS on both configurations, with 606 s of rows
+and 364 s of planted faults. The clean-clone CI of d2c013b, the commit before the sign-off was made
+cheaper, ran right after it on the same machine and took 43.5 minutes and 252.4 CPU minutes, so the
+sign-off now takes 35 % of its former CPU. This machine's speed varies a great deal from run to
+run: the same CI of d2c013b took 30.5 minutes and 166.1 CPU minutes three hours earlier, against
+which c5992ee took 53 %. At 88.8 CPU minutes a 2-core machine needs about 45 minutes, and about
+70 on a day as slow as that of the second run, inside CI's 120. Each bench's share of the time, and
+every row before and after, are in `doc/design_notes.md` ("Sign-off time").
 
 `make model` compiles the real-number model and runs its bench at CORNER: block runs on
 transistors give the model its parameters, and the model and the analog core then hold the same

@@ -137,11 +137,11 @@ recorded in the design notes.
 <!-- brownout -->
 | Figure | Unit | tt | ss | ff | ff_cold | ss_rc_low |
 |---|---|---|---|---|---|---|
-| supply at which bias_ok falls | V | 1.571 | 1.548 | 1.614 | 1.6 | 1.575 |
+| supply at which bias_ok falls | V | 1.569 | 1.547 | 1.613 | 1.6 | 1.575 |
 | lowest supply of a valid hold with ready high | V | 1.566 | 1.544 | 1.605 | 1.584 | 1.582 |
 | lowest bias_ok under the ripple at 1.7 V, vcm 0.885 and 0.915 V, worst of 8 samples | % of the supply | not run | not run | 99.77 | not run | not run |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit b2bae534c474.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit c5992ee197ca.
 <!-- /brownout -->
 
 ![Supply dip to 1.5 V at ff: supply, bias_ok, ready and the error of each hold](plot_brownout.png)
@@ -158,8 +158,9 @@ Rows with mismatch give the worst of their 8 fixed-seed samples and, in parenthe
 (sigma) of the 8 figures, which are magnitudes. hold_error_mismatch and output_cm_mismatch read the
 first holds after the common-mode reset on `benches/match.sp`, the analog core with the
 sequencer's edges from the bench, whose input is full scale through the reset with its sign
-changing in every sampling phase, then the sim bench's first levels and full scale each way. brownout_bad_holds is the sum over its five dip levels. The rows whose names begin
-with gain2 run the same benches with gain2 high, and their held errors are referred to the input.
+changing in every sampling phase, then the sim bench's first levels and full scale each way.
+brownout_bad_holds is the sum over its five dip levels. The rows whose names begin with gain2 run
+the same benches with gain2 high, and their held errors are referred to the input.
 gain2_gain_error and gain2_hold_error_mismatch read two full-scale holds each way on
 `benches/gain.sp`, the core as on the match bench. mode_switch holds each level twice with the mode
 changing at every level, and compares the first hold after each change with the second.
@@ -170,24 +171,32 @@ from their schematics, with junction areas and estimated wire loads. The noise f
 estimate from .noise, because ngspice has no periodic noise analysis. The two stretch rows, noise
 and sndr, are met at every corner where they are held.
 
+The transient benches run at ngspice's default relative tolerance of 1e-3, and the sim, match,
+mode, brown-out and ramp benches with device bypass, so that the sign-off fits its CPU budget. The
+figures that compare two nearly equal holds then read a numerical floor: settling and
+gain2_settling up to about 0.01 % (under 1e-3 % at a tolerance of 1e-4), mode_switch about
+0.1 mV, and the sleep currents about 30 nA high at ff. Each floor sits well inside its bar.
+`doc/design_notes.md` ("Sign-off time") compares every figure with that of the sign-off at 1e-4
+before.
+
 <!-- rows -->
 | Row | Limit | tt | ss | ff | ff_cold | ss_rc_low | Worst | Margin | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| settling | at most 0.1 % | 2.39e-05 | 2.55e-05 | 1.41e-05 | 7.98e-06 | 3.46e-06 | 2.55e-05 | 0.09997 | transistors, OTA extracted |
+| settling | at most 0.1 % | 1.41e-03 | 6.79e-04 | 2.14e-03 | 4.32e-03 | 1.80e-03 | 4.32e-03 | 0.09568 | transistors, OTA extracted |
 | ota_gain | at least 60 dB | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 | 66.44 | 6.437 | transistors, OTA extracted |
 | phase_margin_dm | at least 55 deg | 83.29 | 79.93 | 85.12 | 82.24 | 77.7 | 77.7 | 22.7 | transistors, OTA extracted |
 | phase_margin_cm | at least 45 deg | 95.08 | 94.49 | 96.97 | 94.8 | 96.22 | 94.49 | 49.49 | transistors, OTA extracted |
-| output_cm | at most 30 mV | 0.1904 | 0.2672 | 3.18 | 3.917 | 5.123 | 5.123 | 24.88 | transistors, OTA extracted |
-| supply_ripple | at most 0.5 mV | 0.09756 (7.73e-03) | 0.126 (0.01023) |  |  |  | 0.126 | 0.374 | transistors, OTA extracted |
-| wake_ready | at most 2000 ns | 1595.5 | 1595.7 | 1395.4 | 1595.4 | 1595.7 | 1595.7 | 404.3 | transistors, OTA extracted |
+| output_cm | at most 30 mV | 1.65 | 1.341 | 5.303 | 2.982 | 5.461 | 5.461 | 24.54 | transistors, OTA extracted |
+| supply_ripple | at most 0.5 mV | 0.1126 (0.01081) | 0.1296 (7.34e-03) |  |  |  | 0.1296 | 0.3704 | transistors, OTA extracted |
+| wake_ready | at most 2000 ns | 1595.5 | 1595.6 | 1395.4 | 1595.4 | 1595.6 | 1595.6 | 404.4 | transistors, OTA extracted |
 | wake_first_sample | at most 2000 ns | 1685.0 | 1685.0 | 1485.0 | 1685.0 | 1685.0 | 1685.0 | 315.0 | transistors, OTA extracted |
-| wake_first_error | at most 0.1 % | 4.93e-06 | 1.62e-04 | 9.83e-05 | 3.53e-05 | 1.24e-04 | 1.62e-04 | 0.09984 | transistors, OTA extracted |
-| supply_active | at most 1 mA | 0.5977 |  |  |  |  | 0.5977 | 0.4023 | transistors, OTA extracted |
-| supply_sleep | at most 2 uA |  |  | 0.07145 |  |  | 0.07145 | 1.929 | transistors, OTA extracted |
-| function_typical | at most 5 mV | 0.2525 |  |  |  |  | 0.2525 | 4.748 | transistors, OTA extracted |
-| function | at most 5 mV | 0.2525 | 0.2655 | 0.3321 | 0.2286 | 0.267 | 0.3321 | 4.668 | transistors, OTA extracted |
+| wake_first_error | at most 0.1 % | 9.36e-04 | 1.23e-03 | 1.44e-04 | 3.52e-04 | 1.46e-06 | 1.23e-03 | 0.09877 | transistors, OTA extracted |
+| supply_active | at most 1 mA | 0.5978 |  |  |  |  | 0.5978 | 0.4022 | transistors, OTA extracted |
+| supply_sleep | at most 2 uA |  |  | 0.1031 |  |  | 0.1031 | 1.897 | transistors, OTA extracted |
+| function_typical | at most 5 mV | 0.1902 |  |  |  |  | 0.1902 | 4.81 | transistors, OTA extracted |
+| function | at most 5 mV | 0.1902 | 0.2443 | 0.3335 | 0.2078 | 0.2619 | 0.3335 | 4.666 | transistors, OTA extracted |
 | bias_startup | at most 600 ns | 203.9 | 310.2 | 138.9 | 209.1 | 225.5 | 310.2 | 289.8 | transistors, OTA extracted |
-| model_agreement | at most 1 mV | 0.02302 | 0.02007 | 0.03014 | 0.01776 | 0.02532 | 0.03014 | 0.9699 | model against transistors, OTA extracted |
+| model_agreement | at most 1 mV | 0.02239 | 0.02061 | 0.0288 | 0.01793 | 0.02446 | 0.0288 | 0.9712 | model against transistors, OTA extracted |
 | logic_bench | at most 0 | 0 |  |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  |  | 0 | 0 | RTL and kit cell models in Icarus |
 | flow_violations | at most 0 | 0 |  |  |  |  | 0 | 0 | routed layout, OpenSTA |
@@ -195,27 +204,27 @@ and sndr, are met at every corner where they are held.
 | flow_hold_slack | at least 0 ns | 0.204 |  |  |  |  | 0.204 | 0.204 | routed layout, OpenSTA |
 | sndr (stretch) | at least 62 dB | 69.89 |  |  |  |  | 69.89 | 7.886 | model |
 | noise (stretch) | at most 150 uV | 112.7 | 92.21 | 137.1 | 102.9 | 105.9 | 137.1 | 12.91 | .noise estimate, OTA extracted |
-| hold_error_mismatch | at most 5 mV | 3.214 (0.9225) | 3.256 (0.9383) |  |  | 3.266 (0.9453) | 3.266 | 1.734 | transistors, OTA extracted |
-| output_cm_mismatch | at most 30 mV | 5 (1.702) | 5.361 (1.85) | 5.915 (1.627) | 9.714 (2.953) | 8.29 (2.691) | 9.714 | 20.29 | transistors, OTA extracted |
+| hold_error_mismatch | at most 5 mV | 3.187 (0.9292) | 3.243 (0.9393) |  |  | 3.255 (0.9392) | 3.255 | 1.745 | transistors, OTA extracted |
+| output_cm_mismatch | at most 30 mV | 4.416 (1.362) | 5.163 (1.655) | 8.041 (2.569) | 8.527 (2.77) | 8.725 (2.795) | 8.725 | 21.27 | transistors, OTA extracted |
 | supply_dip_sequence | at least 7 edges | 7 | 7 | 7 | 7 | 7 | 7 | 0 | transistors, OTA extracted |
-| bias_ok_ripple | at least 90 % | 99.83 (1.80e-03) | 99.79 (2.11e-03) |  |  |  | 99.79 | 9.79 | transistors, OTA extracted |
-| bias_ok_ripple_vcm | at least 90 % |  |  | 99.77 (1.49e-03) |  |  | 99.77 | 9.774 | bias block with the OTA as load, OTA extracted |
-| supply_sleep_after_burst | at most 0.5 uA | 0.04931 | 0.04332 | 0.08109 | 0.05169 | 0.04329 | 0.08109 | 0.4189 | transistors, OTA extracted |
+| bias_ok_ripple | at least 90 % | 99.83 (1.36e-03) | 99.79 (2.48e-03) |  |  |  | 99.79 | 9.788 | transistors, OTA extracted |
+| bias_ok_ripple_vcm | at least 90 % |  |  | 99.77 (1.48e-03) |  |  | 99.77 | 9.77 | bias block with the OTA as load, OTA extracted |
+| supply_sleep_after_burst | at most 0.5 uA | 0.05932 | 0.04549 | 0.1143 | 0.06572 | 0.04558 | 0.1143 | 0.3857 | transistors, OTA extracted |
 | brownout_bad_holds | at most 0 holds | 0 | 0 | 0 | 0 | 0 | 0 | 0 | transistors, OTA extracted |
 | model_gain | at least 60 dB | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 | 66.44 | 6.437 | loop block run, OTA extracted |
-| gain2_settling | at most 0.1 % | 8.51e-05 | 3.20e-04 | 1.14e-05 | 6.22e-05 | 4.72e-05 | 3.20e-04 | 0.09968 | transistors, OTA extracted |
-| gain2_function | at most 5 mV | 0.3016 | 0.306 | 0.3864 | 0.2913 | 0.3199 | 0.3864 | 4.614 | transistors, OTA extracted |
-| gain2_output_cm | at most 30 mV | 0.331 | 0.5044 | 2.211 | 4.753 | 4.388 | 4.753 | 25.25 | transistors, OTA extracted |
-| gain2_supply_active | at most 1 mA | 0.5972 |  |  |  |  | 0.5972 | 0.4028 | transistors, OTA extracted |
-| gain2_gain_error | at most 0.5 % | 0.1575 (0.01719) | 0.165 (0.0202) |  |  |  | 0.165 | 0.335 | transistors, OTA extracted |
-| gain2_hold_error_mismatch | at most 5 mV | 3.225 (0.8989) | 3.255 (0.9124) |  |  |  | 3.255 | 1.745 | transistors, OTA extracted |
+| gain2_settling | at most 0.1 % | 6.35e-03 | 2.45e-03 | 0.0103 | 0.01156 | 3.06e-03 | 0.01156 | 0.08844 | transistors, OTA extracted |
+| gain2_function | at most 5 mV | 0.291 | 0.257 | 0.349 | 0.3045 | 0.2927 | 0.349 | 4.651 | transistors, OTA extracted |
+| gain2_output_cm | at most 30 mV | 1.401 | 1.357 | 4.815 | 2.912 | 5.248 | 5.248 | 24.75 | transistors, OTA extracted |
+| gain2_supply_active | at most 1 mA | 0.5973 |  |  |  |  | 0.5973 | 0.4027 | transistors, OTA extracted |
+| gain2_gain_error | at most 0.5 % | 0.1583 (0.01843) | 0.1559 (0.02028) |  |  |  | 0.1583 | 0.3417 | transistors, OTA extracted |
+| gain2_hold_error_mismatch | at most 5 mV | 3.212 (0.8972) | 3.234 (0.9189) |  |  |  | 3.234 | 1.766 | transistors, OTA extracted |
 | gain2_noise (stretch) | at most 150 uV | 87.67 | 71.16 | 106.4 | 80.89 | 81.09 | 106.4 | 43.58 | .noise estimate, OTA extracted |
-| gain2_supply_ripple | at most 0.5 mV | 0.04843 | 0.05266 |  |  |  | 0.05266 | 0.4473 | transistors, OTA extracted |
-| mode_switch | at most 1 mV | 5.43e-04 | 4.72e-03 | 3.37e-03 | 3.33e-03 | 2.03e-03 | 4.72e-03 | 0.9953 | transistors, OTA extracted |
-| model_agreement_gain2 | at most 1 mV | 2.04e-03 | 0.01203 | 4.73e-03 | 2.42e-03 | 2.58e-03 | 0.01203 | 0.988 | model against transistors, OTA extracted |
+| gain2_supply_ripple | at most 0.5 mV | 0.04871 | 0.05279 |  |  |  | 0.05279 | 0.4472 | transistors, OTA extracted |
+| mode_switch | at most 1 mV | 0.03082 | 0.08896 | 0.1191 | 0.03196 | 0.01451 | 0.1191 | 0.8809 | transistors, OTA extracted |
+| model_agreement_gain2 | at most 1 mV | 9.97e-03 | 0.01175 | 5.36e-03 | 2.72e-03 | 5.10e-03 | 0.01175 | 0.9882 | model against transistors, OTA extracted |
 | ota_gain (signoff/ota.toml) | at least 60 dB | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 | 66.44 | 6.437 | transistors, OTA extracted |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) and `signoff run signoff/ota.toml` (SIGNOFF PASS) on commit b2bae534c474.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) and `signoff run signoff/ota.toml` (SIGNOFF PASS) on commit c5992ee197ca.
 <!-- /rows -->
 
 The corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, high R and C), ff (1.9 V, 105 C, low R and C),
@@ -254,18 +263,18 @@ OTA shows there without the transistor ramp.
 | gain at 0.5 V differential | dB | 67.02 | 66.52 | 63.67 | 68.09 | 66.65 |
 | feedback factor β |  | 0.901 | 0.9112 | 0.8885 | 0.8871 | 0.8877 |
 | loop unity-gain frequency | MHz | 70.77 | 50.79 | 99.37 | 88.08 | 87.26 |
-| differential slew rate | V/us | 38.79 | 22.96 | 67.82 | 43.44 | 44.6 |
-| differential output offset | mV | -1.21e-04 | -5.06e-03 | -3.73e-04 | -3.44e-05 | -4.88e-04 |
-| output common-mode offset | mV | 0.09954 | 0.2468 | 2.693 | -4.037 | 3.697 |
+| differential slew rate | V/us | 38.64 | 22.93 | 67.01 | 43.25 | 44.4 |
+| differential output offset | mV | -9.77e-05 | -4.32e-03 | -4.93e-04 | -9.56e-05 | -4.19e-04 |
+| output common-mode offset | mV | 1.133 | 0.8956 | 4.284 | -2.654 | 4.591 |
 | input-referred noise | uV rms | 112.7 | 92.21 | 137.1 | 102.9 | 105.9 |
-| model against transistors, read at 25 ns | mV | 0.4679 | 22.9 | 0.03377 | 0.718 | 1.268 |
-| model against transistors, read at 40 ns | mV | 0.02191 | 0.4983 | 0.02899 | 0.0189 | 0.0329 |
-| model against transistors, read at 60 ns | mV | 0.02279 | 0.02392 | 0.02982 | 0.01769 | 0.02535 |
-| model against transistors, read at 90 ns | mV | 0.02302 | 0.02007 | 0.03014 | 0.01776 | 0.02532 |
+| model against transistors, read at 25 ns | mV | 0.9603 | 24.46 | 0.3349 | 1.929 | 2.407 |
+| model against transistors, read at 40 ns | mV | 0.08573 | 1.341 | 0.02432 | 0.08284 | 0.1274 |
+| model against transistors, read at 60 ns | mV | 0.02273 | 0.04155 | 0.02867 | 0.01783 | 0.02445 |
+| model against transistors, read at 90 ns | mV | 0.02239 | 0.02061 | 0.0288 | 0.01793 | 0.02446 |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit b2bae534c474.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit c5992ee197ca.
 
-The model is within 1 mV of the transistors at every corner from the 40 ns read point on.
+The model is within 1 mV of the transistors at every corner from the 60 ns read point on.
 <!-- /model -->
 
 At gain two (model_agreement_gain2) the same runs are made with gain2 high and the 20 levels run
@@ -278,18 +287,18 @@ cancels and the loop gain is not counted twice. No noise or SNDR is derived at g
 | Parameter | Unit | tt | ss | ff | ff_cold | ss_rc_low |
 |---|---|---|---|---|---|---|
 | feedback factor β |  | 0.4506 | 0.4557 | 0.4443 | 0.4437 | 0.4439 |
-| capacitor ratio Cs2/Cs1 |  | 0.9994 | 0.9996 | 0.9993 | 0.9994 | 0.9994 |
+| capacitor ratio Cs2/Cs1 |  | 0.9994 | 0.9995 | 0.9993 | 0.9994 | 0.9994 |
 | loop unity-gain frequency | MHz | 37.47 | 26.93 | 52.45 | 47.06 | 47.16 |
-| differential slew rate | V/us | 30.74 | 18.47 | 52.44 | 35.05 | 35.68 |
-| differential output offset | mV | -4.95e-04 | -5.38e-03 | -1.19e-03 | -4.26e-04 | -8.02e-04 |
-| differential offset referred to the input, output offset over two | mV | -2.47e-04 | -2.69e-03 | -5.94e-04 | -2.13e-04 | -4.01e-04 |
-| output common-mode offset | mV | 5.19e-03 | 0.1968 | 2.431 | -4.169 | 3.617 |
-| model against transistors, read at 25 ns | mV | 1.975 | 42.27 | 0.189 | 1.144 | 0.9612 |
-| model against transistors, read at 40 ns | mV | 0.04824 | 1.784 | 5.93e-03 | 0.01875 | 7.12e-03 |
-| model against transistors, read at 60 ns | mV | 2.96e-03 | 0.03722 | 4.78e-03 | 2.45e-03 | 2.54e-03 |
-| model against transistors, read at 90 ns | mV | 2.04e-03 | 0.01203 | 4.73e-03 | 2.42e-03 | 2.58e-03 |
+| differential slew rate | V/us | 30.68 | 18.45 | 52.19 | 34.93 | 35.55 |
+| differential output offset | mV | -4.56e-04 | -4.63e-03 | -1.40e-03 | -5.22e-04 | -7.45e-04 |
+| differential offset referred to the input, output offset over two | mV | -2.28e-04 | -2.32e-03 | -6.98e-04 | -2.61e-04 | -3.72e-04 |
+| output common-mode offset | mV | 1.096 | 0.8522 | 4.096 | -2.737 | 4.528 |
+| model against transistors, read at 25 ns | mV | 1.409 | 42.87 | 0.8295 | 1.963 | 2.105 |
+| model against transistors, read at 40 ns | mV | 0.3369 | 3.54 | 0.1498 | 0.09079 | 0.1053 |
+| model against transistors, read at 60 ns | mV | 0.02689 | 0.1342 | 7.12e-03 | 4.46e-03 | 6.49e-03 |
+| model against transistors, read at 90 ns | mV | 9.97e-03 | 0.01175 | 5.36e-03 | 2.72e-03 | 5.10e-03 |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit b2bae534c474.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit c5992ee197ca.
 
 The model at gain two is within 1 mV of the transistors at every corner from the 60 ns read point on.
 <!-- /model_gain2 -->
@@ -316,7 +325,7 @@ at each corner alone.
 | Worst setup slack, slow and fast, 5 % derate | 1.956 ns |
 | Worst hold slack, slow and fast, 5 % derate | 0.204 ns |
 
-From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit b2bae534c474.
+From `signoff run signoff/dahsampler.toml` (SIGNOFF PASS) on commit c5992ee197ca.
 <!-- /flow -->
 
 The violations are the detailed router's remaining DRC count, the antenna check of the final

@@ -758,10 +758,14 @@ Wall time of each run from its run folder's file times, in `signoff run signoff/
 
 ### At half the CPU
 
-The clean-clone CI of d2c013b took 48.9 minutes and 301 CPU minutes on a slow day, and a later CI
-machine may have only 2 cores, so the sign-off's CPU is now its budget. Every row keeps its limit,
-corners, mismatch samples and dip levels, and every planted fault is still run. The cost went down
-as below.
+The clean-clone CI of d2c013b took 48.9 minutes and 301 CPU minutes on 8 cores on a slow day, and a
+later CI machine may have only 2 cores, so the sign-off's CPU is now its budget. Every row keeps
+its limit, corners, mismatch samples and dip levels, and every planted fault is still run. The
+cost went down as below. The clean-clone CI of c5992ee took 17.8 minutes and 88.8 CPU minutes, and
+that of d2c013b, run right after it on the same machine, 43.5 minutes and 252.4 CPU minutes: 35 %
+of the CPU. The same CI of d2c013b took 30.5 minutes and 166.1 CPU minutes three hours earlier in
+the same session, against which c5992ee took 53 %, so the machine's speed moved by a factor of 1.5
+between runs of identical work. The run times per bench are below, from the back-to-back pair.
 
 - **Tolerance.** Every transient deck of the macro ran at a relative tolerance of 1e-4 with its step
   capped at 2 ns or less. Design runs of each deck at tt and ss, 8 at a time on 8 cores with the OTA
@@ -825,14 +829,125 @@ is not the cause, since a 0.5 um long pull-down in its place gave the same figur
 tolerances (design runs of the wake bench at ff). Both rows keep margins of 1.9 and 0.39 uA.
 
 <!-- times_half_before -->
+| Bench | Runs | Simulated a run (us) | Run time (min) | Share |
+|---|---|---|---|---|
+| brownout | 25 | 8.00 | 99.3 | 38 % |
+| sim | 10 | 6.25 | 28.3 | 11 % |
+| psrr | 18 | 6.00 | 21.1 | 8 % |
+| ramp, fault fault_power_on_clear | 5 | 8.00 | 20.6 | 8 % |
+| model | 10 | 7.30 | 17.3 | 7 % |
+| mode | 5 | 4.40 | 14.4 | 5 % |
+| match | 40 | 2.25 | 14.2 | 5 % |
+| wake | 5 | 4.80 | 11.3 | 4 % |
+| burst | 5 | 4.60 | 9.4 | 4 % |
+| ramp | 5 | 8.00 | 8.9 | 3 % |
+| gain | 16 | 1.62 | 4.7 | 2 % |
+| sim, fault sha_flip_phase | 1 | 6.25 | 2.7 | 1 % |
+| bias_ripple | 16 | 2.20 | 2.3 | 1 % |
+| model_loop, fault fault_model_gain | 5 | 0.00 | 1.6 | 1 % |
+| flow | 1 | 0.00 | 1.6 | 1 % |
+| startup | 5 | 20.50 | 1.5 | 1 % |
+| loop, fault ota_cascode_length | 5 | 0.00 | 1.5 | 1 % |
+| loop | 5 | 0.00 | 0.9 | 0 % |
+| model_loop | 5 | 0.00 | 0.8 | 0 % |
+| noise | 10 | 0.00 | 0.6 | 0 % |
+| logic | 1 | 0.00 | 0.0 | 0 % |
+| logic, fault fault_gain2_latch_edge | 1 | 0.00 | 0.0 | 0 % |
+| logic, fault fault_sequencer_cm_rst | 1 | 0.00 | 0.0 | 0 % |
+| all | 200 | | 262.9 | 100 % |
+
+Wall time of each run from its run folder's file times, in `signoff run signoff/dahsampler.toml` of the clean-clone CI of d2c013b run right after that of c5992ee (SIGNOFF PASS), written by `tools/run_times.py`.
 <!-- /times_half_before -->
 
 <!-- times_half_after -->
+| Bench | Runs | Simulated a run (us) | Run time (min) | Share |
+|---|---|---|---|---|
+| brownout | 25 | 8.00 | 29.1 | 32 % |
+| ramp, fault fault_power_on_clear | 5 | 6.50 | 10.8 | 12 % |
+| sim | 10 | 6.25 | 8.6 | 9 % |
+| model | 10 | 7.30 | 7.9 | 9 % |
+| psrr | 18 | 5.00 | 6.2 | 7 % |
+| wake | 5 | 7.15 | 5.5 | 6 % |
+| match | 40 | 2.25 | 4.5 | 5 % |
+| ramp | 5 | 6.50 | 4.0 | 4 % |
+| mode | 5 | 4.40 | 3.3 | 4 % |
+| gain | 16 | 1.62 | 2.1 | 2 % |
+| startup | 5 | 20.50 | 1.6 | 2 % |
+| model_loop, fault fault_model_gain | 5 | 0.00 | 1.5 | 2 % |
+| loop, fault ota_cascode_length | 5 | 0.00 | 1.4 | 2 % |
+| flow | 1 | 0.00 | 1.4 | 2 % |
+| model_loop | 5 | 0.00 | 0.8 | 1 % |
+| bias_ripple | 16 | 2.20 | 0.8 | 1 % |
+| loop | 5 | 0.00 | 0.8 | 1 % |
+| sim, fault sha_flip_phase | 1 | 6.25 | 0.6 | 1 % |
+| noise | 10 | 0.00 | 0.6 | 1 % |
+| logic, fault fault_gain2_latch_edge | 1 | 0.00 | 0.0 | 0 % |
+| logic | 1 | 0.00 | 0.0 | 0 % |
+| logic, fault fault_sequencer_cm_rst | 1 | 0.00 | 0.0 | 0 % |
+| all | 195 | | 91.4 | 100 % |
+
+Wall time of each run from its run folder's file times, in `signoff run signoff/dahsampler.toml` of the clean-clone CI of c5992ee (SIGNOFF PASS), written by `tools/run_times.py`.
 <!-- /times_half_after -->
 
-Every row at every corner, worst of its samples, before and after, from the two clean-clone runs:
+Every row at every corner, worst of its samples, before and after, from the two clean-clone runs.
+Two rows moved by more than a tenth of their margin. gain2_settling read 0.0103 and 0.0116 % at ff
+and ff_cold, against 1.1e-5 and 6.2e-5 %, and settling up to 0.0043 %: the sim deck's numerical
+floor with device bypass at 1e-3, against the 0.1 % bar. mode_switch read 0.119 mV at ff against
+0.0034 mV, the floor of the mode deck, which compares two holds equal to within microvolts at
+1e-4, against a 1 mV bar. The output common mode rows moved by up to 2.6 mV at ff, inside a tenth
+of their margin, because the reset's residue now forms in the sampling phase, and
+output_cm_mismatch reads full scale through the reset. The sleep currents read about 30 nA high at
+1e-3, as above.
 
 <!-- figures_half -->
+| Row (dahsampler) | tt | ss | ff | ff_cold | ss_rc_low |
+|---|---|---|---|---|---|
+| settling | 2.39e-05 → 1.41e-03 | 2.55e-05 → 6.79e-04 | 1.41e-05 → 2.14e-03 | 7.98e-06 → 4.32e-03 | 3.46e-06 → 1.80e-03 |
+| ota_gain | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 |
+| phase_margin_dm | 83.29 | 79.93 | 85.12 | 82.24 | 77.7 |
+| phase_margin_cm | 95.08 | 94.49 | 96.97 | 94.8 | 96.22 |
+| output_cm | 0.1904 → 1.65 | 0.2672 → 1.341 | 3.18 → 5.303 | 3.917 → 2.982 | 5.123 → 5.461 |
+| supply_ripple | 0.09756 → 0.1126 | 0.126 → 0.1296 |  |  |  |
+| wake_ready | 1595.5 | 1595.7 → 1595.6 | 1395.4 | 1595.4 | 1595.7 → 1595.6 |
+| wake_first_sample | 1685.0 | 1685.0 | 1485.0 | 1685.0 | 1685.0 |
+| wake_first_error | 4.93e-06 → 9.36e-04 | 1.62e-04 → 1.23e-03 | 9.83e-05 → 1.44e-04 | 3.53e-05 → 3.52e-04 | 1.24e-04 → 1.46e-06 |
+| supply_active | 0.5977 → 0.5978 |  |  |  |  |
+| supply_sleep |  |  | 0.07145 → 0.1031 |  |  |
+| function_typical | 0.2525 → 0.1902 |  |  |  |  |
+| function | 0.2525 → 0.1902 | 0.2655 → 0.2443 | 0.3321 → 0.3335 | 0.2286 → 0.2078 | 0.267 → 0.2619 |
+| bias_startup | 203.9 | 310.2 | 138.9 | 209.1 | 225.5 |
+| model_agreement | 0.02302 → 0.02239 | 0.02007 → 0.02061 | 0.03014 → 0.0288 | 0.01776 → 0.01793 | 0.02532 → 0.02446 |
+| logic_bench | 0 |  |  |  |  |
+| logic_reset | 0 |  |  |  |  |
+| flow_violations | 0 |  |  |  |  |
+| flow_setup_slack | 1.956 |  |  |  |  |
+| flow_hold_slack | 0.204 |  |  |  |  |
+| sndr | 69.89 |  |  |  |  |
+| noise | 112.7 | 92.21 | 137.1 | 102.9 | 105.9 |
+| hold_error_mismatch | 3.214 → 3.187 | 3.256 → 3.243 |  |  | 3.266 → 3.255 |
+| output_cm_mismatch | 5 → 4.416 | 5.361 → 5.163 | 5.915 → 8.041 | 9.714 → 8.527 | 8.29 → 8.725 |
+| supply_dip_sequence | 7 | 7 | 7 | 7 | 7 |
+| bias_ok_ripple | 99.83 | 99.79 |  |  |  |
+| bias_ok_ripple_vcm |  |  | 99.77 |  |  |
+| supply_sleep_after_burst | 0.04931 → 0.05932 | 0.04332 → 0.04549 | 0.08109 → 0.1143 | 0.05169 → 0.06572 | 0.04329 → 0.04558 |
+| brownout_bad_holds | 0 | 0 | 0 | 0 | 0 |
+| model_gain | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 |
+| gain2_settling | 8.51e-05 → 6.35e-03 | 3.20e-04 → 2.45e-03 | 1.14e-05 → 0.0103 | 6.22e-05 → 0.01156 | 4.72e-05 → 3.06e-03 |
+| gain2_function | 0.3016 → 0.291 | 0.306 → 0.257 | 0.3864 → 0.349 | 0.2913 → 0.3045 | 0.3199 → 0.2927 |
+| gain2_output_cm | 0.331 → 1.401 | 0.5044 → 1.357 | 2.211 → 4.815 | 4.753 → 2.912 | 4.388 → 5.248 |
+| gain2_supply_active | 0.5972 → 0.5973 |  |  |  |  |
+| gain2_gain_error | 0.1575 → 0.1583 | 0.165 → 0.1559 |  |  |  |
+| gain2_hold_error_mismatch | 3.225 → 3.212 | 3.255 → 3.234 |  |  |  |
+| gain2_noise | 87.67 | 71.16 | 106.4 | 80.89 | 81.09 |
+| gain2_supply_ripple | 0.04843 → 0.04871 | 0.05266 → 0.05279 |  |  |  |
+| mode_switch | 5.43e-04 → 0.03082 | 4.72e-03 → 0.08896 | 3.37e-03 → 0.1191 | 3.33e-03 → 0.03196 | 2.03e-03 → 0.01451 |
+| model_agreement_gain2 | 2.04e-03 → 9.97e-03 | 0.01203 → 0.01175 | 4.73e-03 → 5.36e-03 | 2.42e-03 → 2.72e-03 | 2.58e-03 → 5.10e-03 |
+
+| Row (ota) | tt | ss | ff | ff_cold | ss_rc_low |
+|---|---|---|---|---|---|
+| ota_gain | 68.03 | 67.29 | 66.44 | 68.67 | 67.75 |
+
+From the clean-clone CIs of d2c013b (before) and c5992ee (after), both SIGNOFF PASS, written by `tools/compare_runs.py`.
 <!-- /figures_half -->
 
 ## Open
@@ -857,6 +972,14 @@ Every row at every corner, worst of its samples, before and after, from the two 
   71 ps of ph2's). ph1's non-overlap gate waits on ph2 alone, so a gated driver sized slower than
   ph2's would overlap ph1 with no row failing. The clock generator's own row, once it is drawn,
   holds the gated phases' non-overlap too.
+- **Ramp bench with device bypass at the hot crossings.** In `make crossings` on c5992ee the ramp
+  bench counted 6 rising clock edges from bias_ok's return to ready at ff_hot_low_rc_low and
+  ff_hot_low_rc_high, against the 7 of the whole sequence. Without bypass the same deck counted 7
+  at ff_hot_low_rc_high (design runs with the 0.5 us and the 2 us dip), and the sign-off's ramp
+  runs at the five locked corners count 7 with bypass. Bypass in a deck whose supply moves has now
+  given wrong sequencer states three times, so the ramp deck is to run without it, at the cost of
+  about a third more run time on the ramp row and its planted fault. Not done in this change,
+  whose CI times are stated with bypass on the ramp deck.
 
 ## Noise attempts
 
