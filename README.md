@@ -196,15 +196,15 @@ CORNER=ss TEMP=-40` judges settling, output_cm and function; the gain2 rows, sup
 function_typical that it prints are not judged by that run. A row is judged only at its corner's
 own temperature, so TEMP must match CORNER (27 at tt, -40 at ss, ss_rc_low and ff_cold, 105 at ff).
 
-A clean-clone `.ci/run` of commit c5992ee took 17.8 minutes and 88.8 CPU minutes (user plus
-system, from `/usr/bin/time`) on 8 cores, SIGNOFF PASS on both configurations, with 606 s of rows
-and 364 s of planted faults. The clean-clone CI of d2c013b, the commit before the sign-off was made
-cheaper, ran right after it on the same machine and took 43.5 minutes and 252.4 CPU minutes, so the
-sign-off now takes 35 % of its former CPU. This machine's speed varies a great deal from run to
-run: the same CI of d2c013b took 30.5 minutes and 166.1 CPU minutes three hours earlier, against
-which c5992ee took 53 %. At 88.8 CPU minutes a 2-core machine needs about 45 minutes, and about
-70 on a day as slow as that of the second run, inside CI's 120. Each bench's share of the time, and
-every row before and after, are in `doc/design_notes.md` ("Sign-off time").
+A clean-clone `.ci/run` of commit 6e47c66 took 12.5 minutes and 67.4 CPU minutes (user plus
+system, from `/usr/bin/time`) on 8 cores, SIGNOFF PASS on both configurations, with 466 s of rows
+and 218 s of planted faults in `signoff/dahsampler.toml`. This machine's speed varies a great deal
+from run to run, and the same circuits and benches took 111.6 CPU minutes in the clean-clone CI of
+ece81ca. At that a 2-core machine needs about 56 minutes, inside CI's 120. The sign-off was made
+cheaper in c5992ee, whose clean-clone CI took 17.8 minutes and 88.8 CPU minutes. That of d2c013b,
+the commit before, ran right after it on the same machine and took 43.5 minutes and 252.4 CPU
+minutes, so the sign-off takes 35 % of its former CPU. Each bench's share of the time, and every
+row before and after, are in `doc/design_notes.md` ("Sign-off time").
 
 `make model` compiles the real-number model and runs its bench at CORNER: block runs on
 transistors give the model its parameters, and the model and the analog core then hold the same
