@@ -107,9 +107,9 @@ Counted in rising clock edges from there:
 | 7 | ready rises, and this hold is the first valid sample |
 
 At 5 MHz, ready came 1.40 to 1.60 us after en in the sign-off runs, and the first valid sample
-1.49 to 1.69 us after en (wake_ready and wake_first_sample in the results). en is asynchronous, so
-both can come up to one clock period later, depending on where bias_ok rises against clk. en low
-clears the sequencer at once and powers every block down. Every node that a
+1.49 to 1.69 us after en (wake_ready and wake_first_sample in the results). Both can come up to
+one clock period later, depending on where bias_ok rises against clk. en low clears the sequencer
+at once and powers every block down. Every node that a
 power-down clamp holds is driven to its off level at once, so 1 to 2 us after en falls the macro
 draws its sleep current again (row supply_sleep_after_burst). A supply dip that stops
 the bias drops bias_ok, which clears the sequencer as en does, and the whole sequence runs again
