@@ -196,15 +196,17 @@ CORNER=ss TEMP=-40` judges settling, output_cm and function; the gain2 rows, sup
 function_typical that it prints are not judged by that run. A row is judged only at its corner's
 own temperature, so TEMP must match CORNER (27 at tt, -40 at ss, ss_rc_low and ff_cold, 105 at ff).
 
-A clean-clone `.ci/run` of commit 6e47c66 took 12.5 minutes and 67.4 CPU minutes (user plus
-system, from `/usr/bin/time`) on 8 cores, SIGNOFF PASS on both configurations, with 466 s of rows
-and 218 s of planted faults in `signoff/dahsampler.toml`. This machine's speed varies a great deal
-from run to run, and the same circuits and benches took 111.6 CPU minutes in the clean-clone CI of
-ece81ca. At that a 2-core machine needs about 56 minutes, inside CI's 120. The sign-off was made
-cheaper in c5992ee, whose clean-clone CI took 17.8 minutes and 88.8 CPU minutes. That of d2c013b,
-the commit before, ran right after it on the same machine and took 43.5 minutes and 252.4 CPU
-minutes, so the sign-off takes 35 % of its former CPU. Each bench's share of the time, and every
-row before and after, are in `doc/design_notes.md` ("Sign-off time").
+A clean-clone `.ci/run` of commit e7edf96 took 35.7 minutes and 165.6 CPU minutes (user plus
+system, from `/usr/bin/time`) on 8 cores, SIGNOFF PASS on both configurations, with 1172 s of rows
+and 829 s of planted faults in `signoff/dahsampler.toml`. That run is past the sign-off's budget of
+25 minutes on 8 cores and 150 CPU minutes on a slow day. The same circuits and benches took 12.5
+minutes and 67.4 CPU minutes (466 s of rows, 218 s of faults) in the clean-clone CI of 6e47c66 just
+before it, on the same machine, so this machine's speed varied by a factor of about 2.5 between
+two runs of identical work. At 165.6 CPU minutes a 2-core machine needs about 83 minutes, inside
+CI's 120. The sign-off was made cheaper in c5992ee, whose clean-clone CI took 17.8 minutes and 88.8
+CPU minutes. That of d2c013b, the commit before, ran right after it on the same machine and took
+43.5 minutes and 252.4 CPU minutes, so the sign-off takes 35 % of its former CPU. Each bench's
+share of the time, and every row before and after, are in `doc/design_notes.md` ("Sign-off time").
 
 `make model` compiles the real-number model and runs its bench at CORNER: block runs on
 transistors give the model its parameters, and the model and the analog core then hold the same
